@@ -1,0 +1,83 @@
+# caitrimsar build, simulation and checks
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CONFIG := signoff/caitrimsar.toml
+
+CELLS := sampler cdac slice bank ready_chain trim_string
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists logic sim check sampler-check clean
+
+all: netlists logic
+
+# schematics
+# xschem wants a writable ~/.xschem, so it gets a home of its own under build/.
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) | build/xschem build/home/.xschem
+	cd xschem && HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	  -o $(CURDIR)/build/xschem $(notdir $<)
+	test -s $@
+
+build/xschem build/home/.xschem:
+	mkdir -p $@
+
+# logic
+# vlnggen builds NAME.so and NAME_obj_dir in the folder where it runs, and ngspice exits 0
+# even when Verilator fails, so every library is checked afterwards. The shim wires the
+# d_cosim vectors in the order of Verilator's header, which is checked against the
+# order that the wrappers document.
+COSIM := build/cosim
+COSIM_LIBS := $(COSIM)/cal_cosim.so $(COSIM)/residual_seq.so $(COSIM)/trim_seq.so
+HELPER_SOURCES := tb/search_seq.sv rtl/cal_ctrl.sv
+HELPER_PORTS := status code_12 code_34 code_56 trim_high trim_low
+
+logic: $(COSIM_LIBS)
+
+$(COSIM)/cal_cosim.so: rtl/cal_cosim.v rtl/cal_ctrl.sv
+$(COSIM)/cal_cosim.so: PORTS := status trim_high trim_low
+$(COSIM)/residual_seq.so: tb/residual_seq.v $(HELPER_SOURCES)
+$(COSIM)/residual_seq.so: PORTS := $(HELPER_PORTS)
+$(COSIM)/trim_seq.so: tb/trim_seq.v $(HELPER_SOURCES)
+$(COSIM)/trim_seq.so: PORTS := $(HELPER_PORTS)
+
+$(COSIM_LIBS): | $(COSIM)
+	rm -rf $@ $(@:.so=_obj_dir)
+	cd $(COSIM) && ngspice vlnggen $(addprefix $(CURDIR)/,$^) > $(notdir $(@:.so=.log)) 2>&1
+	test -s $@ || { cat $(@:.so=.log); exit 1; }
+	test "$$(sed -n 's/^VL_DATA([0-9]*,\([a-z0-9_]*\),.*/\1/p' $(@:.so=_obj_dir)/outputs.h | xargs)" = "$(PORTS)"
+
+$(COSIM) build/logic:
+	mkdir -p $@
+
+.PHONY: logic-test
+logic-test: | build/logic
+	verilator --lint-only -Wall rtl/cal_ctrl.sv
+	iverilog -g2012 -o build/logic/cal_ctrl_tb.vvp rtl/cal_ctrl.sv tb/cal_ctrl_tb.sv
+	vvp -n build/logic/cal_ctrl_tb.vvp
+
+# simulation
+sim: all
+	signoff sim $(CONFIG) convert --corner tt --at fclk=40e6
+
+# sampler switches at ss_cold, with the plot for the datasheet
+sampler-check: build/xschem/sampler.spice build/xschem/ready_chain.spice
+	mkdir -p build/sampler_ron
+	cd build/sampler_ron && printf 'set num_threads=1\nset ngbehavior=hsa\n' > .spiceinit && ngspice -b ../../benches/sampler_ron.sp > sampler_ron.log
+	grep -E '^(ron|tau|settle)_' build/sampler_ron/sampler_ron.log
+	$(PYTHON) benches/sampler_ron_plot.py build/sampler_ron/sampler_ron.dat doc/plots/sampler_ron.png
+
+# checks
+check: all
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) logic-test
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

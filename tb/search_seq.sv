@@ -1,0 +1,280 @@
+// Trip-point searches of the six bank slices inside one transient.
+// The sequence is a table of segments, one per phase: holds, searches at fixed trim codes,
+// and in the residual bench a calibration by cal_ctrl. A search is successive approximation
+// on each slice's signed input code, where a slice that reads 1 at the rising edge has its
+// input above the trip point and drops the trial bit. Every search ends with one cycle that
+// holds the result, and the deck measures the input there.
+
+`timescale 1ns / 1ps
+
+module search_seq #(
+    parameter bit RESIDUAL = 1'b1,
+    parameter int SETTLE_CYCLES = 3,
+    parameter int WINDOW_BITS = 10,
+    parameter int LEAD_CYCLES = 2,
+    parameter int PD_CYCLES = 12,
+    parameter logic [3:0] CAL_SETTLE_CYCLES = 4'd2,
+    parameter logic [2:0] CAL_MAJORITY = 3'd1
+) (
+    input  logic             clk,
+    input  logic [5:0]       rdy,
+    input  logic [5:0]       dec,
+    output logic [5:0][11:0] code,
+    output logic [59:0]      trim,
+    output logic [5:0]       phase,
+    output logic             pd,
+    output logic             cal,
+    output logic             fail,
+    output logic             miss,
+    output logic             clip
+);
+
+  localparam logic [1:0] HOLD = 2'd0;
+  localparam logic [1:0] SEARCH = 2'd1;
+  localparam logic [1:0] CALIBRATE = 2'd2;
+  localparam logic [1:0] POWER_DOWN = 2'd3;
+
+  localparam logic [1:0] SETTLING = 2'd0;
+  localparam logic [1:0] DECIDING = 2'd1;
+  localparam logic [1:0] RESULT = 2'd2;
+
+  localparam int FULL_BITS = 11;
+  localparam int RANGE_BITS = 12;
+  localparam logic [7:0] SETTLE = 8'(SETTLE_CYCLES);
+
+  typedef struct packed {
+    logic [1:0]        kind;
+    logic              endless;
+    logic [7:0]        length;
+    logic [7:0]        settle;
+    logic signed [4:0] coarse;
+    logic signed [4:0] fine;
+    logic              wide;
+    logic              windowed;
+    logic              keep_centre;
+  } segment_t;
+
+  // The fine steps 0 to 1, 1 to 2, 3 to 4 and 7 to 8 of either sign bound a binary array's steps.
+  function automatic logic signed [4:0] fine_code(input logic [5:0] index);
+    case (index)
+      6'd4: fine_code = -5'sd8;
+      6'd5: fine_code = -5'sd7;
+      6'd6: fine_code = -5'sd4;
+      6'd7: fine_code = -5'sd3;
+      6'd8: fine_code = -5'sd2;
+      6'd9: fine_code = -5'sd1;
+      6'd10: fine_code = 5'sd1;
+      6'd11: fine_code = 5'sd2;
+      6'd12: fine_code = 5'sd3;
+      6'd13: fine_code = 5'sd4;
+      6'd14: fine_code = 5'sd7;
+      default: fine_code = 5'sd8;
+    endcase
+  endfunction
+
+  // Segment table
+  function automatic segment_t segment(input logic [5:0] index);
+    segment = '0;
+    if (RESIDUAL) begin
+      case (index)
+        6'd0: segment.length = 8'(LEAD_CYCLES);
+        6'd1, 6'd3: segment.kind = SEARCH;
+        6'd2: segment.kind = CALIBRATE;
+        default: segment.endless = 1'b1;
+      endcase
+    end else if (index == 6'd0) begin
+      segment.length = 8'(LEAD_CYCLES);
+    end else if (index == 6'd1) begin
+      segment.kind = SEARCH;
+      segment.keep_centre = 1'b1;
+    end else if (index == 6'd2 || index == 6'd3) begin
+      // The trip point at full trim lies beyond 51 mV, so these two search 12 bits.
+      segment.kind = SEARCH;
+      segment.wide = 1'b1;
+      segment.settle = SETTLE;
+      segment.coarse = (index == 6'd2) ? 5'sd15 : -5'sd15;
+      segment.fine = segment.coarse;
+    end else if (index <= 6'd15) begin
+      // Fine codes at the binary carries, at coarse 0, in a window around the result at (0, 0)
+      segment.kind = SEARCH;
+      segment.settle = (index == 6'd4) ? SETTLE : 8'd0;
+      segment.fine = fine_code(index);
+      segment.windowed = 1'b1;
+    end else begin
+      // Well settling from a pd release at the largest coarse code
+      segment.coarse = 5'sd15;
+      if (index == 6'd16) begin
+        segment.length = SETTLE;
+      end else if (index == 6'd17) begin
+        segment.kind = POWER_DOWN;
+        segment.length = 8'(PD_CYCLES);
+      end else begin
+        segment.endless = 1'b1;
+      end
+    end
+  endfunction
+
+  logic [5:0]       phase_count;
+  logic [1:0]       stage;
+  logic [7:0]       count;
+  logic [3:0]       bit_index;
+  logic [1:0]       misses;
+  logic [5:0][11:0] trial;
+  logic [5:0][11:0] centre;
+  logic             powered;
+  logic             cal_seen;
+  logic             missed;
+  logic             clipped;
+
+  // The deck gives no reset, so the state is set at time zero.
+  initial begin
+    phase_count = 6'd0;
+    stage = SETTLING;
+    count = 8'd0;
+    bit_index = 4'd0;
+    misses = 2'd0;
+    trial = '0;
+    centre = '0;
+    powered = 1'b0;
+    cal_seen = 1'b0;
+    missed = 1'b0;
+    clipped = 1'b0;
+  end
+
+  segment_t now;
+  segment_t upcoming;
+
+  assign now = segment(phase_count);
+  assign upcoming = segment(phase_count + 6'd1);
+  assign phase = phase_count;
+  assign miss = missed;
+  assign clip = clipped;
+  assign pd = (now.kind == POWER_DOWN);
+
+  // Input codes
+  function automatic logic [3:0] width(input logic wide, input logic windowed);
+    if (wide) width = 4'(RANGE_BITS);
+    else if (windowed) width = 4'(WINDOW_BITS);
+    else width = 4'(FULL_BITS);
+  endfunction
+
+  logic [3:0]  search_bits;
+  logic [12:0] half_span;
+  logic [11:0] trial_bit;
+
+  assign search_bits = width(now.wide, now.windowed);
+  assign half_span = 13'd1 << (search_bits - 4'd1);
+  assign trial_bit = 12'd1 << bit_index;
+
+  for (genvar k = 0; k < 6; k++) begin : slice
+    logic signed [13:0] value;
+
+    assign value = $signed({2'b00, trial[k]}) - $signed({1'b0, half_span})
+                   + (now.windowed ? $signed({{2{centre[k][11]}}, centre[k]}) : 14'sd0);
+    assign code[k] = (now.kind != SEARCH) ? 12'd0
+                   : (value > 14'sd2047) ? 12'h7ff
+                   : (value < -14'sd2048) ? 12'h800
+                   : value[11:0];
+  end
+
+  // Trim codes, the same for every slice in the trim bench
+  function automatic logic [4:0] sign_magnitude(input logic signed [4:0] value);
+    sign_magnitude = value[4] ? {1'b1, 4'(-value)} : {1'b0, value[3:0]};
+  endfunction
+
+  logic [59:0] calibrated;
+  logic        cal_busy;
+
+  assign trim = RESIDUAL ? calibrated : {6{sign_magnitude(now.fine), sign_magnitude(now.coarse)}};
+
+  // Calibration by the design's own logic
+  if (RESIDUAL) begin : calibration
+    logic       busy;
+    logic [6:0] captured;
+
+    cal_ctrl control (
+        .clk(clk),
+        .por_n(powered),
+        .rst_n(1'b1),
+        .pd(1'b0),
+        .start(now.kind == CALIBRATE),
+        .d(dec),
+        .done(&rdy),
+        .settle_cycles(CAL_SETTLE_CYCLES),
+        .majority(CAL_MAJORITY),
+        .cal(cal),
+        .trim(calibrated),
+        .busy(busy),
+        .fail(fail),
+        .d_q(captured[5:0]),
+        .done_q(captured[6])
+    );
+    assign cal_busy = busy;
+  end else begin : no_calibration
+    assign cal_busy = 1'b0;
+    assign calibrated = 60'd0;
+    assign cal = 1'b0;
+    assign fail = 1'b0;
+  end
+
+  // Sequencer
+  task automatic enter_next;
+    logic [3:0] bits;
+
+    bits = width(upcoming.wide, upcoming.windowed);
+    phase_count <= phase_count + 6'd1;
+    count <= 8'd0;
+    misses <= 2'd0;
+    cal_seen <= 1'b0;
+    bit_index <= bits - 4'd1;
+    for (int k = 0; k < 6; k++) trial[k] <= 12'd1 << (bits - 4'd1);
+    stage <= (upcoming.settle == 8'd0) ? DECIDING : SETTLING;
+  endtask
+
+  always @(posedge clk) begin
+    powered <= 1'b1;
+
+    case (now.kind)
+      HOLD, POWER_DOWN: begin
+        if (!now.endless) begin
+          if (count + 8'd1 >= now.length) enter_next();
+          else count <= count + 8'd1;
+        end
+      end
+
+      CALIBRATE: begin
+        if (cal_busy) cal_seen <= 1'b1;
+        else if (cal_seen) enter_next();
+      end
+
+      default: begin
+        if (stage == SETTLING) begin
+          if (count + 8'd1 >= now.settle) stage <= DECIDING;
+          else count <= count + 8'd1;
+        end else if (stage == DECIDING) begin
+          // A cycle with a slice not ready is taken again, three times at most, and then
+          // used as it is with the miss flag raised.
+          if (&rdy || misses == 2'd3) begin
+            if (!(&rdy)) missed <= 1'b1;
+            misses <= 2'd0;
+            for (int k = 0; k < 6; k++)
+              trial[k] <= (dec[5-k] ? trial[k] & ~trial_bit : trial[k]) | (trial_bit >> 1);
+            if (bit_index == 4'd0) stage <= RESULT;
+            else bit_index <= bit_index - 4'd1;
+          end else begin
+            misses <= misses + 2'd1;
+          end
+        end else begin
+          for (int k = 0; k < 6; k++) begin
+            if (trial[k] == 12'd0 || {1'b0, trial[k]} == {half_span[11:0], 1'b0} - 13'd1 ||
+                code[k] == 12'h7ff || code[k] == 12'h800)
+              clipped <= 1'b1;
+            if (now.keep_centre) centre[k] <= code[k];
+          end
+          enter_next();
+        end
+      end
+    endcase
+  end
+
+endmodule

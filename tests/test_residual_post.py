@@ -1,0 +1,109 @@
+"""residual_post.py against sequencer waveforms with known trip points."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import residual_post  # noqa: E402
+from waves import BenchError, read_waves  # noqa: E402
+
+STEP = 1e-9
+
+
+def sequence(before, after, clip_phase=None, miss=False, last_phase=4):
+    """Phases 0 to last_phase of 20 ns each; each search ends holding its result."""
+    time = np.arange(0, (last_phase + 1) * 20e-9 + 10e-9, STEP)
+    number = np.minimum((time // 20e-9).astype(int), last_phase)
+    waves = {"time": time, "clk": np.where(np.mod(time, 8e-9) < 2e-9, 1.8, 0.0)}
+    for index, name in enumerate(residual_post.PHASE_BITS):
+        waves[name] = ((number >> (5 - index)) & 1).astype(float)
+    waves["clip"] = np.where(number == clip_phase, 1.0, 0.0) if clip_phase is not None else np.zeros_like(time)
+    waves["miss"] = np.full_like(time, float(miss))
+    for k, name in enumerate(residual_post.INPUTS):
+        # a search wanders, holds its result, and in the phase's last nanosecond already moves on
+        holding = (np.mod(time, 20e-9) >= 12e-9) & (np.mod(time, 20e-9) < 19e-9)
+        value = np.where(number == 1, 0.02, 0.0)
+        value = np.where((number == 1) & holding, before[k] * 1e-3, value)
+        value = np.where(number == 3, np.where(holding, after[k] * 1e-3, -0.01), value)
+        waves[name] = value
+    return waves
+
+
+def write(waves, path):
+    names = ["clk", *residual_post.PHASE_BITS, "clip", "miss", *residual_post.INPUTS]
+    table = np.column_stack([waves["time"], *(waves[name] for name in names)])
+    np.savetxt(path, table, header="time " + " ".join(f"v({name})" for name in names), comments="", fmt="%.6e")
+    return path
+
+
+BEFORE = [12.0, -31.5, 4.0, -7.25, 20.0, 0.5]
+AFTER = [0.4, -1.2, 0.1, 0.9, -0.3, 0.2]
+
+
+def test_known_trip_points():
+    found = residual_post.figures(sequence(BEFORE, AFTER))
+    assert found["before"] == pytest.approx(BEFORE, abs=1e-6)
+    assert found["after"] == pytest.approx(AFTER, abs=1e-6)
+    assert found["pretrim_mv"] == pytest.approx(31.5)
+    assert found["offset_mv"] == pytest.approx(1.2)
+    assert found["improved"] == 6
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_in_either_order(order):
+    found = residual_post.figures(sequence(BEFORE[::order], AFTER[::order]))
+    assert found["pretrim_mv"] == pytest.approx(31.5)
+    assert found["offset_mv"] == pytest.approx(1.2)
+
+
+def test_negative_offset_counts_by_magnitude():
+    found = residual_post.figures(sequence(BEFORE, [0.1, 0.1, -2.5, 0.1, 0.1, 0.1]))
+    assert found["offset_mv"] == pytest.approx(2.5)
+
+
+def test_worse_after_trim_is_counted():
+    found = residual_post.figures(sequence(BEFORE, [13.0, 0.1, 0.1, 0.1, 0.1, 0.1]))
+    assert found["improved"] == 5
+
+
+def test_clipped_search_fails():
+    with pytest.raises(BenchError):
+        residual_post.figures(sequence(BEFORE, AFTER, clip_phase=1))
+
+
+def test_missed_decision_fails():
+    with pytest.raises(BenchError):
+        residual_post.figures(sequence(BEFORE, AFTER, miss=True))
+
+
+def test_unfinished_run_fails():
+    with pytest.raises(BenchError):
+        residual_post.figures(sequence(BEFORE, AFTER, last_phase=3))
+
+
+def test_garbled_table_fails(tmp_path):
+    path = write(sequence(BEFORE, AFTER), tmp_path / "residual_waves.txt")
+    path.write_text(path.read_text().replace("e-", "e*", 1))
+    with pytest.raises(BenchError):
+        read_waves(path, residual_post.COLUMNS)
+
+
+def test_script(tmp_path):
+    write(sequence(BEFORE, AFTER), tmp_path / "residual_waves.txt")
+    result = subprocess.run([sys.executable, str(ROOT / "benches/residual_post.py")], env={"SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "offset_mv = 1.200" in result.stdout
+    assert "pretrim_mv = 31.500" in result.stdout
+
+
+def test_script_without_table_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "benches/residual_post.py")], env={"SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "offset_mv" not in result.stdout

@@ -5,7 +5,7 @@
 * timeline in clock cycles
 .param tper={1/fclk}
 .param tedge=1n
-.param ncal=34
+.param ncal=30
 .param nlevels=16
 .param npd={ceil(300n*fclk)}
 .param nwake=10
@@ -19,6 +19,7 @@
 .csparam nlevels={nlevels}
 .csparam trelease={trelease}
 .csparam tstop={tstop}
+.csparam supply_volts={vdd}
 
 * supplies, references and common modes through 50 ohm
 * The supply net is not called vdd, because ngspice substitutes .param vdd into a node name
@@ -164,7 +165,7 @@ tran 100p $&tstop
 * power over the level conversions, every source apart
 let window_from = tlevels
 let window_to = tlevels + nlevels*tper
-let p_vdd = -v(supply)*i(vsupply)
+let p_vdd = -supply_volts*i(vsupply)
 let p_refp = -0.55*i(vrefp_source)
 let p_refn = -0.05*i(vrefn_source)
 let p_cm = -0.30*i(vcm_source)

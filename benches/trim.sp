@@ -13,7 +13,10 @@ vsupply supply 0 {vdd}
 vdigital vdig 0 {vdd}
 
 * clock and firing through a kit inverter
+* The sequencer samples the decisions half a nanosecond before the comparators reset, because
+* on the reset edge itself a fast corner clears outp before the bridged clock edge arrives.
 vclock clk 0 pulse(0 {vdd} 1n 100p 100p {0.25*tper-100p} {tper})
+vsample sample 0 pulse(0 {vdd} 0.5n 100p 100p {0.25*tper-100p} {tper})
 xfire clk 0 0 vdig vdig fire sky130_fd_sc_hd__inv_2
 
 * sequencer in d_cosim
@@ -21,7 +24,7 @@ xfire clk 0 0 vdig vdig fire sky130_fd_sc_hd__inv_2
 .model to_digital adc_bridge(in_low=0.7 in_high=0.9 rise_delay=10p fall_delay=10p)
 .model to_level dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise=50p t_fall=50p)
 .model to_inverter dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2} input_load=1e-15 t_rise=100p t_fall=100p)
-abridge_in [clk rdy1 rdy2 rdy3 rdy4 rdy5 rdy6 outp1 outp2 outp3 outp4 outp5 outp6]
+abridge_in [sample rdy1 rdy2 rdy3 rdy4 rdy5 rdy6 outp1 outp2 outp3 outp4 outp5 outp6]
 + [clkq rdyq1 rdyq2 rdyq3 rdyq4 rdyq5 rdyq6 decq1 decq2 decq3 decq4 decq5 decq6] to_digital
 asequencer [clkq rdyq1 rdyq2 rdyq3 rdyq4 rdyq5 rdyq6 decq1 decq2 decq3 decq4 decq5 decq6]
 + [phase5 phase4 phase3 phase2 phase1 phase0 pdq calq failq missq clipq c1_11 c1_10 c1_9 c1_8 c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 c2_11 c2_10 c2_9 c2_8 c2_7 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 c3_11 c3_10 c3_9 c3_8 c3_7 c3_6 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0 c4_11 c4_10 c4_9 c4_8 c4_7 c4_6 c4_5 c4_4 c4_3 c4_2 c4_1 c4_0 c5_11 c5_10 c5_9 c5_8 c5_7 c5_6 c5_5 c5_4 c5_3 c5_2 c5_1 c5_0 c6_11 c6_10 c6_9 c6_8 c6_7 c6_6 c6_5 c6_4 c6_3 c6_2 c6_1 c6_0 tq59 tq58 tq57 tq56 tq55 tq54 tq53 tq52 tq51 tq50 tq49 tq48 tq47 tq46 tq45 tq44 tq43 tq42 tq41 tq40 tq39 tq38 tq37 tq36 tq35 tq34 tq33 tq32 tq31 tq30 tq29 tq28 tq27 tq26 tq25 tq24 tq23 tq22 tq21 tq20 tq19 tq18 tq17 tq16 tq15 tq14 tq13 tq12 tq11 tq10 tq9 tq8 tq7 tq6 tq5 tq4 tq3 tq2 tq1 tq0] cosim_seq
@@ -132,16 +135,22 @@ xdut inp1 inn1 inp2 inn2 inp3 inn3 inp4 inn4 inp5 inn5 inp6 inn6
 + outp1 outn1 rdy1 outp2 outn2 rdy2 outp3 outn3 rdy3 outp4 outn4 rdy4 outp5 outn5 rdy5 outp6 outn6 rdy6 supply 0 bank
 xstring pd tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 supply 0 trim_string
 xloadp1 outp1 0 0 vdig vdig ncp1 sky130_fd_sc_hd__inv_1
+xloadn1 outn1 0 0 vdig vdig ncn1 sky130_fd_sc_hd__inv_1
 xloadr1 rdy1 0 0 vdig vdig ncr1 sky130_fd_sc_hd__inv_1
 xloadp2 outp2 0 0 vdig vdig ncp2 sky130_fd_sc_hd__inv_1
+xloadn2 outn2 0 0 vdig vdig ncn2 sky130_fd_sc_hd__inv_1
 xloadr2 rdy2 0 0 vdig vdig ncr2 sky130_fd_sc_hd__inv_1
 xloadp3 outp3 0 0 vdig vdig ncp3 sky130_fd_sc_hd__inv_1
+xloadn3 outn3 0 0 vdig vdig ncn3 sky130_fd_sc_hd__inv_1
 xloadr3 rdy3 0 0 vdig vdig ncr3 sky130_fd_sc_hd__inv_1
 xloadp4 outp4 0 0 vdig vdig ncp4 sky130_fd_sc_hd__inv_1
+xloadn4 outn4 0 0 vdig vdig ncn4 sky130_fd_sc_hd__inv_1
 xloadr4 rdy4 0 0 vdig vdig ncr4 sky130_fd_sc_hd__inv_1
 xloadp5 outp5 0 0 vdig vdig ncp5 sky130_fd_sc_hd__inv_1
+xloadn5 outn5 0 0 vdig vdig ncn5 sky130_fd_sc_hd__inv_1
 xloadr5 rdy5 0 0 vdig vdig ncr5 sky130_fd_sc_hd__inv_1
 xloadp6 outp6 0 0 vdig vdig ncp6 sky130_fd_sc_hd__inv_1
+xloadn6 outn6 0 0 vdig vdig ncn6 sky130_fd_sc_hd__inv_1
 xloadr6 rdy6 0 0 vdig vdig ncr6 sky130_fd_sc_hd__inv_1
 
 .control

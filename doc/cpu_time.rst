@@ -1,0 +1,43 @@
+CPU time of the benches
+=======================
+
+Every ngspice run is single-threaded, so its CPU time is close to its wall time. The figures below
+are the wall times of single runs started with ``signoff sim signoff/caitrimsar.toml BENCH --corner C``
+on the 8-core development machine, with up to eight runs sharing it. The sign-off run starts every
+run of every row at once, one core each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in ``signoff run``
+     - CPU minutes a run
+     - CPU minutes in all
+   * - convert
+     - 4 (tt at 40 and 60 MS/s, ss_cold, ff_hot)
+     - 35 to 37 (tt 37.2, tt at 60 MS/s 35.6, ss_cold 35.0, ff_hot 35.5)
+     - 143
+   * - residual
+     - 12 (3 corners, 4 mismatch samples)
+     - 5.5 (tt, four samples took 22 CPU minutes)
+     - 66
+   * - trim
+     - 3
+     - 13.4 (tt)
+     - 40
+   * - delay
+     - 6 (3 corners, -40 C and 125 C)
+     - about 0.3
+     - 2
+   * - total
+     -
+     -
+     - about 250
+
+The total sits near the budget of 240 CPU minutes. On 8 cores the sign-off run takes about as long
+as its longest run, a convert run of about 37 minutes. A machine with 2 cores would need about two
+hours, which is past what CI allows, so the convert bench is the first place to save time: the ready
+chain alone is 639 of the converter's 1,500 devices.
+
+The sampler switch sweep (``make sampler-check``) is not part of CI and took 82 CPU seconds at
+ss_cold.

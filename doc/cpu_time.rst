@@ -34,8 +34,10 @@ run of every row at once, one core each.
      -
      - about 250
 
-The total sits near the budget of 240 CPU minutes. On 8 cores the sign-off run takes about as long
-as its longest run, a convert run of about 37 minutes. A machine with 2 cores would need about two
+A whole ``.ci/run`` in a clean clone on the 8-core machine took 43 minutes of wall time and 295 CPU
+minutes (the shell's user time, which includes the build and the tests), with the convert runs at
+about 42 minutes each once every core was busy. That is over the budget of 240 CPU minutes and the
+30 minutes that CI aims at, and it is listed as open. A machine with 2 cores would need about two
 hours, which is past what CI allows, so the convert bench is the first place to save time: the ready
 chain alone is 639 of the converter's 1,500 devices.
 

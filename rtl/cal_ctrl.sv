@@ -49,6 +49,8 @@ module cal_ctrl (
   logic [5:0][4:0] work_fine;
   logic [59:0]     kept;
   logic            start_seen;
+  logic            pd_seen;
+  logic            stop;
 
   logic [2:0]      vote_target;
   logic [4:0]      trial_bit;
@@ -67,9 +69,10 @@ module cal_ctrl (
   assign vote_target = (majority == 3'd0) ? 3'd1 : majority;
   assign trial_bit = 5'd1 << bit_index;
   assign next_bit = (bit_index == 3'd0) ? 5'd0 : (5'd1 << (bit_index - 3'd1));
-  assign launch = (state == IDLE) && start && !start_seen && !pd && rst_n;
+  assign stop = pd || pd_seen || !rst_n;
+  assign launch = (state == IDLE) && start && !start_seen && !stop;
   assign step_complete = ({1'b0, votes} + 4'd1) >= {1'b0, vote_target};
-  assign decision = (state == DECIDE) && done && step_complete && !pd && rst_n;
+  assign decision = (state == DECIDE) && done && step_complete && !stop;
   assign commit = decision && fine_phase && (bit_index == 3'd0);
 
   // A trial bit stays when the vote says the trip point is still too low.
@@ -106,6 +109,15 @@ module cal_ctrl (
     else if (commit) kept <= final_trim;
   end
 
+  // pd caught asynchronously
+  // A pd pulse that rises and falls between two clock edges still pulls every well to vdd,
+  // so it must abort the search like a long one. The flop holds it until the next edge.
+  always_ff @(posedge clk or negedge por_n or posedge pd) begin
+    if (!por_n) pd_seen <= 1'b0;
+    else if (pd) pd_seen <= 1'b1;
+    else pd_seen <= 1'b0;
+  end
+
   // Search
   always_ff @(posedge clk or negedge por_n) begin
     if (!por_n) begin
@@ -124,7 +136,7 @@ module cal_ctrl (
     end else begin
       if (!start) start_seen <= 1'b0;
 
-      if (!rst_n || pd) begin
+      if (stop) begin
         state <= IDLE;
         running <= 1'b0;
         if (!rst_n) fail <= 1'b0;

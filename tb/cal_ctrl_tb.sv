@@ -212,6 +212,18 @@ module cal_ctrl_tb;
     repeat (3) @(negedge clk);
     check(!busy && trim == codes_a, "no calibration after pd release without a request");
 
+    // A pd pulse between two rising edges aborts the search too
+    request();
+    repeat (9) @(negedge clk);
+    check(busy && cal, "coarse search running before the short pd");
+    #2 pd = 1'b1;
+    #3 pd = 1'b0;
+    check(!clk, "short pd falls before the next rising edge");
+    @(negedge clk);
+    check(!busy && !cal && !fail && trim == codes_a, "short pd in the search keeps the codes");
+    repeat (3) @(negedge clk);
+    check(!busy && trim == codes_a, "no calibration after the short pd without a request");
+
     // Reset in the fine search keeps the last complete codes
     request();
     repeat (18) @(negedge clk);

@@ -74,10 +74,13 @@ sampler-check: build/xschem/sampler.spice build/xschem/ready_chain.spice
 	$(PYTHON) benches/sampler_ron_plot.py build/sampler_ron/sampler_ron.dat doc/plots/sampler_ron.png
 
 # checks
+# Every configuration in signoff/ is run, and a failed one fails the check after the rest have run.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 check: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) logic-test
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

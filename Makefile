@@ -81,3 +81,17 @@ check: all
 
 clean:
 	rm -rf build
+
+# layout
+# Magic draws the slice and the bank from layout/bank.tcl and writes GDS only.
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT := build/layout/slice.gds build/layout/bank.gds
+
+.PHONY: layout
+layout: $(LAYOUT)
+
+$(LAYOUT) &: layout/bank.tcl
+	mkdir -p build/layout
+	LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/bank.tcl > build/layout/magic.log 2>&1 < /dev/null
+	grep -a '^slice .* tracks$$' build/layout/magic.log
+	test -s build/layout/bank.gds && test -s build/layout/slice.gds

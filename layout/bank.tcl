@@ -164,6 +164,8 @@ proc device_cell {type w l} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
+    lassign [list [expr {min($x1, $x2)}] [expr {max($x1, $x2)}]] x1 x2
+    lassign [list [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]] y1 y2
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
@@ -177,6 +179,7 @@ proc extents {slot} {
     }
     set pad [expr {$l / 2 + 0.765}]
     set diff [expr {$l / 2 + 0.305}]
+    if {$well eq "tail"} { return [list $pad $pad] }
     return [expr {$flip ? [list $diff $pad] : [list $pad $diff]}]
 }
 
@@ -189,6 +192,9 @@ foreach slot $slots {
     set cursor [expr {$x + $right + $slot_gap}]
 }
 set row_end $cursor
+foreach slot $slots x $centers {
+    if {[lindex $slot 1] eq "pfet" && [lindex $slot 8] eq "tail"} { set axis $x }
+}
 
 # terminal columns: {x row net}
 proc columns {slot x} {
@@ -239,20 +245,50 @@ foreach net $shared_nets {
     dict lappend spans $net [dict get $bus_x $net]
 }
 
-# track assignment, left edge first, with vdd on top and vss at the bottom so that a stacked
-# inverter's two source stubs never cross
+# track assignment
+# The two comparator sides see the same neighbours. A pair that crosses the axis gets two
+# adjacent tracks of one span between vdd shields, a pair that stays on its own side shares one
+# track, and the rest are packed left edge first below them with vss at the bottom, so that a
+# stacked inverter's two source stubs never cross.
+set crossing_pairs {{gainp gainn} {outp outn} {firstp firstn} {inp inn}}
+set side_pairs {{stackp stackn} {finep8 finen8} {finep4 finen4} {finep2 finen2} {finep1 finen1}
+                {unitp8 unitn8} {unitp4 unitn4} {unitp2 unitn2}}
+# A crossing pair swaps its two tracks at the axis, so that each side's stubs land on the
+# upper track and both nets lie beside the same neighbours for the same length.
 set track_of [dict create vdd 0]
-set track_end [list 1e9]
+set twisted {}
+set shield_tracks {}
+set next 1
+foreach pair $crossing_pairs {
+    lassign $pair first second
+    set both [concat [dict get $spans $first] [dict get $spans $second]]
+    dict set spans $first $both
+    dict set spans $second $both
+    dict set track_of $first $next
+    dict set track_of $second [expr {$next + 1}]
+    dict set twisted $first [list $next [expr {$next + 1}] jump]
+    dict set twisted $second [list [expr {$next + 1}] $next jog]
+    incr next 3
+    lappend shield_tracks [expr {$next - 1}]
+}
+foreach pair $side_pairs {
+    foreach net $pair { dict set track_of $net $next }
+    incr next
+}
+lappend shield_tracks $next
+incr next
+
+set track_end {}
 set order {}
 dict for {net xs} $spans {
-    if {$net in {vdd vss}} { continue }
+    if {[dict exists $track_of $net] || $net eq "vss"} { continue }
     if {[llength $xs] < 2} { continue }
     lappend order [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $net]
 }
 foreach item [lsort -real -index 0 $order] {
     lassign $item low high net
     set chosen -1
-    for {set t 1} {$t < [llength $track_end]} {incr t} {
+    for {set t 0} {$t < [llength $track_end]} {incr t} {
         if {[lindex $track_end $t] + 0.8 < $low} { set chosen $t; break }
     }
     if {$chosen < 0} {
@@ -261,9 +297,9 @@ foreach item [lsort -real -index 0 $order] {
     } else {
         lset track_end $chosen $high
     }
-    dict set track_of $net $chosen
+    dict set track_of $net [expr {$next + $chosen}]
 }
-set track_count [expr {[llength $track_end] + 1}]
+set track_count [expr {$next + [llength $track_end] + 1}]
 dict set track_of vss [expr {$track_count - 1}]
 
 # rows
@@ -272,10 +308,15 @@ set max_p 6.0
 set y_n 0.0
 set channel_low [expr {$y_n + 0.9}]
 set y_p [expr {$channel_low + 0.3 + ($track_count - 1) * $track_pitch + 0.3 + 0.9}]
-proc track_y {net} {
-    return [expr {$::y_p - 1.2 - [dict get $::track_of $net] * $::track_pitch}]
+proc track_y {net {x -1e9}} {
+    set t [dict get $::track_of $net]
+    if {[dict exists $::twisted $net]} {
+        lassign [dict get $::twisted $net] left right
+        set t [expr {$x < $::axis ? $left : $right}]
+    }
+    return [expr {$::y_p - 1.2 - $t * $::track_pitch}]
 }
-set cap_y [expr {$y_p + 8.0}]
+set cap_y [expr {$y_p + 6.0}]
 set slice_bottom [expr {$y_n - $max_n - 1.2}]
 set slice_top [expr {max($y_p + $max_p + 0.5, $cap_y + 6.93) + 1.2}]
 set slice_height [expr {$slice_top - $slice_bottom}]
@@ -283,7 +324,7 @@ set slice_height [expr {$slice_top - $slice_bottom}]
 # drawing helpers
 proc stub {x row net yfrom} {
     if {![dict exists $::track_of $net]} { return }
-    set yt [track_y $net]
+    set yt [track_y $net $x]
     if {$row eq "p"} {
         rect metal1 [expr {$x - 0.13}] [expr {$yt - 0.16}] [expr {$x + 0.13}] $yfrom
     } else {
@@ -342,6 +383,14 @@ proc draw_tap {row net x} {
     rect viali [expr {$x - 0.085}] [expr {$y1 + 0.12}] [expr {$x + 0.085}] [expr {$y2 - 0.12}]
     rect metal1 [expr {$x - 0.13}] [expr {$y1 + 0.06}] [expr {$x + 0.13}] [expr {$y2 - 0.06}]
     stub $x $row $net $yfrom
+    if {$row eq "p" && $net eq "vdd"} {
+        set deepest [expr {$::y_p - 1.2 - [lindex $::shield_tracks end] * $::track_pitch}]
+        rect metal1 [expr {$x - 0.13}] [expr {$deepest - 0.16}] [expr {$x + 0.13}] $yfrom
+        foreach t $::shield_tracks {
+            set y [expr {$::y_p - 1.2 - $t * $::track_pitch}]
+            rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        }
+    }
 }
 
 proc label_net {name layer x y} {
@@ -435,10 +484,37 @@ foreach part [list $left_main $right_main] {
 # tracks
 dict for {net xs} $spans {
     if {![dict exists $track_of $net]} { continue }
-    set yt [track_y $net]
     set low [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
     set high [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
-    rect metal2 $low [expr {$yt - 0.16}] $high [expr {$yt + 0.16}]
+    if {![dict exists $twisted $net]} {
+        set yt [track_y $net]
+        rect metal2 $low [expr {$yt - 0.16}] $high [expr {$yt + 0.16}]
+        continue
+    }
+
+    # crossing at the axis: one net jumps in metal3, its partner jogs in metal2
+    set y_left [track_y $net [expr {$axis - 1}]]
+    set y_right [track_y $net [expr {$axis + 1}]]
+    if {[lindex [dict get $twisted $net] 2] eq "jump"} {
+        set xa [expr {$axis - 0.7}]
+        set xb [expr {$axis + 0.7}]
+        rect metal2 $low [expr {$y_left - 0.16}] [expr {$xa + 0.2}] [expr {$y_left + 0.16}]
+        rect metal2 [expr {$xb - 0.2}] [expr {$y_right - 0.16}] $high [expr {$y_right + 0.16}]
+        rect metal3 [expr {$xa - 0.2}] [expr {$y_left - 0.2}] [expr {$xb + 0.2}] [expr {$y_left + 0.2}]
+        rect metal3 [expr {$xb - 0.2}] [expr {$y_right - 0.2}] [expr {$xb + 0.2}] [expr {$y_left + 0.2}]
+        rect via2 [expr {$xa - 0.14}] [expr {$y_left - 0.14}] [expr {$xa + 0.14}] [expr {$y_left + 0.14}]
+        rect via2 [expr {$xb - 0.14}] [expr {$y_right - 0.14}] [expr {$xb + 0.14}] [expr {$y_right + 0.14}]
+    } else {
+        rect metal2 $low [expr {$y_left - 0.16}] [expr {$axis + 0.16}] [expr {$y_left + 0.16}]
+        rect metal2 [expr {$axis - 0.16}] [expr {$y_right - 0.16}] $high [expr {$y_right + 0.16}]
+        rect metal2 [expr {$axis - 0.16}] [expr {min($y_left, $y_right)}] [expr {$axis + 0.16}] [expr {max($y_left, $y_right)}]
+    }
+}
+
+# vdd shields, tied by every vdd tap of the pfet row
+foreach t $shield_tracks {
+    set y [expr {$y_p - 1.2 - $t * $track_pitch}]
+    rect metal2 0 [expr {$y - 0.16}] $row_end [expr {$y + 0.16}]
 }
 
 # well capacitors: bottom plate to vdd, top plate to its well
@@ -473,7 +549,8 @@ foreach net $shared_nets {
 set slice_ports {inp inn fire outp outn rdy}
 for {set i 0} {$i < 10} {incr i} { lappend slice_ports trim$i }
 foreach net $slice_ports {
-    label_net $net metal2 [expr {[tcl::mathfunc::min {*}[dict get $spans $net]] + 0.05}] [track_y $net]
+    set x [expr {[tcl::mathfunc::min {*}[dict get $spans $net]] + 0.05}]
+    label_net $net metal2 $x [track_y $net $x]
 }
 foreach net $shared_nets {
     label_net $net metal3 [dict get $bus_x $net] [expr {$slice_bottom + 0.5}]
@@ -489,7 +566,7 @@ for {set k 1} {$k <= $slice_count} {incr k} {
     for {set i 0} {$i < 10} {incr i} { dict set names trim$i trim[expr {10 * ($k - 1) + $i}] }
     dict for {net name} $names {
         set x [expr {[tcl::mathfunc::min {*}[dict get $spans $net]] + 0.05}]
-        set y [expr {$y0 + [track_y $net]}]
+        set y [expr {$y0 + [track_y $net $x]}]
         rect metal2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
         label_net $name metal2 $x $y
     }

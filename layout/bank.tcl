@@ -87,13 +87,16 @@ proc half {side flip} {
     set gain gain$side
     set other [expr {$side eq "p" ? "n" : "p"}]
     set sign [expr {$side eq "p" ? "trim9b" : "trim9"}]
-    set legs {}
+    set signs {}
+    set magnitudes {}
+    foreach weight {1 2 4 8} bit {5 6 7 8} {
+        for {set k 0} {$k < $weight} {incr k} {
+            lappend signs [list p pfet $::leg_w 0.15 unit$side$weight $sign fine$side$weight $flip main]
+        }
+    }
     foreach weight {8 4 2 1} bit {8 7 6 5} {
         for {set k 0} {$k < $weight} {incr k} {
-            lappend legs [list p pfet $::leg_w 0.15 unit$side$weight $sign fine$side$weight $flip main]
-        }
-        for {set k 0} {$k < $weight} {incr k} {
-            lappend legs [list p pfet $::leg_w 0.15 fine$side$weight trim${bit}b $gain $flip main]
+            lappend magnitudes [list p pfet $::leg_w 0.15 fine$side$weight trim${bit}b $gain $flip main]
         }
     }
     set core [list \
@@ -109,7 +112,8 @@ proc half {side flip} {
         [list n nfet 5 0.15 $gain first$side vss $flip main] \
         [list n nfet 0.42 0.15 first$side fireb vss $flip main] \
         [list n tap 0 0 vss vss vss 0 main]]
-    set all [concat [lrange $legs 0 14] [list [list p tap 0 0 vdd vdd vdd 0 main]] [lrange $legs 15 end] $core]
+    # sign devices outside, so that the gain node spans only the magnitude switches
+    set all [concat $signs [list [list p tap 0 0 vdd vdd vdd 0 main]] $magnitudes $core]
     if {$side eq "n"} { set all [lreverse $all] }
     foreach slot $all { lappend ::slots $slot }
 }
@@ -122,9 +126,24 @@ fet p pfet $input_w $input_l firstp inp tail 0 A
 gap 1.6
 tap p welln B
 fet p pfet $input_w $input_l firstn inn tail 0 B
+
+# ready NOR, its driver and the fire inverter in the nfet row under the middle island
+tap n vss
+fet n nfet 0.42 0.15 rdyb outp vss
+fet n nfet 0.84 0.15 rdy rdyb vss
+gap 0.6
 tap n vdd tail
+fet n pfet 0.84 0.15 stackr outp vdd 0 tail
+fet n pfet 1.68 0.15 rdy rdyb vdd 0 tail
 fet n pfet 4 0.15 tail fireb vdd 0 tail
+fet n pfet 1.68 0.15 fireb fire vdd 1 tail
+fet n pfet 0.84 0.15 rdyb outn stackr 1 tail
 tap n vdd tail
+gap 0.6
+fet n nfet 0.84 0.15 fireb fire vss 1
+fet n nfet 0.42 0.15 rdyb outn vss 1
+tap n vss
+
 fet p pfet $input_w $input_l firstn inn tail 1 B
 tap p welln B
 gap 1.6
@@ -134,15 +153,6 @@ tap p wellp A
 gap 1.6
 half n 1
 
-# fire inverter and ready NOR with its driver
-tap p vdd
-tap n vss
-inverter fire fireb 1.68 0.84 0.15
-fet p pfet 0.84 0.15 stackr outp vdd
-fet p pfet 0.84 0.15 rdyb outn stackr
-fet n nfet 0.42 0.15 rdyb outp vss
-fet n nfet 0.42 0.15 rdyb outn vss
-inverter rdyb rdy 1.68 0.84 0.15
 tap p vdd
 tap n vss
 
@@ -179,7 +189,7 @@ proc extents {slot} {
     }
     set pad [expr {$l / 2 + 0.765}]
     set diff [expr {$l / 2 + 0.305}]
-    if {$well eq "tail"} { return [list $pad $pad] }
+    if {$d eq "tail"} { return [list $pad $pad] }
     return [expr {$flip ? [list $diff $pad] : [list $pad $diff]}]
 }
 
@@ -193,7 +203,7 @@ foreach slot $slots {
 }
 set row_end $cursor
 foreach slot $slots x $centers {
-    if {[lindex $slot 1] eq "pfet" && [lindex $slot 8] eq "tail"} { set axis $x }
+    if {[lindex $slot 1] eq "pfet" && [lindex $slot 4] eq "tail"} { set axis $x }
 }
 
 # terminal columns: {x row net}
@@ -246,36 +256,57 @@ foreach net $shared_nets {
 }
 
 # track assignment
-# The two comparator sides see the same neighbours. A pair that crosses the axis gets two
-# adjacent tracks of one span between vdd shields, a pair that stays on its own side shares one
-# track, and the rest are packed left edge first below them with vss at the bottom, so that a
+# The two comparator sides see the same neighbours. A pair that crosses the axis gets two tracks
+# of one span with a shield between them and outside them, and swaps tracks at the axis, so that
+# each side's stubs land on the nearer track. A pair that stays on its own side shares one track.
+# Pairs with mostly pfet terminals sit at the top among vdd shields, those with mostly nfet
+# terminals at the bottom among vss shields, each with an empty track on either side, and the
+# rest are packed left edge first between them, with vdd on top and vss at the bottom so that a
 # stacked inverter's two source stubs never cross.
-set crossing_pairs {{gainp gainn} {outp outn} {firstp firstn} {inp inn}}
+set top_pairs {{gainp gainn} {inp inn}}
+set bottom_pairs {{firstp firstn} {outp outn}}
 set side_pairs {{stackp stackn} {finep8 finen8} {finep4 finen4} {finep2 finen2} {finep1 finen1}
                 {unitp8 unitn8} {unitp4 unitn4} {unitp2 unitn2}}
-# A crossing pair swaps its two tracks at the axis, so that each side's stubs land on the
-# upper track and both nets lie beside the same neighbours for the same length.
+set top_singles {tail fire}
+set bottom_singles {fireb}
 set track_of [dict create vdd 0]
 set twisted {}
-set shield_tracks {}
+set shields {}
 set next 1
-foreach pair $crossing_pairs {
-    lassign $pair first second
-    set both [concat [dict get $spans $first] [dict get $spans $second]]
-    dict set spans $first $both
-    dict set spans $second $both
-    dict set track_of $first $next
-    dict set track_of $second [expr {$next + 1}]
-    dict set twisted $first [list $next [expr {$next + 1}] jump]
-    dict set twisted $second [list [expr {$next + 1}] $next jog]
-    incr next 3
-    lappend shield_tracks [expr {$next - 1}]
+
+proc spaced {net} {
+    dict set ::track_of $net [expr {$::next + 1}]
+    incr ::next 2
 }
+proc shield {supply kind} {
+    lappend ::shields [list [expr {$::next + 1}] $supply $kind]
+    incr ::next 2
+}
+proc twist {pair supply} {
+    lassign $pair first second
+    set both [concat [dict get $::spans $first] [dict get $::spans $second]]
+    dict set ::spans $first $both
+    dict set ::spans $second $both
+    spaced $first
+    shield $supply split
+    spaced $second
+    set upper [dict get $::track_of $first]
+    set lower [dict get $::track_of $second]
+    dict set ::twisted $first [list $upper $lower jump]
+    dict set ::twisted $second [list $lower $upper jog]
+}
+
+foreach pair $top_pairs {
+    twist $pair vdd
+    shield vdd whole
+}
+foreach net $top_singles { spaced $net }
+incr next
 foreach pair $side_pairs {
     foreach net $pair { dict set track_of $net $next }
     incr next
 }
-lappend shield_tracks $next
+lappend shields [list $next vdd whole]
 incr next
 
 set track_end {}
@@ -283,6 +314,7 @@ set order {}
 dict for {net xs} $spans {
     if {[dict exists $track_of $net] || $net eq "vss"} { continue }
     if {[llength $xs] < 2} { continue }
+    if {$net in [concat {*}$bottom_pairs $bottom_singles]} { continue }
     lappend order [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $net]
 }
 foreach item [lsort -real -index 0 $order] {
@@ -299,8 +331,17 @@ foreach item [lsort -real -index 0 $order] {
     }
     dict set track_of $net [expr {$next + $chosen}]
 }
-set track_count [expr {$next + [llength $track_end] + 1}]
-dict set track_of vss [expr {$track_count - 1}]
+incr next [expr {[llength $track_end] - 1}]
+
+shield vss whole
+foreach net $bottom_singles { spaced $net }
+foreach pair $bottom_pairs {
+    shield vss whole
+    twist $pair vss
+}
+incr next 2
+dict set track_of vss $next
+set track_count [expr {$next + 1}]
 
 # rows
 set max_n 5.0
@@ -383,13 +424,18 @@ proc draw_tap {row net x} {
     rect viali [expr {$x - 0.085}] [expr {$y1 + 0.12}] [expr {$x + 0.085}] [expr {$y2 - 0.12}]
     rect metal1 [expr {$x - 0.13}] [expr {$y1 + 0.06}] [expr {$x + 0.13}] [expr {$y2 - 0.06}]
     stub $x $row $net $yfrom
-    if {$row eq "p" && $net eq "vdd"} {
-        set deepest [expr {$::y_p - 1.2 - [lindex $::shield_tracks end] * $::track_pitch}]
-        rect metal1 [expr {$x - 0.13}] [expr {$deepest - 0.16}] [expr {$x + 0.13}] $yfrom
-        foreach t $::shield_tracks {
-            set y [expr {$::y_p - 1.2 - $t * $::track_pitch}]
-            rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    set supply [expr {$row eq "p" ? "vdd" : "vss"}]
+    if {$net ne $supply} { return }
+    foreach shield $::shields {
+        lassign $shield t shield_supply
+        if {$shield_supply ne $supply} { continue }
+        set y [expr {$::y_p - 1.2 - $t * $::track_pitch}]
+        if {$row eq "p"} {
+            rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] $yfrom
+        } else {
+            rect metal1 [expr {$x - 0.13}] $yfrom [expr {$x + 0.13}] [expr {$y + 0.16}]
         }
+        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     }
 }
 
@@ -511,10 +557,16 @@ dict for {net xs} $spans {
     }
 }
 
-# vdd shields, tied by every vdd tap of the pfet row
-foreach t $shield_tracks {
+# shields, tied by the taps of their own row; the one between a pair's tracks opens at the axis
+foreach shield $shields {
+    lassign $shield t supply kind
     set y [expr {$y_p - 1.2 - $t * $track_pitch}]
-    rect metal2 0 [expr {$y - 0.16}] $row_end [expr {$y + 0.16}]
+    if {$kind eq "whole"} {
+        rect metal2 0 [expr {$y - 0.16}] $row_end [expr {$y + 0.16}]
+    } else {
+        rect metal2 0 [expr {$y - 0.16}] [expr {$axis - 1.2}] [expr {$y + 0.16}]
+        rect metal2 [expr {$axis + 1.2}] [expr {$y - 0.16}] $row_end [expr {$y + 0.16}]
+    }
 }
 
 # well capacitors: bottom plate to vdd, top plate to its well

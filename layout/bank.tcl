@@ -1,13 +1,15 @@
 # Comparator slice and six-slice bank, drawn with the kit's device generators.
 # Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/bank.tcl
-# pfets sit in a row above a channel of metal2 tracks, nfets in a row below it, and every device
-# has an x range of its own, so each terminal drops a metal1 stub straight onto its net's track.
+# Every device has an x range of its own in one band. pfets hang from the band's top edge and
+# nfets stand on its bottom edge, so each pfet terminal rises on metal1 into a channel of metal2
+# tracks above the band and each nfet terminal drops into one below. A net with terminals on both
+# sides joins its two tracks with one metal3 connector across the band.
 
 set out_dir [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out_dir
 snap internal
 
-# The kit's search path holds cells of other names' owners, so ours are made in memory first.
+# The kit's search path holds cells of the same names, so ours are made in memory first.
 foreach cell {scratch slice bank} { cellname create $cell }
 
 # sizes, as in slice.sch
@@ -23,12 +25,13 @@ set input_l 0.3
 # drawing pitches in um
 set track_pitch 0.6
 set slot_gap 0.3
+set band_height 8.2
 set slice_count 6
 set shared_nets {vdd vss pd tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15}
 
 # slot list
-# A slot is {row kind width length drain gate source flip well}; row p is above the channel,
-# row n below, and row pn stacks an inverter's two devices on one x range.
+# A slot is {row kind width length drain gate source flip well}, with row p for a device
+# whose terminals go up and n for one whose terminals go down.
 set slots {}
 proc fet {row type w l d g s {flip 0} {well main}} {
     lappend ::slots [list $row $type $w $l $d $g $s $flip $well]
@@ -39,11 +42,8 @@ proc tap {row net {well main}} {
 proc gap {width} {
     lappend ::slots [list - gap $width 0 - - - 0 -]
 }
-proc inverter {in out wp wn l} {
-    lappend ::slots [list pn inv $wp $l $out $in "vdd vss" 0 main [list $wp $wn]]
-}
 
-# coarse tap select tree
+# coarse tap select tree, under the well capacitors
 tap p vdd
 for {set i 0} {$i < 8} {incr i} {
     set left [expr {$i == 0 ? "vdd" : "tap[expr {2 * $i}]"}]
@@ -70,16 +70,19 @@ fet p pfet $tie_w 0.15 wellp pdb vdd
 fet p pfet $tie_w 0.15 welln trim4 vdd
 fet p pfet $tie_w 0.15 welln pdb vdd
 tap p vdd
-tap n vss
 
-# trim decode and pd inverters, under the well capacitors
-set decode_start [llength $slots]
-for {set i 0} {$i < 10} {incr i} {
-    inverter trim$i trim${i}b $decode_w_p $decode_w_n $decode_l
-    if {$i % 3 == 2} { tap p vdd; tap n vss }
+# trim decode and pd inverters, pfets in one well, then nfets
+set decode {trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 pd}
+foreach in $decode {
+    fet p pfet $decode_w_p $decode_l ${in}b $in vdd
+    if {$in in {trim4 trim9}} { tap p vdd }
 }
-inverter pd pdb $decode_w_p $decode_w_n $decode_l
 tap p vdd
+tap n vss
+foreach in $decode {
+    fet n nfet $decode_w_n $decode_l ${in}b $in vss
+    if {$in in {trim4 trim9}} { tap n vss }
+}
 tap n vss
 
 # comparator core, mirrored about the input pair
@@ -89,7 +92,7 @@ proc half {side flip} {
     set sign [expr {$side eq "p" ? "trim9b" : "trim9"}]
     set signs {}
     set magnitudes {}
-    foreach weight {1 2 4 8} bit {5 6 7 8} {
+    foreach weight {1 2 4 8} {
         for {set k 0} {$k < $weight} {incr k} {
             lappend signs [list p pfet $::leg_w 0.15 unit$side$weight $sign fine$side$weight $flip main]
         }
@@ -101,49 +104,33 @@ proc half {side flip} {
     }
     set core [list \
         [list p tap 0 0 vdd vdd vdd 0 main] \
-        [list n tap 0 0 vss vss vss 0 main] \
         [list p pfet 0.84 0.15 $gain fire vdd $flip main] \
         [list p pfet 4 0.15 stack$side gain$other vdd $flip main] \
         [list p pfet 4 0.15 out$side out$other stack$side $flip main] \
-        [list n nfet 0.42 0.15 out$side gain$other vss $flip main] \
-        [list n nfet 0.42 0.15 out$side out$other vss $flip main] \
         [list p tap 0 0 vdd vdd vdd 0 main] \
         [list n tap 0 0 vss vss vss 0 main] \
+        [list n nfet 0.42 0.15 out$side gain$other vss $flip main] \
+        [list n nfet 0.42 0.15 out$side out$other vss $flip main] \
         [list n nfet 5 0.15 $gain first$side vss $flip main] \
         [list n nfet 0.42 0.15 first$side fireb vss $flip main] \
         [list n tap 0 0 vss vss vss 0 main]]
+
     # sign devices outside, so that the gain node spans only the magnitude switches
-    set all [concat $signs [list [list p tap 0 0 vdd vdd vdd 0 main]] $magnitudes $core]
+    set tap [list p tap 0 0 vdd vdd vdd 0 main]
+    set all [concat [list $tap] $signs [list $tap] $magnitudes $core]
     if {$side eq "n"} { set all [lreverse $all] }
     foreach slot $all { lappend ::slots $slot }
 }
 half p 0
+
+# input pair A B B A, dummies outside
 gap 1.6
-# input pair A B B A, dummies outside, tail under the middle island
 tap p wellp A
 fet p pfet $input_w $input_l wellp wellp wellp 0 A
 fet p pfet $input_w $input_l firstp inp tail 0 A
 gap 1.6
 tap p welln B
 fet p pfet $input_w $input_l firstn inn tail 0 B
-
-# ready NOR, its driver and the fire inverter in the nfet row under the middle island
-tap n vss
-fet n nfet 0.42 0.15 rdyb outp vss
-fet n nfet 0.84 0.15 rdy rdyb vss
-gap 0.6
-tap n vdd tail
-fet n pfet 0.84 0.15 stackr outp vdd 0 tail
-fet n pfet 1.68 0.15 rdy rdyb vdd 0 tail
-fet n pfet 4 0.15 tail fireb vdd 0 tail
-fet n pfet 1.68 0.15 fireb fire vdd 1 tail
-fet n pfet 0.84 0.15 rdyb outn stackr 1 tail
-tap n vdd tail
-gap 0.6
-fet n nfet 0.84 0.15 fireb fire vss 1
-fet n nfet 0.42 0.15 rdyb outn vss 1
-tap n vss
-
 fet p pfet $input_w $input_l firstn inn tail 1 B
 tap p welln B
 gap 1.6
@@ -151,10 +138,31 @@ fet p pfet $input_w $input_l firstp inp tail 1 A
 fet p pfet $input_w $input_l wellp wellp wellp 1 A
 tap p wellp A
 gap 1.6
-half n 1
 
-tap p vdd
-tap n vss
+# Under the islands, standing on the band's bottom edge with their terminals going down: the
+# tail switch on the axis in a vdd well of its own, the fire inverter and the ready NOR with
+# its driver mirrored about it. The islands' wells end 1.5 um above that well.
+set under {}
+proc under_fet {type w l d g s {flip 0}} {
+    lappend ::under [list n $type $w $l $d $g $s $flip [expr {$type eq "pfet" ? "under" : "main"}]]
+}
+under_fet nfet 0.84 0.15 fireb fire vss
+under_fet nfet 0.42 0.15 rdyb outp vss
+lappend under [list n tap 0 0 vss vss vss 0 main]
+lappend under [list - gap 0.8 0 - - - 0 -]
+lappend under [list n tap 0 0 vdd vdd vdd 0 under]
+under_fet pfet 1.68 0.15 fireb fire vdd
+under_fet pfet 0.84 0.15 stackr outp vdd
+under_fet pfet 4 0.15 tail fireb vdd
+under_fet pfet 0.84 0.15 rdyb outn stackr 1
+under_fet pfet 1.68 0.15 rdy rdyb vdd 1
+lappend under [list n tap 0 0 vdd vdd vdd 0 under]
+lappend under [list - gap 0.8 0 - - - 0 -]
+lappend under [list n tap 0 0 vss vss vss 0 main]
+under_fet nfet 0.42 0.15 rdyb outn vss 1
+under_fet nfet 0.84 0.15 rdy rdyb vss 1
+
+half n 1
 
 # device cells, one generator call for each size
 proc device_cell {type w l} {
@@ -181,6 +189,7 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # x placement
+# A pfet and an nfet next to each other get extra room for the n-well edge.
 proc extents {slot} {
     lassign $slot row kind w l d g s flip well
     switch $kind {
@@ -189,21 +198,45 @@ proc extents {slot} {
     }
     set pad [expr {$l / 2 + 0.765}]
     set diff [expr {$l / 2 + 0.305}]
-    if {$d eq "tail"} { return [list $pad $pad] }
     return [expr {$flip ? [list $diff $pad] : [list $pad $diff]}]
 }
 
 set cursor 0.0
 set centers {}
+set last_row -
 foreach slot $slots {
+    set row [lindex $slot 0]
+    if {$row ne "-" && $last_row ne "-" && $row ne $last_row} {
+        set cursor [expr {$cursor + 0.6}]
+    }
+    if {$row ne "-"} { set last_row $row }
     lassign [extents $slot] left right
     set x [expr {$cursor + $left}]
     lappend centers $x
     set cursor [expr {$x + $right + $slot_gap}]
 }
 set row_end $cursor
+
+# axis of the comparator: the middle of the B island
+set b_centers {}
 foreach slot $slots x $centers {
-    if {[lindex $slot 1] eq "pfet" && [lindex $slot 4] eq "tail"} { set axis $x }
+    if {[lindex $slot 8] eq "B"} { lappend b_centers $x }
+}
+set axis [expr {([tcl::mathfunc::min {*}$b_centers] + [tcl::mathfunc::max {*}$b_centers]) / 2}]
+set twist_x $axis
+
+set width 0.0
+foreach slot $under {
+    lassign [extents $slot] left right
+    set width [expr {$width + $left + $right + $slot_gap}]
+}
+set cursor [expr {$axis - ($width - $slot_gap) / 2}]
+set under_centers {}
+foreach slot $under {
+    lassign [extents $slot] left right
+    set x [expr {$cursor + $left}]
+    lappend under_centers $x
+    set cursor [expr {$x + $right + $slot_gap}]
 }
 
 # terminal columns: {x row net}
@@ -215,25 +248,20 @@ proc columns {slot x} {
     set xs [expr {$x - $side * ($l / 2 + 0.145)}]
     set xd [expr {$x + $side * ($l / 2 + 0.145)}]
     set xg [expr {$x - $side * ($l / 2 + 0.6)}]
-    if {$kind eq "inv"} {
-        return [list [list $xs p vdd] [list $xs n vss] [list $xd p $d] [list $xd n $d] \
-                    [list $xg p $g] [list $xg n $g]]
-    }
     return [list [list $xs $row $s] [list $xd $row $d] [list $xg $row $g]]
 }
 
 set all_columns {}
-foreach slot $slots x $centers {
+foreach slot [concat $slots $under] x [concat $centers $under_centers] {
     foreach column [columns $slot $x] { lappend all_columns $column }
 }
 
-# well capacitors over the decode inverters
-set cap_x1 [expr {[lindex $centers $decode_start] + 6.0}]
+# well capacitors over the tap select tree
+set cap_x1 8.0
 set cap_x2 [expr {$cap_x1 + 15.5}]
-set cap_links [list [list $cap_x1 wellp [expr {$cap_x1 - 3.0}]] [list $cap_x1 vdd [expr {$cap_x1 + 3.0}]] \
-                    [list $cap_x2 welln [expr {$cap_x2 - 3.0}]] [list $cap_x2 vdd [expr {$cap_x2 + 3.0}]]]
+set cap_zone [list [expr {$cap_x1 - 8.5}] [expr {$cap_x2 + 8.5}]]
 
-# buses for the nets that every slice shares, left of the rows
+# buses for the nets that every slice shares, left of the band
 set bus_x {}
 set index 0
 foreach net $shared_nets {
@@ -241,143 +269,203 @@ foreach net $shared_nets {
     incr index
 }
 
-# net spans
-set spans {}
+# net spans in each channel: u above the band, d below
+set spans [dict create u {} d {}]
 foreach column $all_columns {
     lassign $column x row net
-    dict lappend spans $net $x
+    set channel [expr {$row eq "p" ? "u" : "d"}]
+    dict with spans { dict lappend $channel $net $x }
 }
-foreach link $cap_links {
-    lassign $link cap net x
-    dict lappend spans $net $x
+proc span_add {channel net x} {
+    set list [dict get $::spans $channel]
+    dict lappend list $net $x
+    dict set ::spans $channel $list
+}
+proc span_of {channel net} {
+    set list [dict get $::spans $channel]
+    return [expr {[dict exists $list $net] ? [dict get $list $net] : {}}]
+}
+foreach {x net} [list [expr {$cap_x1 - 3.0}] wellp [expr {$cap_x1 + 6.2}] vdd \
+                      [expr {$cap_x2 - 3.0}] welln [expr {$cap_x2 + 6.2}] vdd] {
+    span_add u $net $x
 }
 foreach net $shared_nets {
-    dict lappend spans $net [dict get $bus_x $net]
+    foreach channel {u d} {
+        if {[llength [span_of $channel $net]]} { span_add $channel $net [dict get $bus_x $net] }
+    }
 }
 
-# track assignment
-# The two comparator sides see the same neighbours. A pair that crosses the axis gets two tracks
-# of one span with a shield between them and outside them, and swaps tracks at the axis, so that
-# each side's stubs land on the nearer track. A pair that stays on its own side shares one track.
-# Pairs with mostly pfet terminals sit at the top among vdd shields, those with mostly nfet
-# terminals at the bottom among vss shields, each with an empty track on either side, and the
-# rest are packed left edge first between them, with vdd on top and vss at the bottom so that a
-# stacked inverter's two source stubs never cross.
-set top_pairs {{gainp gainn} {inp inn}}
-set bottom_pairs {{firstp firstn} {outp outn}}
-set side_pairs {{stackp stackn} {finep8 finen8} {finep4 finen4} {finep2 finen2} {finep1 finen1}
-                {unitp8 unitn8} {unitp4 unitn4} {unitp2 unitn2}}
-set top_singles {tail fire}
-set bottom_singles {fireb}
-set track_of [dict create vdd 0]
-set twisted {}
+# connectors across the band
+# The pairs of the two sides cross the band at mirrored places beside the axis and the tail on
+# the axis itself, so that the tail switch feeds the four fingers at their centroid. The rest
+# stay clear of the capacitors, the axis and each other.
+set connector_x [dict create tail $axis]
+foreach pair {{gainp gainn} {firstp firstn} {outp outn}} offset {1.5 3.0 4.5} {
+    dict set connector_x [lindex $pair 0] [expr {$axis - $offset}]
+    dict set connector_x [lindex $pair 1] [expr {$axis + $offset}]
+}
+set wanted {}
+dict for {net xs} [dict get $spans d] {
+    if {[dict exists $connector_x $net] || [llength [span_of u $net]] == 0} { continue }
+    set sorted [lsort -real $xs]
+    lappend wanted [list [lindex $sorted [expr {[llength $sorted] / 2}]] $net]
+}
+set blocked [list $cap_zone [list [expr {$axis - 6.0}] [expr {$axis + 6.0}]] [list -1e9 0.5]]
+set last -1e9
+foreach item [lsort -real -index 0 $wanted] {
+    lassign $item x net
+    set x [expr {max($x, $last + 1.0)}]
+    foreach zone $blocked {
+        lassign $zone low high
+        if {$x > $low && $x < $high} { set x $high }
+    }
+    dict set connector_x $net $x
+    set last $x
+}
+dict for {net x} $connector_x {
+    span_add u $net $x
+    span_add d $net $x
+}
+
+# track assignment in each channel, index 0 next to the band
+# The two comparator sides see the same neighbours. A pair whose nets overlap gets two tracks
+# with a supply shield between and beside them, and swaps tracks at the axis; since the sides
+# mirror each other, both nets then lie beside the same neighbours for the same length. A pair
+# whose nets lie apart shares one track. The rest are packed left edge first.
+set unmirrored {{inp inn} {firstp firstn}}
+set track_of [dict create u {} d {}]
+set twisted [dict create u {} d {}]
 set shields {}
-set next 1
+set track_count [dict create u 0 d 0]
 
-proc spaced {net} {
-    dict set ::track_of $net [expr {$::next + 1}]
-    incr ::next 2
+proc assign {channel net t} {
+    set list [dict get $::track_of $channel]
+    dict set list $net $t
+    dict set ::track_of $channel $list
 }
-proc shield {supply kind} {
-    lappend ::shields [list [expr {$::next + 1}] $supply $kind]
-    incr ::next 2
-}
-proc twist {pair supply} {
-    lassign $pair first second
-    set both [concat [dict get $::spans $first] [dict get $::spans $second]]
-    dict set ::spans $first $both
-    dict set ::spans $second $both
-    spaced $first
-    shield $supply split
-    spaced $second
-    set upper [dict get $::track_of $first]
-    set lower [dict get $::track_of $second]
-    dict set ::twisted $first [list $upper $lower jump]
-    dict set ::twisted $second [list $lower $upper jog]
+proc track_index {channel net} {
+    set list [dict get $::track_of $channel]
+    return [expr {[dict exists $list $net] ? [dict get $list $net] : -1}]
 }
 
-foreach pair $top_pairs {
-    twist $pair vdd
-    shield vdd whole
-}
-foreach net $top_singles { spaced $net }
-incr next
-foreach pair $side_pairs {
-    foreach net $pair { dict set track_of $net $next }
-    incr next
-}
-lappend shields [list $next vdd whole]
-incr next
-
-set track_end {}
-set order {}
-dict for {net xs} $spans {
-    if {[dict exists $track_of $net] || $net eq "vss"} { continue }
-    if {[llength $xs] < 2} { continue }
-    if {$net in [concat {*}$bottom_pairs $bottom_singles]} { continue }
-    lappend order [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $net]
-}
-foreach item [lsort -real -index 0 $order] {
-    lassign $item low high net
-    set chosen -1
-    for {set t 0} {$t < [llength $track_end]} {incr t} {
-        if {[lindex $track_end $t] + 0.8 < $low} { set chosen $t; break }
+proc plan {channel supply pairs singles side_pairs} {
+    assign $channel $supply 0
+    set next 1
+    foreach net $singles {
+        if {[llength [span_of $channel $net]] == 0} { continue }
+        assign $channel $net $next
+        incr next
     }
-    if {$chosen < 0} {
-        set chosen [llength $track_end]
-        lappend track_end $high
-    } else {
-        lset track_end $chosen $high
-    }
-    dict set track_of $net [expr {$next + $chosen}]
-}
-incr next [expr {[llength $track_end] - 1}]
+    foreach pair $pairs {
+        lassign $pair first second
+        set first_xs [span_of $channel $first]
+        set second_xs [span_of $channel $second]
+        if {[llength $first_xs] == 0} { continue }
 
-shield vss whole
-foreach net $bottom_singles { spaced $net }
-foreach pair $bottom_pairs {
-    shield vss whole
-    twist $pair vss
-}
-incr next 2
-dict set track_of vss $next
-set track_count [expr {$next + 1}]
+        # apart: one shared track
+        if {[tcl::mathfunc::max {*}$first_xs] + 0.8 < [tcl::mathfunc::min {*}$second_xs]} {
+            assign $channel $first $next
+            assign $channel $second $next
+            lappend ::shields [list $channel [expr {$next + 1}] $supply whole]
+            incr next 2
+            continue
+        }
 
-# rows
-set max_n 5.0
-set max_p 6.0
-set y_n 0.0
-set channel_low [expr {$y_n + 0.9}]
-set y_p [expr {$channel_low + 0.3 + ($track_count - 1) * $track_pitch + 0.3 + 0.9}]
-proc track_y {net {x -1e9}} {
-    set t [dict get $::track_of $net]
-    if {[dict exists $::twisted $net]} {
-        lassign [dict get $::twisted $net] left right
-        set t [expr {$x < $::axis ? $left : $right}]
+        # crossing: both reach the twist, and a pair that is no mirror image (the input pair's
+        # outer and inner fingers) runs over one span
+        set list [dict get $::spans $channel]
+        foreach net $pair {
+            dict lappend list $net [expr {$::twist_x - 1.5}] [expr {$::twist_x + 1.5}]
+        }
+        if {$pair in $::unmirrored} {
+            set both [concat [dict get $list $first] [dict get $list $second]]
+            dict set list $first $both
+            dict set list $second $both
+        }
+        dict set ::spans $channel $list
+        assign $channel $first $next
+        lappend ::shields [list $channel [expr {$next + 1}] $supply split]
+        assign $channel $second [expr {$next + 2}]
+        lappend ::shields [list $channel [expr {$next + 3}] $supply whole]
+        set list [dict get $::twisted $channel]
+        dict set list $first [list $next [expr {$next + 2}] jump]
+        dict set list $second [list [expr {$next + 2}] $next jog]
+        dict set ::twisted $channel $list
+        incr next 4
     }
-    return [expr {$::y_p - 1.2 - $t * $::track_pitch}]
+    if {[llength $side_pairs]} {
+        foreach pair $side_pairs {
+            foreach net $pair { assign $channel $net $next }
+            incr next
+        }
+        lappend ::shields [list $channel $next $supply whole]
+        incr next
+    }
+
+    set ends {}
+    set order {}
+    dict for {net xs} [dict get $::spans $channel] {
+        if {[track_index $channel $net] >= 0 || [llength $xs] < 2} { continue }
+        lappend order [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $net]
+    }
+    foreach item [lsort -real -index 0 $order] {
+        lassign $item low high net
+        set chosen -1
+        for {set t 0} {$t < [llength $ends]} {incr t} {
+            if {[lindex $ends $t] + 0.8 < $low} { set chosen $t; break }
+        }
+        if {$chosen < 0} {
+            set chosen [llength $ends]
+            lappend ends $high
+        } else {
+            lset ends $chosen $high
+        }
+        assign $channel $net [expr {$next + $chosen}]
+    }
+    dict set ::track_count $channel [expr {$next + [llength $ends]}]
 }
-set cap_y [expr {$y_p + 6.0}]
-set slice_bottom [expr {$y_n - $max_n - 1.2}]
-set slice_top [expr {max($y_p + $max_p + 0.5, $cap_y + 6.93) + 1.2}]
+
+plan u vdd {{gainp gainn} {inp inn} {firstp firstn} {outp outn}} {tail fire} \
+    {{stackp stackn} {finep8 finen8} {finep4 finen4} {finep2 finen2} {finep1 finen1}
+     {unitp8 unitn8} {unitp4 unitn4} {unitp2 unitn2}}
+plan d vss {{firstp firstn} {outp outn} {gainp gainn}} {tail fireb fire} {}
+
+# heights
+set y_bot 0.0
+set y_top $band_height
+proc row_y {channel t} {
+    if {$channel eq "u"} { return [expr {$::y_top + 1.2 + $t * $::track_pitch}] }
+    return [expr {$::y_bot - 1.2 - $t * $::track_pitch}]
+}
+proc track_y {channel net {x -1e9}} {
+    set t [track_index $channel $net]
+    set list [dict get $::twisted $channel]
+    if {[dict exists $list $net]} {
+        lassign [dict get $list $net] left right
+        set t [expr {$x < $::twist_x ? $left : $right}]
+    }
+    return [row_y $channel $t]
+}
+set slice_bottom [expr {[row_y d [dict get $track_count d]] - 1.0}]
+set slice_top [expr {[row_y u [dict get $track_count u]] + 1.0}]
 set slice_height [expr {$slice_top - $slice_bottom}]
+set cap_y [expr {($y_bot + $y_top) / 2}]
 
 # drawing helpers
 proc stub {x row net yfrom} {
-    if {![dict exists $::track_of $net]} { return }
-    set yt [track_y $net $x]
-    if {$row eq "p"} {
-        rect metal1 [expr {$x - 0.13}] [expr {$yt - 0.16}] [expr {$x + 0.13}] $yfrom
-    } else {
-        rect metal1 [expr {$x - 0.13}] $yfrom [expr {$x + 0.13}] [expr {$yt + 0.16}]
-    }
+    set channel [expr {$row eq "p" ? "u" : "d"}]
+    if {[track_index $channel $net] < 0} { return }
+    set yt [track_y $channel $net $x]
+    set beyond [expr {$channel eq "u" ? 0.16 : -0.16}]
+    rect metal1 [expr {$x - 0.13}] $yfrom [expr {$x + 0.13}] [expr {$yt + $beyond}]
     rect via1 [expr {$x - 0.13}] [expr {$yt - 0.13}] [expr {$x + 0.13}] [expr {$yt + 0.13}]
 }
 
 proc draw_fet {row type w l x d g s flip} {
-    set up [expr {$row eq "p" ? 1 : -1}]
-    set edge [expr {$row eq "p" ? $::y_p : $::y_n}]
-    set cy [expr {$edge + $up * $w / 2.0}]
+    # pfets hang from the top edge, nfets stand on the bottom edge
+    set away [expr {$row eq "p" ? -1 : 1}]
+    set edge [expr {$row eq "p" ? $::y_top : $::y_bot}]
+    set cy [expr {$edge + $away * $w / 2.0}]
     getcell [device_cell $type $w $l] child 0 0 parent ${x}um ${cy}um
     set side [expr {$flip ? -1 : 1}]
 
@@ -388,18 +476,17 @@ proc draw_fet {row type w l x d g s flip} {
         set y2 [expr {$cy + $w / 2.0 - 0.06}]
         rect viali [expr {$xc - 0.085}] $y1 [expr {$xc + 0.085}] $y2
         rect metal1 [expr {$xc - 0.115}] [expr {$y1 - 0.06}] [expr {$xc + 0.115}] [expr {$y2 + 0.06}]
-        stub $xc $row $net [expr {$edge + $up * 0.1}]
+        stub $xc $row $net [expr {$edge + $away * 0.1}]
     }
 
     # gate contact beside the source, on the channel side
     set xg [expr {$x - $side * ($l / 2 + 0.6)}]
-    set yc [expr {$edge - $up * 0.365}]
-    set bar_near [expr {$edge - $up * 0.2}]
-    set bar_far [expr {$edge - $up * 0.53}]
-    set gate_end [expr {$edge - $up * 0.05}]
-    rect poly [expr {$x - $l / 2}] [expr {min($gate_end, $bar_near)}] [expr {$x + $l / 2}] [expr {max($gate_end, $bar_near)}]
-    rect poly [expr {min($xg - 0.165, $x - $l / 2)}] [expr {min($bar_near, $bar_far)}] \
-              [expr {max($xg + 0.165, $x + $l / 2)}] [expr {max($bar_near, $bar_far)}]
+    set yc [expr {$edge - $away * 0.365}]
+    set gate_end [expr {$edge - $away * 0.05}]
+    set bar_near [expr {$edge - $away * 0.2}]
+    set bar_far [expr {$edge - $away * 0.53}]
+    rect poly [expr {$x - $l / 2}] $gate_end [expr {$x + $l / 2}] $bar_near
+    rect poly [expr {min($xg - 0.165, $x - $l / 2)}] $bar_near [expr {max($xg + 0.165, $x + $l / 2)}] $bar_far
     rect pc [expr {$xg - 0.085}] [expr {$yc - 0.085}] [expr {$xg + 0.085}] [expr {$yc + 0.085}]
     rect locali [expr {$xg - 0.165}] [expr {$yc - 0.165}] [expr {$xg + 0.165}] [expr {$yc + 0.165}]
     rect viali [expr {$xg - 0.085}] [expr {$yc - 0.085}] [expr {$xg + 0.085}] [expr {$yc + 0.085}]
@@ -408,33 +495,27 @@ proc draw_fet {row type w l x d g s flip} {
 }
 
 proc draw_tap {row net x} {
-    if {$row eq "p"} {
-        set y1 $::y_p
-        set y2 [expr {$::y_p + 0.41}]
-        set yfrom [expr {$::y_p + 0.35}]
-    } else {
-        set y1 [expr {$::y_n - 0.41}]
-        set y2 $::y_n
-        set yfrom [expr {$::y_n - 0.35}]
-    }
-    set well [expr {$row eq "p" || $net ne "vss" ? "n" : "p"}]
-    rect ${well}subdiff [expr {$x - 0.205}] $y1 [expr {$x + 0.205}] $y2
-    rect ${well}subdiffcont [expr {$x - 0.085}] [expr {$y1 + 0.12}] [expr {$x + 0.085}] [expr {$y2 - 0.12}]
-    rect locali [expr {$x - 0.085}] [expr {$y1 + 0.04}] [expr {$x + 0.085}] [expr {$y2 - 0.04}]
-    rect viali [expr {$x - 0.085}] [expr {$y1 + 0.12}] [expr {$x + 0.085}] [expr {$y2 - 0.12}]
-    rect metal1 [expr {$x - 0.13}] [expr {$y1 + 0.06}] [expr {$x + 0.13}] [expr {$y2 - 0.06}]
+    set away [expr {$row eq "p" ? -1 : 1}]
+    set edge [expr {$row eq "p" ? $::y_top : $::y_bot}]
+    set inner [expr {$edge + $away * 0.41}]
+    set yfrom [expr {$edge + $away * 0.35}]
+    set well [expr {$net eq "vss" ? "p" : "n"}]
+    rect ${well}subdiff [expr {$x - 0.205}] $edge [expr {$x + 0.205}] $inner
+    rect ${well}subdiffcont [expr {$x - 0.085}] [expr {$edge + $away * 0.12}] [expr {$x + 0.085}] [expr {$inner - $away * 0.12}]
+    rect locali [expr {$x - 0.085}] [expr {$edge + $away * 0.04}] [expr {$x + 0.085}] [expr {$inner - $away * 0.04}]
+    rect viali [expr {$x - 0.085}] [expr {$edge + $away * 0.12}] [expr {$x + 0.085}] [expr {$inner - $away * 0.12}]
+    rect metal1 [expr {$x - 0.13}] [expr {$edge + $away * 0.06}] [expr {$x + 0.13}] [expr {$inner - $away * 0.06}]
     stub $x $row $net $yfrom
-    set supply [expr {$row eq "p" ? "vdd" : "vss"}]
-    if {$net ne $supply} { return }
+
+    # supply taps also reach the shields of their channel
+    set channel [expr {$row eq "p" ? "u" : "d"}]
+    if {$net ne [expr {$row eq "p" ? "vdd" : "vss"}]} { return }
     foreach shield $::shields {
-        lassign $shield t shield_supply
-        if {$shield_supply ne $supply} { continue }
-        set y [expr {$::y_p - 1.2 - $t * $::track_pitch}]
-        if {$row eq "p"} {
-            rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] $yfrom
-        } else {
-            rect metal1 [expr {$x - 0.13}] $yfrom [expr {$x + 0.13}] [expr {$y + 0.16}]
-        }
+        lassign $shield shield_channel t supply kind
+        if {$shield_channel ne $channel} { continue }
+        if {$kind eq "split" && abs($x - $::twist_x) < 1.6} { continue }
+        set y [row_y $channel $t]
+        rect metal1 [expr {$x - 0.13}] $yfrom [expr {$x + 0.13}] [expr {$y - $away * 0.16}]
         rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     }
 }
@@ -445,17 +526,17 @@ proc label_net {name layer x y} {
     port make
 }
 
+# where a net's port label goes: the left end of its upper track, else of its lower one
+proc port_place {net} {
+    set channel [expr {[track_index u $net] >= 0 ? "u" : "d"}]
+    set x [expr {[tcl::mathfunc::min {*}[span_of $channel $net]] + 0.05}]
+    return [list $x [track_y $channel $net $x]]
+}
+
 # device cells first, since each generator call works in a scratch cell
-foreach slot $slots {
+foreach slot [concat $slots $under] {
     lassign $slot row kind w l
-    switch $kind {
-        inv {
-            lassign [lindex $slot 9] wp wn
-            device_cell pfet $wp $l
-            device_cell nfet $wn $l
-        }
-        pfet - nfet { device_cell $kind $w $l }
-    }
+    if {$kind in {pfet nfet}} { device_cell $kind $w $l }
 }
 load scratch
 set before [cellname list children scratch]
@@ -472,137 +553,131 @@ load slice
 box 0 0 0 0
 
 set wells {}
-foreach slot $slots x $centers {
+foreach slot [concat $slots $under] x [concat $centers $under_centers] {
     lassign $slot row kind w l d g s flip well
     switch $kind {
         gap { continue }
         tap { draw_tap $row $d $x }
-        inv {
-            lassign [lindex $slot 9] wp wn
-            draw_fet p pfet $wp $l $x $d $g vdd 0
-            draw_fet n nfet $wn $l $x $d $g vss 0
-        }
         default { draw_fet $row $kind $w $l $x $d $g $s $flip }
     }
-    if {$row in {p pn} || $well eq "tail"} {
+    if {$kind eq "pfet" || ($kind eq "tap" && $d ne "vss")} {
         set half [expr {$kind eq "tap" ? 0.4 : $l / 2 + 0.5}]
-        dict lappend wells $well [expr {$x - $half}] [expr {$x + $half}]
+        lappend wells [list [expr {$x - $half}] [expr {$x + $half}] $well $w]
     }
 }
 
-# n-wells: the main well at vdd, the two input islands and the tail's own well
-set islands {}
-foreach tag {A B tail} {
-    set xs [dict get $wells $tag]
-    set low [tcl::mathfunc::min {*}$xs]
-    set high [tcl::mathfunc::max {*}$xs]
-    if {$tag eq "A"} {
-        # the two A islands lie either side of B
-        set middle [expr {([tcl::mathfunc::min {*}[dict get $wells B]] + [tcl::mathfunc::max {*}[dict get $wells B]]) / 2}]
-        set left {}
-        set right {}
-        foreach x $xs { if {$x < $middle} { lappend left $x } else { lappend right $x } }
-        lappend islands [list [tcl::mathfunc::min {*}$left] [tcl::mathfunc::max {*}$left] p]
-        lappend islands [list [tcl::mathfunc::min {*}$right] [tcl::mathfunc::max {*}$right] p]
-    } elseif {$tag eq "B"} {
-        lappend islands [list $low $high p]
+# n-wells, one for each run of pfets on one well net
+set runs {}
+foreach item $wells {
+    lassign $item low high well w
+    if {[llength $runs] && [lindex $runs end 2] eq $well && $low - [lindex $runs end 1] < 2.0} {
+        lset runs end 1 [expr {max($high, [lindex $runs end 1])}]
+        lset runs end 3 [expr {max($w, [lindex $runs end 3])}]
     } else {
-        rect nwell $low [expr {$y_n - 4.0 - 0.35}] $high [expr {$y_n + 0.35}]
+        lappend runs $item
     }
 }
-foreach island $islands {
-    lassign $island low high
-    rect nwell $low [expr {$y_p - 0.35}] $high [expr {$y_p + $max_p + 0.35}]
-}
-set main [dict get $wells main]
-set island_low [tcl::mathfunc::min {*}[lmap i $islands {lindex $i 0}]]
-set island_high [tcl::mathfunc::max {*}[lmap i $islands {lindex $i 1}]]
-set left_main {}
-set right_main {}
-foreach x $main {
-    if {$x < $island_low} { lappend left_main $x }
-    if {$x > $island_high} { lappend right_main $x }
-}
-foreach part [list $left_main $right_main] {
-    rect nwell [tcl::mathfunc::min {*}$part] [expr {$y_p - 0.35}] [tcl::mathfunc::max {*}$part] [expr {$y_p + $max_p + 0.35}]
-}
-
-# tracks
-dict for {net xs} $spans {
-    if {![dict exists $track_of $net]} { continue }
-    set low [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
-    set high [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
-    if {![dict exists $twisted $net]} {
-        set yt [track_y $net]
-        rect metal2 $low [expr {$yt - 0.16}] $high [expr {$yt + 0.16}]
-        continue
-    }
-
-    # crossing at the axis: one net jumps in metal3, its partner jogs in metal2
-    set y_left [track_y $net [expr {$axis - 1}]]
-    set y_right [track_y $net [expr {$axis + 1}]]
-    if {[lindex [dict get $twisted $net] 2] eq "jump"} {
-        set xa [expr {$axis - 0.7}]
-        set xb [expr {$axis + 0.7}]
-        rect metal2 $low [expr {$y_left - 0.16}] [expr {$xa + 0.2}] [expr {$y_left + 0.16}]
-        rect metal2 [expr {$xb - 0.2}] [expr {$y_right - 0.16}] $high [expr {$y_right + 0.16}]
-        rect metal3 [expr {$xa - 0.2}] [expr {$y_left - 0.2}] [expr {$xb + 0.2}] [expr {$y_left + 0.2}]
-        rect metal3 [expr {$xb - 0.2}] [expr {$y_right - 0.2}] [expr {$xb + 0.2}] [expr {$y_left + 0.2}]
-        rect via2 [expr {$xa - 0.14}] [expr {$y_left - 0.14}] [expr {$xa + 0.14}] [expr {$y_left + 0.14}]
-        rect via2 [expr {$xb - 0.14}] [expr {$y_right - 0.14}] [expr {$xb + 0.14}] [expr {$y_right + 0.14}]
+foreach run $runs {
+    lassign $run low high well w
+    if {$well eq "under"} {
+        rect nwell $low [expr {$y_bot - 0.35}] $high [expr {$y_bot + $w + 0.35}]
     } else {
-        rect metal2 $low [expr {$y_left - 0.16}] [expr {$axis + 0.16}] [expr {$y_left + 0.16}]
-        rect metal2 [expr {$axis - 0.16}] [expr {$y_right - 0.16}] $high [expr {$y_right + 0.16}]
-        rect metal2 [expr {$axis - 0.16}] [expr {min($y_left, $y_right)}] [expr {$axis + 0.16}] [expr {max($y_left, $y_right)}]
+        rect nwell $low [expr {$y_top - max($w, 0.41) - 0.35}] $high [expr {$y_top + 0.35}]
     }
 }
 
-# shields, tied by the taps of their own row; the one between a pair's tracks opens at the axis
+# tracks; a crossing pair swaps tracks at the twist, one net jumping in metal3, the other
+# jogging in metal2
+foreach channel {u d} {
+    dict for {net xs} [dict get $spans $channel] {
+        if {[track_index $channel $net] < 0} { continue }
+        set low [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+        set high [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+        set list [dict get $twisted $channel]
+        if {![dict exists $list $net]} {
+            set yt [track_y $channel $net]
+            rect metal2 $low [expr {$yt - 0.16}] $high [expr {$yt + 0.16}]
+            continue
+        }
+        set y_left [track_y $channel $net [expr {$twist_x - 1}]]
+        set y_right [track_y $channel $net [expr {$twist_x + 1}]]
+        if {[lindex [dict get $list $net] 2] eq "jump"} {
+            set xa [expr {$twist_x - 0.7}]
+            set xb [expr {$twist_x + 0.7}]
+            rect metal2 $low [expr {$y_left - 0.16}] [expr {$xa + 0.2}] [expr {$y_left + 0.16}]
+            rect metal2 [expr {$xb - 0.2}] [expr {$y_right - 0.16}] $high [expr {$y_right + 0.16}]
+            rect metal3 [expr {$xa - 0.2}] [expr {$y_left - 0.2}] [expr {$xb + 0.2}] [expr {$y_left + 0.2}]
+            rect metal3 [expr {$xb - 0.2}] $y_right [expr {$xb + 0.2}] $y_left
+            rect metal3 [expr {$xb - 0.2}] [expr {$y_right - 0.2}] [expr {$xb + 0.2}] [expr {$y_right + 0.2}]
+            rect via2 [expr {$xa - 0.14}] [expr {$y_left - 0.14}] [expr {$xa + 0.14}] [expr {$y_left + 0.14}]
+            rect via2 [expr {$xb - 0.14}] [expr {$y_right - 0.14}] [expr {$xb + 0.14}] [expr {$y_right + 0.14}]
+        } else {
+            rect metal2 $low [expr {$y_left - 0.16}] [expr {$twist_x + 0.16}] [expr {$y_left + 0.16}]
+            rect metal2 [expr {$twist_x - 0.16}] [expr {$y_right - 0.16}] $high [expr {$y_right + 0.16}]
+            rect metal2 [expr {$twist_x - 0.16}] $y_left [expr {$twist_x + 0.16}] $y_right
+        }
+    }
+}
+
+# shields, tied by the supply taps; the one between a pair's tracks opens at the twist
 foreach shield $shields {
-    lassign $shield t supply kind
-    set y [expr {$y_p - 1.2 - $t * $track_pitch}]
+    lassign $shield channel t supply kind
+    set y [row_y $channel $t]
     if {$kind eq "whole"} {
         rect metal2 0 [expr {$y - 0.16}] $row_end [expr {$y + 0.16}]
     } else {
-        rect metal2 0 [expr {$y - 0.16}] [expr {$axis - 1.2}] [expr {$y + 0.16}]
-        rect metal2 [expr {$axis + 1.2}] [expr {$y - 0.16}] $row_end [expr {$y + 0.16}]
+        rect metal2 0 [expr {$y - 0.16}] [expr {$twist_x - 1.2}] [expr {$y + 0.16}]
+        rect metal2 [expr {$twist_x + 1.2}] [expr {$y - 0.16}] $row_end [expr {$y + 0.16}]
     }
 }
 
-# well capacitors: bottom plate to vdd, top plate to its well
-foreach link $cap_links {
-    lassign $link cap net x
-    set yt [track_y $net]
-    if {$net eq "vdd"} {
-        rect metal3 [expr {$x - 0.2}] [expr {$yt - 0.2}] [expr {$x + 0.2}] [expr {$cap_y - 6.0}]
-    } else {
-        set yv [expr {$cap_y - 7.7}]
-        rect metal4 [expr {$x - 0.3}] [expr {$yv - 0.25}] [expr {$x + 0.3}] [expr {$cap_y - 5.0}]
-        rect via3 [expr {$x - 0.16}] [expr {$yv - 0.16}] [expr {$x + 0.16}] [expr {$yv + 0.16}]
-        rect metal3 [expr {$x - 0.25}] [expr {$yt - 0.2}] [expr {$x + 0.25}] [expr {$yv + 0.25}]
+# connectors across the band
+dict for {net x} $connector_x {
+    set y_up [track_y u $net $x]
+    set y_down [track_y d $net $x]
+    rect metal3 [expr {$x - 0.2}] [expr {$y_down - 0.2}] [expr {$x + 0.2}] [expr {$y_up + 0.2}]
+    foreach y [list $y_up $y_down] {
+        rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+        rect metal2 [expr {$x - 0.22}] [expr {$y - 0.16}] [expr {$x + 0.22}] [expr {$y + 0.16}]
     }
-    rect via2 [expr {$x - 0.14}] [expr {$yt - 0.14}] [expr {$x + 0.14}] [expr {$yt + 0.14}]
-    rect metal2 [expr {$x - 0.22}] [expr {$yt - 0.16}] [expr {$x + 0.22}] [expr {$yt + 0.16}]
 }
-foreach x [list $cap_x1 $cap_x2] {
+
+# well capacitors: bottom plate to vdd, top plate to its well, both from the upper channel
+foreach x [list $cap_x1 $cap_x2] well {wellp welln} {
     getcell $cap_cell child 0 0 parent ${x}um ${cap_y}um
+    # vdd drops from the plate's right edge, clear of the MIM layer
+    set y_vdd [track_y u vdd]
+    set xv [expr {$x + 6.2}]
+    rect via2 [expr {$xv - 0.14}] [expr {$y_vdd - 0.14}] [expr {$xv + 0.14}] [expr {$y_vdd + 0.14}]
+
+    # The plate's own metal3 is vdd, so the well leaves on metal4 and drops to metal3 1.7 um
+    # clear of the MIM layer.
+    set xw [expr {$x - 3.0}]
+    set y_well [track_y u $well]
+    set yv [expr {$cap_y + 7.7}]
+    rect metal4 [expr {$xw - 0.3}] [expr {$cap_y + 5.0}] [expr {$xw + 0.3}] [expr {$yv + 0.25}]
+    rect via3 [expr {$xw - 0.16}] [expr {$yv - 0.16}] [expr {$xw + 0.16}] [expr {$yv + 0.16}]
+    rect metal3 [expr {$xw - 0.25}] [expr {$yv - 0.25}] [expr {$xw + 0.25}] [expr {$y_well + 0.2}]
+    rect via2 [expr {$xw - 0.14}] [expr {$y_well - 0.14}] [expr {$xw + 0.14}] [expr {$y_well + 0.14}]
 }
 
 # shared buses, one slice high, so that stacked slices join them
 foreach net $shared_nets {
     set x [dict get $bus_x $net]
-    set yt [track_y $net]
     rect metal3 [expr {$x - 0.25}] $slice_bottom [expr {$x + 0.25}] $slice_top
-    rect via2 [expr {$x - 0.14}] [expr {$yt - 0.14}] [expr {$x + 0.14}] [expr {$yt + 0.14}]
-    rect metal2 [expr {$x - 0.22}] [expr {$yt - 0.16}] [expr {$x + 0.25}] [expr {$yt + 0.16}]
+    foreach channel {u d} {
+        if {[track_index $channel $net] < 0} { continue }
+        set yt [track_y $channel $net]
+        rect via2 [expr {$x - 0.14}] [expr {$yt - 0.14}] [expr {$x + 0.14}] [expr {$yt + 0.14}]
+        rect metal2 [expr {$x - 0.22}] [expr {$yt - 0.16}] [expr {$x + 0.25}] [expr {$yt + 0.16}]
+    }
 }
 
 # slice ports
 set slice_ports {inp inn fire outp outn rdy}
 for {set i 0} {$i < 10} {incr i} { lappend slice_ports trim$i }
 foreach net $slice_ports {
-    set x [expr {[tcl::mathfunc::min {*}[dict get $spans $net]] + 0.05}]
-    label_net $net metal2 $x [track_y $net $x]
+    label_net $net metal2 {*}[port_place $net]
 }
 foreach net $shared_nets {
     label_net $net metal3 [dict get $bus_x $net] [expr {$slice_bottom + 0.5}]
@@ -617,8 +692,8 @@ for {set k 1} {$k <= $slice_count} {incr k} {
     set names [dict create inp inp$k inn inn$k fire fire$k outp outp$k outn outn$k rdy rdy$k]
     for {set i 0} {$i < 10} {incr i} { dict set names trim$i trim[expr {10 * ($k - 1) + $i}] }
     dict for {net name} $names {
-        set x [expr {[tcl::mathfunc::min {*}[dict get $spans $net]] + 0.05}]
-        set y [expr {$y0 + [track_y $net $x]}]
+        lassign [port_place $net] x y
+        set y [expr {$y0 + $y}]
         rect metal2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
         label_net $name metal2 $x $y
     }
@@ -631,5 +706,5 @@ foreach net $shared_nets {
 gds write $out_dir/bank.gds
 load slice
 gds write $out_dir/slice.gds
-puts "slice [format %.2f [expr {$row_end + 1.2 + 1.2 * [llength $shared_nets]}]] x [format %.2f $slice_height] um, $track_count tracks"
+puts "slice [format %.2f [expr {$row_end + 1.2 + 1.2 * [llength $shared_nets]}]] x [format %.2f $slice_height] um, [dict get $track_count u] + [dict get $track_count d] tracks"
 quit -noprompt

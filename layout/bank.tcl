@@ -29,138 +29,113 @@ set band_height 8.2
 set slice_count 6
 set shared_nets {vdd vss pd tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15}
 
-# slot list
-# A slot is {row kind width length drain gate source flip well}, with row p for a device
-# whose terminals go up and n for one whose terminals go down.
-set slots {}
-proc fet {row type w l d g s {flip 0} {well main}} {
-    lappend ::slots [list $row $type $w $l $d $g $s $flip $well]
-}
-proc tap {row net {well main}} {
-    lappend ::slots [list $row tap 0 0 $net $net $net 0 $well]
-}
-proc gap {width} {
-    lappend ::slots [list - gap $width 0 - - - 0 -]
-}
+# segments
+# A slot is {row kind width length drain gate source flip well}: row p hangs from the band's
+# top edge with its terminals going up, row n stands on the bottom edge with its terminals going
+# down. A segment holds a top list and a bottom list side by side in x, aligned to its left, its
+# right or its centre.
+set segments {}
+proc segment {align top bottom} { lappend ::segments [list $align $top $bottom] }
+proc top {type w l d g s {flip 0} {well main}} { return [list p $type $w $l $d $g $s $flip $well] }
+proc bottom {type w l d g s {flip 0} {well main}} { return [list n $type $w $l $d $g $s $flip $well] }
+proc top_tap {net {well main}} { return [list p tap 0 0 $net $net $net 0 $well] }
+proc bottom_tap {net} { return [list n tap 0 0 $net $net $net 0 main] }
+proc spacer {width} { return [list - gap $width 0 - - - 0 -] }
 
 # coarse tap select tree, under the well capacitors
-tap p vdd
+set tree [list [top_tap vdd]]
 for {set i 0} {$i < 8} {incr i} {
     set left [expr {$i == 0 ? "vdd" : "tap[expr {2 * $i}]"}]
-    fet p pfet $select_w 0.15 sel1_$i trim0 $left
-    fet p pfet $select_w 0.15 sel1_$i trim0b tap[expr {2 * $i + 1}]
-    if {$i % 2 == 1} { tap p vdd }
+    lappend tree [top pfet $select_w 0.15 sel1_$i trim0 $left]
+    lappend tree [top pfet $select_w 0.15 sel1_$i trim0b tap[expr {2 * $i + 1}]]
+    if {$i % 2 == 1} { lappend tree [top_tap vdd] }
 }
 for {set level 2} {$level <= 4} {incr level} {
     set below [expr {$level - 1}]
     set bit [expr {$level - 1}]
     for {set i 0} {$i < (16 >> $level)} {incr i} {
         set node [expr {$level == 4 ? "tapsel" : "sel${level}_$i"}]
-        fet p pfet $select_w 0.15 $node trim$bit sel${below}_[expr {2 * $i}]
-        fet p pfet $select_w 0.15 $node trim${bit}b sel${below}_[expr {2 * $i + 1}]
+        lappend tree [top pfet $select_w 0.15 $node trim$bit sel${below}_[expr {2 * $i}]]
+        lappend tree [top pfet $select_w 0.15 $node trim${bit}b sel${below}_[expr {2 * $i + 1}]]
     }
-    tap p vdd
+    lappend tree [top_tap vdd]
 }
-fet p pfet $select_w 0.15 tapbus pd tapsel
-fet p pfet $select_w 0.15 wellp trim4 tapbus
-fet p pfet $select_w 0.15 welln trim4b tapbus
-tap p vdd
-fet p pfet $tie_w 0.15 wellp trim4b vdd
-fet p pfet $tie_w 0.15 wellp pdb vdd
-fet p pfet $tie_w 0.15 welln trim4 vdd
-fet p pfet $tie_w 0.15 welln pdb vdd
-tap p vdd
+lappend tree [top pfet $select_w 0.15 tapbus pd tapsel] \
+    [top pfet $select_w 0.15 wellp trim4 tapbus] \
+    [top pfet $select_w 0.15 welln trim4b tapbus] [top_tap vdd] \
+    [top pfet $tie_w 0.15 wellp trim4b vdd] [top pfet $tie_w 0.15 wellp pdb vdd] \
+    [top pfet $tie_w 0.15 welln trim4 vdd] [top pfet $tie_w 0.15 welln pdb vdd] [top_tap vdd]
+segment left $tree {}
 
-# trim decode and pd inverters, pfets in one well, then nfets
-set decode {trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 pd}
-foreach in $decode {
-    fet p pfet $decode_w_p $decode_l ${in}b $in vdd
-    if {$in in {trim4 trim9}} { tap p vdd }
+# trim decode and pd inverters
+set decode_top [list [top_tap vdd]]
+set decode_bottom [list [bottom_tap vss]]
+foreach in {trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 pd} {
+    lappend decode_top [top pfet $decode_w_p $decode_l ${in}b $in vdd]
+    lappend decode_bottom [bottom nfet $decode_w_n $decode_l ${in}b $in vss]
+    if {$in in {trim4 trim9}} {
+        lappend decode_top [top_tap vdd]
+        lappend decode_bottom [bottom_tap vss]
+    }
 }
-tap p vdd
-tap n vss
-foreach in $decode {
-    fet n nfet $decode_w_n $decode_l ${in}b $in vss
-    if {$in in {trim4 trim9}} { tap n vss }
-}
-tap n vss
+lappend decode_top [top_tap vdd]
+lappend decode_bottom [bottom_tap vss]
+segment left $decode_top $decode_bottom
 
-# comparator core, mirrored about the input pair
+# comparator half: the magnitude switches and the latch pfets on top, the sign legs in a well
+# of their own below them, then the gain stage, the first-stage reset and the latch nfets; the
+# 5 um gain nfet stands under the small pfets, clear of the latch pfets' well
 proc half {side flip} {
     set gain gain$side
     set other [expr {$side eq "p" ? "n" : "p"}]
     set sign [expr {$side eq "p" ? "trim9b" : "trim9"}]
-    set signs {}
-    set magnitudes {}
-    foreach weight {1 2 4 8} {
-        for {set k 0} {$k < $weight} {incr k} {
-            lappend signs [list p pfet $::leg_w 0.15 unit$side$weight $sign fine$side$weight $flip main]
-        }
-    }
+    set upper [list [top_tap vdd]]
+    set lower [list [bottom_tap vdd]]
+    set count 0
     foreach weight {8 4 2 1} bit {8 7 6 5} {
         for {set k 0} {$k < $weight} {incr k} {
-            lappend magnitudes [list p pfet $::leg_w 0.15 fine$side$weight trim${bit}b $gain $flip main]
+            lappend upper [top pfet $::leg_w 0.15 fine$side$weight trim${bit}b $gain $flip]
+            lappend lower [bottom pfet $::leg_w 0.15 unit$side$weight $sign fine$side$weight $flip]
+            if {[incr count] == 8} {
+                lappend upper [top_tap vdd]
+                lappend lower [bottom_tap vdd]
+            }
         }
     }
-    set core [list \
-        [list p tap 0 0 vdd vdd vdd 0 main] \
-        [list p pfet 0.84 0.15 $gain fire vdd $flip main] \
-        [list p pfet 4 0.15 stack$side gain$other vdd $flip main] \
-        [list p pfet 4 0.15 out$side out$other stack$side $flip main] \
-        [list p tap 0 0 vdd vdd vdd 0 main] \
-        [list n tap 0 0 vss vss vss 0 main] \
-        [list n nfet 0.42 0.15 out$side gain$other vss $flip main] \
-        [list n nfet 0.42 0.15 out$side out$other vss $flip main] \
-        [list n nfet 5 0.15 $gain first$side vss $flip main] \
-        [list n nfet 0.42 0.15 first$side fireb vss $flip main] \
-        [list n tap 0 0 vss vss vss 0 main]]
-
-    # sign devices outside, so that the gain node spans only the magnitude switches
-    set tap [list p tap 0 0 vdd vdd vdd 0 main]
-    set all [concat [list $tap] $signs [list $tap] $magnitudes $core]
-    if {$side eq "n"} { set all [lreverse $all] }
-    foreach slot $all { lappend ::slots $slot }
+    lappend upper [top_tap vdd] [top pfet 0.84 0.15 $gain fire vdd $flip] \
+        [top pfet 4 0.15 stack$side gain$other vdd $flip] \
+        [top pfet 4 0.15 out$side out$other stack$side $flip] [top_tap vdd]
+    lappend lower [bottom_tap vdd] [spacer 0.8] [bottom_tap vss] \
+        [bottom nfet 5 0.15 $gain first$side vss $flip] \
+        [bottom nfet 0.42 0.15 first$side fireb vss $flip] [bottom_tap vss] \
+        [bottom nfet 0.42 0.15 out$side gain$other vss $flip] \
+        [bottom nfet 0.42 0.15 out$side out$other vss $flip] [bottom_tap vss]
+    if {$side eq "n"} {
+        segment left [lreverse $upper] [lreverse $lower]
+    } else {
+        segment right $upper $lower
+    }
 }
 half p 0
 
-# input pair A B B A, dummies outside
-gap 1.6
-tap p wellp A
-fet p pfet $input_w $input_l wellp wellp wellp 0 A
-fet p pfet $input_w $input_l firstp inp tail 0 A
-gap 1.6
-tap p welln B
-fet p pfet $input_w $input_l firstn inn tail 0 B
-fet p pfet $input_w $input_l firstn inn tail 1 B
-tap p welln B
-gap 1.6
-fet p pfet $input_w $input_l firstp inp tail 1 A
-fet p pfet $input_w $input_l wellp wellp wellp 1 A
-tap p wellp A
-gap 1.6
-
-# Under the islands, standing on the band's bottom edge with their terminals going down: the
-# tail switch on the axis in a vdd well of its own, the fire inverter and the ready NOR with
-# its driver mirrored about it. The islands' wells end 1.5 um above that well.
-set under {}
-proc under_fet {type w l d g s {flip 0}} {
-    lappend ::under [list n $type $w $l $d $g $s $flip [expr {$type eq "pfet" ? "under" : "main"}]]
-}
-under_fet nfet 0.84 0.15 fireb fire vss
-under_fet nfet 0.42 0.15 rdyb outp vss
-lappend under [list n tap 0 0 vss vss vss 0 main]
-lappend under [list - gap 0.8 0 - - - 0 -]
-lappend under [list n tap 0 0 vdd vdd vdd 0 under]
-under_fet pfet 1.68 0.15 fireb fire vdd
-under_fet pfet 0.84 0.15 stackr outp vdd
-under_fet pfet 4 0.15 tail fireb vdd
-under_fet pfet 0.84 0.15 rdyb outn stackr 1
-under_fet pfet 1.68 0.15 rdy rdyb vdd 1
-lappend under [list n tap 0 0 vdd vdd vdd 0 under]
-lappend under [list - gap 0.8 0 - - - 0 -]
-lappend under [list n tap 0 0 vss vss vss 0 main]
-under_fet nfet 0.42 0.15 rdyb outn vss 1
-under_fet nfet 0.84 0.15 rdy rdyb vss 1
+# input pair A B B A with dummies outside, on top; under the islands, the tail switch on the
+# axis in a vdd well of its own, with the fire inverter and the ready NOR and its driver
+# mirrored about it. The islands' wells end 1.5 um above that well.
+set islands [list [spacer 1.6] [top_tap wellp A] \
+    [top pfet $input_w $input_l wellp wellp wellp 0 A] \
+    [top pfet $input_w $input_l firstp inp tail 0 A] [spacer 1.6] [top_tap welln B] \
+    [top pfet $input_w $input_l firstn inn tail 0 B] \
+    [top pfet $input_w $input_l firstn inn tail 1 B] [top_tap welln B] [spacer 1.6] \
+    [top pfet $input_w $input_l firstp inp tail 1 A] \
+    [top pfet $input_w $input_l wellp wellp wellp 1 A] [top_tap wellp A] [spacer 1.6]]
+set under [list [bottom nfet 0.84 0.15 fireb fire vss] [bottom nfet 0.42 0.15 rdyb outp vss] \
+    [bottom_tap vss] [spacer 0.8] [bottom_tap vdd] \
+    [bottom pfet 1.68 0.15 fireb fire vdd] [bottom pfet 0.84 0.15 stackr outp vdd] \
+    [bottom pfet 4 0.15 tail fireb vdd] \
+    [bottom pfet 0.84 0.15 rdyb outn stackr 1] [bottom pfet 1.68 0.15 rdy rdyb vdd 1] \
+    [bottom_tap vdd] [spacer 0.8] [bottom_tap vss] \
+    [bottom nfet 0.42 0.15 rdyb outn vss 1] [bottom nfet 0.84 0.15 rdy rdyb vss 1]]
+segment center $islands $under
 
 half n 1
 
@@ -189,7 +164,6 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # x placement
-# A pfet and an nfet next to each other get extra room for the n-well edge.
 proc extents {slot} {
     lassign $slot row kind w l d g s flip well
     switch $kind {
@@ -198,46 +172,45 @@ proc extents {slot} {
     }
     set pad [expr {$l / 2 + 0.765}]
     set diff [expr {$l / 2 + 0.305}]
+    if {$d eq "tail"} { return [list $pad $pad] }
     return [expr {$flip ? [list $diff $pad] : [list $pad $diff]}]
 }
-
-set cursor 0.0
-set centers {}
-set last_row -
-foreach slot $slots {
-    set row [lindex $slot 0]
-    if {$row ne "-" && $last_row ne "-" && $row ne $last_row} {
-        set cursor [expr {$cursor + 0.6}]
+proc list_width {list} {
+    set width 0.0
+    foreach slot $list {
+        lassign [extents $slot] left right
+        set width [expr {$width + $left + $right + $::slot_gap}]
     }
-    if {$row ne "-"} { set last_row $row }
-    lassign [extents $slot] left right
-    set x [expr {$cursor + $left}]
-    lappend centers $x
-    set cursor [expr {$x + $right + $slot_gap}]
+    return [expr {max($width - $::slot_gap, 0)}]
+}
+
+set items {}
+set centers {}
+set cursor 0.0
+foreach segment $segments {
+    lassign $segment align top bottom
+    set width [expr {max([list_width $top], [list_width $bottom])}]
+    foreach list [list $top $bottom] {
+        set free [expr {$width - [list_width $list]}]
+        set x [expr {$cursor + ($align eq "left" ? 0 : ($align eq "right" ? $free : $free / 2))}]
+        foreach slot $list {
+            lassign [extents $slot] left right
+            lappend items $slot
+            lappend centers [expr {$x + $left}]
+            set x [expr {$x + $left + $right + $slot_gap}]
+        }
+    }
+    set cursor [expr {$cursor + $width + 0.6}]
 }
 set row_end $cursor
 
 # axis of the comparator: the middle of the B island
 set b_centers {}
-foreach slot $slots x $centers {
+foreach slot $items x $centers {
     if {[lindex $slot 8] eq "B"} { lappend b_centers $x }
 }
 set axis [expr {([tcl::mathfunc::min {*}$b_centers] + [tcl::mathfunc::max {*}$b_centers]) / 2}]
 set twist_x $axis
-
-set width 0.0
-foreach slot $under {
-    lassign [extents $slot] left right
-    set width [expr {$width + $left + $right + $slot_gap}]
-}
-set cursor [expr {$axis - ($width - $slot_gap) / 2}]
-set under_centers {}
-foreach slot $under {
-    lassign [extents $slot] left right
-    set x [expr {$cursor + $left}]
-    lappend under_centers $x
-    set cursor [expr {$x + $right + $slot_gap}]
-}
 
 # terminal columns: {x row net}
 proc columns {slot x} {
@@ -252,7 +225,7 @@ proc columns {slot x} {
 }
 
 set all_columns {}
-foreach slot [concat $slots $under] x [concat $centers $under_centers] {
+foreach slot $items x $centers {
     foreach column [columns $slot $x] { lappend all_columns $column }
 }
 
@@ -534,7 +507,7 @@ proc port_place {net} {
 }
 
 # device cells first, since each generator call works in a scratch cell
-foreach slot [concat $slots $under] {
+foreach slot $items {
     lassign $slot row kind w l
     if {$kind in {pfet nfet}} { device_cell $kind $w $l }
 }
@@ -552,8 +525,8 @@ delete
 load slice
 box 0 0 0 0
 
-set wells {}
-foreach slot [concat $slots $under] x [concat $centers $under_centers] {
+set wells [dict create p {} n {}]
+foreach slot $items x $centers {
     lassign $slot row kind w l d g s flip well
     switch $kind {
         gap { continue }
@@ -561,28 +534,46 @@ foreach slot [concat $slots $under] x [concat $centers $under_centers] {
         default { draw_fet $row $kind $w $l $x $d $g $s $flip }
     }
     if {$kind eq "pfet" || ($kind eq "tap" && $d ne "vss")} {
-        set half [expr {$kind eq "tap" ? 0.4 : $l / 2 + 0.5}]
-        lappend wells [list [expr {$x - $half}] [expr {$x + $half}] $well $w]
+        lassign [extents $slot] left right
+        set depth [expr {$kind eq "tap" ? 0.41 : $w}]
+        dict lappend wells $row [list [expr {$x - $left - 0.15}] [expr {$x + $right + 0.15}] $well $depth]
     }
 }
 
-# n-wells, one for each run of pfets on one well net
-set runs {}
-foreach item $wells {
-    lassign $item low high well w
-    if {[llength $runs] && [lindex $runs end 2] eq $well && $low - [lindex $runs end 1] < 2.0} {
-        lset runs end 1 [expr {max($high, [lindex $runs end 1])}]
-        lset runs end 3 [expr {max($w, [lindex $runs end 3])}]
-    } else {
-        lappend runs $item
+# n-wells: each pfet or tap its own depth, neighbours on one net bridged at the shallower
+# depth, and an item between two deeper neighbours filled down to the shallower one so that
+# no notch is left
+foreach row {p n} {
+    set list [lsort -real -index 0 [dict get $wells $row]]
+    set count [llength $list]
+    set joined {}
+    for {set i 0} {$i < $count - 1} {incr i} {
+        lassign [lindex $list $i] low high well
+        lassign [lindex $list [expr {$i + 1}]] next_low next_high next_well
+        lappend joined [expr {$well eq $next_well && $next_low - $high < 1.3}]
     }
-}
-foreach run $runs {
-    lassign $run low high well w
-    if {$well eq "under"} {
-        rect nwell $low [expr {$y_bot - 0.35}] $high [expr {$y_bot + $w + 0.35}]
-    } else {
-        rect nwell $low [expr {$y_top - max($w, 0.41) - 0.35}] $high [expr {$y_top + 0.35}]
+    for {set i 1} {$i < $count - 1} {incr i} {
+        if {![lindex $joined [expr {$i - 1}]] || ![lindex $joined $i]} { continue }
+        set before [lindex $list [expr {$i - 1}] 3]
+        set after [lindex $list [expr {$i + 1}] 3]
+        set depth [lindex $list $i 3]
+        lset list $i 3 [expr {max($depth, min($before, $after))}]
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $list $i] low high well depth
+        set extra {}
+        if {$i < $count - 1 && [lindex $joined $i]} {
+            lassign [lindex $list [expr {$i + 1}]] next_low next_high next_well next_depth
+            set extra [list $high $next_low [expr {min($depth, $next_depth)}]]
+        }
+        foreach {x1 x2 d} [concat [list $low $high $depth] $extra] {
+            if {$x2 <= $x1} { continue }
+            if {$row eq "p"} {
+                rect nwell $x1 [expr {$y_top - $d - 0.35}] $x2 [expr {$y_top + 0.35}]
+            } else {
+                rect nwell $x1 [expr {$y_bot - 0.35}] $x2 [expr {$y_bot + $d + 0.35}]
+            }
+        }
     }
 }
 

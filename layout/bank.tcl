@@ -398,7 +398,7 @@ proc plan {channel supply pairs singles side_pairs} {
     dict set ::track_count $channel [expr {$next + [llength $ends]}]
 }
 
-plan u vdd {{gainp gainn} {inp inn} {firstp firstn} {outp outn}} {tail fire} \
+plan u vdd {{gainp gainn} {firstp firstn} {outp outn} {inp inn}} {tail fire} \
     {{stackp stackn} {finep8 finen8} {finep4 finen4} {finep2 finen2} {finep1 finen1}
      {unitp8 unitn8} {unitp4 unitn4} {unitp2 unitn2}}
 plan d vss {{firstp firstn} {outp outn} {gainp gainn}} {tail fireb fire} {}

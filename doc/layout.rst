@@ -1,0 +1,131 @@
+Comparator bank layout
+======================
+
+The bank is six copies of the comparator slice stacked on top of each other. Both are drawn by one
+Magic Tcl script (``layout/bank.tcl``), which places the kit's own device generators
+(``sky130_fd_pr__pfet_01v8``, ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__cap_mim_m3_1``) and
+paints all wiring itself. ``make layout`` writes ``build/layout/slice.gds`` and
+``build/layout/bank.gds``, and ``signoff/bank.toml`` checks both with DRC and LVS and extracts the bank.
+
+.. image:: plots/bank_layout.png
+
+Floorplan of a slice
+--------------------
+
+Every device sits in one band 8.2 um high. A pfet either hangs from the band's top edge, with its
+terminals going up, or stands on the bottom edge with its terminals going down; nfets always stand
+on the bottom edge. Each terminal is a straight metal1 stub from its contact to a horizontal metal2
+track, in the channel above the band for upward terminals and in the one below for downward ones.
+Since the two kinds of stub leave the band in opposite directions, a hanging device and a standing
+one can share an x range without their stubs ever meeting. A net with terminals on both sides has a
+track in each channel, joined by one metal3 connector across the band. The gate of every device is
+contacted beside its source, through a short poly bar on the channel side, so that the gate stub
+runs parallel to the source and drain stubs.
+
+From left to right the slice holds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Section
+     - Top of the band
+     - Bottom of the band
+   * - tap select
+     - the 30 select pfets, the pd isolation pfet, the two well switches and the four well ties,
+       under the two well capacitors
+     -
+   * - trim decode
+     - the pfets of the ten trim-decode inverters and the pd inverter
+     - their nfets
+   * - p half
+     - the 15 magnitude switches of the fine trim, the gain-stage reset, the latch pfets
+     - the 15 sign legs in a vdd well of their own, the gain nfet, the first-stage reset, the latch
+       nfets
+   * - input pair
+     - the fingers A B B A with a dummy at each end, in three n-well islands
+     - under the islands: the tail switch on the axis, the fire inverter and the ready NOR with
+       its driver
+   * - n half
+     - mirror image of the p half
+     - mirror image of the p half
+
+Matching
+--------
+
+The input pair is four separate fingers (W 2 um, L 0.3 um). The A fingers (inp, body wellp) sit in
+the two outer islands, which are joined in metal to wellp, and the B fingers (inn, body welln) share
+the middle island. The dummies carry wellp on every terminal, so LVS drops them. The tail switch
+stands on the axis under the middle island, and its connector reaches the tail track at the
+centroid of the four fingers. The tail switch's own vdd well ends 1.5 um below the islands.
+
+Everything that belongs to one side of the comparator (gain stage, latch and fine-trim legs) is the
+mirror image of its partner about the axis. The wiring keeps that symmetry, because a layout offset
+of a few millivolts is as large as the residual offset that the trim must reach:
+
+- A pair whose two nets stay on their own sides (latch stacks and fine-trim nodes) shares one track.
+- A pair whose nets overlap (gain-stage outputs, latch outputs, first-stage outputs and the inputs)
+  gets two tracks with a supply shield between them and beside them, and the two nets swap tracks at
+  the axis. One jumps over in metal3 and the other jogs in metal2. Each net then lies beside the
+  same neighbours for the same length.
+- The first-stage outputs and the inputs are not mirror images (the A fingers are outside, the B
+  fingers inside), so each of these pairs runs over one common span.
+- The pairs' connectors cross the band at mirrored places beside the axis.
+
+The shields are the channel's own supply: vdd above the band, tied by every vdd tap's stub, and vss
+below it, tied by every substrate tap's stub. In the extraction the gain-stage outputs of a slice
+differ by less than 0.1 fF (42.8 fF each).
+
+The fine-trim legs stay multiplied devices in the schematic (m = 1, 2, 4 and 8). They are drawn as
+that many separate devices whose terminals are all joined, so LVS merges them back.
+
+Wells, taps and capacitors
+--------------------------
+
+Each run of pfets on one well net has one n-well, sized device by device, with a tap at least every
+15 um. Every nfet run has substrate taps, so a lone slice passes Magic's full DRC. The two 12 x 12 um
+MIM well capacitors sit over the tap-select tree. Their bottom plates go to vdd at the plate's edge,
+and their top plates leave on metal4 and drop to metal3 1.7 um clear of the MIM layer.
+
+Bank
+----
+
+The slices are stacked with no gap. The nets that all six share (vdd, vss, pd and tap1 to tap15)
+run on vertical metal3 buses at the left edge, and every slice taps them in each channel where the
+net has a track. The bank's ports are labelled on metal in its top cell, with the names of the bank
+schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Label
+   * - vdd, vss, pd, tap1 to tap15
+     - on the metal3 bus
+   * - inpK, innK, fireK, outpK, outnK, rdyK, trim(10K-10) to trim(10K-1) for slice K
+     - on the left end of the net's metal2 track in slice K
+
+Sizes that may change
+---------------------
+
+Every device size is a variable or an argument at the top of the script, and the placement, the
+wells and the tracks follow it. For example, the trim-decode and pd inverters take ``decode_l``
+(0.15 um now), and a length of up to 0.5 um only widens their slots.
+
+Extracted figures
+-----------------
+
+The extraction is capacitance only. The extracted bank has 900 devices against 642 instances in the
+schematic, because the fine-trim legs are drawn one by one. The decision delay on the extraction is
+in the table below, from ``signoff run signoff/bank.toml`` (delay bench, both temperatures).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 125 C
+     - Limit
+   * - tt
+     - see below
+     - see below
+     - 2.5 ns

@@ -44,8 +44,9 @@ time constant of 0.52 ns against 0.89 ns (a seventh of the track time).
 
 ![Sampler switch on-resistance at ss_cold](doc/plots/sampler_ron.png)
 
-Every figure above is from the schematic (xschem netlists simulated with estimated wire loads);
-nothing is extracted yet and the real-number model does not exist yet. The rows of the
+Every figure above is from the schematic (xschem netlists simulated with estimated wire loads).
+The comparator bank is now drawn (see "Comparator bank layout" in `doc/`), and the rows that use
+the bank simulate its extraction from here on; the real-number model does not exist yet. The rows of the
 specification that are not met or not built yet are listed, with their reasons, in
 `signoff/pending`, which CI prints at the end of every run.
 
@@ -74,6 +75,7 @@ everything that failed is on the pending list.
 | `make check` | runs the pytest tests, the calibration logic's self-checking test and `signoff run` on every configuration in `signoff/` |
 | `make logic-test` | the calibration logic's self-checking test alone, in Icarus |
 | `make sampler-check` | the sampler switch on-resistance sweep at ss_cold, and its plot |
+| `make layout` | draws the comparator slice and the bank in Magic and writes their GDS to `build/layout` |
 | `.ci/run` | what CI runs: installs the packages, builds everything, `make check`, prints `signoff/pending` |
 
 ## Layout of the repository
@@ -82,6 +84,7 @@ everything that failed is on the pending list.
 |---|---|
 | `xschem/` | leaf schematics: sampler, cdac, slice, bank, ready_chain, trim_string |
 | `spice/` | `adc_core`, the hand-written assembly of the leaf cells |
+| `layout/` | the Magic Tcl script that draws the comparator slice and the bank, and the script for its plot |
 | `benches/` | ngspice decks (convert, residual, delay, trim, sampler_ron) and the scripts that turn their waveforms into figures |
 | `rtl/`, `tb/` | calibration logic, its d_cosim wrapper, its self-checking test and the bench sequencers |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

@@ -163,6 +163,14 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# metal2 pads at vias; pads closer than 0.28 um on one track are joined at the end, so that
+# the narrow track between them leaves no notch
+set pads {}
+proc pad {x y half_x half_y} {
+    rect metal2 [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+    lappend ::pads [list [format %.3f $y] [expr {$x - $half_x}] [expr {$x + $half_x}] $half_y]
+}
+
 # x placement
 proc extents {slot} {
     lassign $slot row kind w l d g s flip well
@@ -425,13 +433,17 @@ set slice_height [expr {$slice_top - $slice_bottom}]
 set cap_y [expr {($y_bot + $y_top) / 2}]
 
 # drawing helpers
+# Stubs and tracks are of minimum width, with full pads only at the vias, to keep their
+# capacitance down.
 proc stub {x row net yfrom} {
     set channel [expr {$row eq "p" ? "u" : "d"}]
     if {[track_index $channel $net] < 0} { return }
     set yt [track_y $channel $net $x]
     set beyond [expr {$channel eq "u" ? 0.16 : -0.16}]
-    rect metal1 [expr {$x - 0.13}] $yfrom [expr {$x + 0.13}] [expr {$yt + $beyond}]
+    rect metal1 [expr {$x - 0.07}] $yfrom [expr {$x + 0.07}] $yt
+    rect metal1 [expr {$x - 0.13}] [expr {$yt - $beyond}] [expr {$x + 0.13}] [expr {$yt + $beyond}]
     rect via1 [expr {$x - 0.13}] [expr {$yt - 0.13}] [expr {$x + 0.13}] [expr {$yt + 0.13}]
+    pad $x $yt 0.13 0.16
 }
 
 proc draw_fet {row type w l x d g s flip} {
@@ -490,6 +502,7 @@ proc draw_tap {row net x} {
         set y [row_y $channel $t]
         rect metal1 [expr {$x - 0.13}] $yfrom [expr {$x + 0.13}] [expr {$y - $away * 0.16}]
         rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        pad $x $y 0.13 0.16
     }
 }
 
@@ -587,7 +600,7 @@ foreach channel {u d} {
         set list [dict get $twisted $channel]
         if {![dict exists $list $net]} {
             set yt [track_y $channel $net]
-            rect metal2 $low [expr {$yt - 0.16}] $high [expr {$yt + 0.16}]
+            rect metal2 $low [expr {$yt - 0.07}] $high [expr {$yt + 0.07}]
             continue
         }
         set y_left [track_y $channel $net [expr {$twist_x - 1}]]
@@ -595,17 +608,22 @@ foreach channel {u d} {
         if {[lindex [dict get $list $net] 2] eq "jump"} {
             set xa [expr {$twist_x - 0.7}]
             set xb [expr {$twist_x + 0.7}]
-            rect metal2 $low [expr {$y_left - 0.16}] [expr {$xa + 0.2}] [expr {$y_left + 0.16}]
-            rect metal2 [expr {$xb - 0.2}] [expr {$y_right - 0.16}] $high [expr {$y_right + 0.16}]
+            rect metal2 $low [expr {$y_left - 0.07}] [expr {$xa + 0.22}] [expr {$y_left + 0.07}]
+            rect metal2 [expr {$xb - 0.22}] [expr {$y_right - 0.07}] $high [expr {$y_right + 0.07}]
+            pad $xa $y_left 0.22 0.16
+            pad $xb $y_right 0.22 0.16
             rect metal3 [expr {$xa - 0.2}] [expr {$y_left - 0.2}] [expr {$xb + 0.2}] [expr {$y_left + 0.2}]
             rect metal3 [expr {$xb - 0.2}] $y_right [expr {$xb + 0.2}] $y_left
             rect metal3 [expr {$xb - 0.2}] [expr {$y_right - 0.2}] [expr {$xb + 0.2}] [expr {$y_right + 0.2}]
             rect via2 [expr {$xa - 0.14}] [expr {$y_left - 0.14}] [expr {$xa + 0.14}] [expr {$y_left + 0.14}]
             rect via2 [expr {$xb - 0.14}] [expr {$y_right - 0.14}] [expr {$xb + 0.14}] [expr {$y_right + 0.14}]
         } else {
-            rect metal2 $low [expr {$y_left - 0.16}] [expr {$twist_x + 0.16}] [expr {$y_left + 0.16}]
-            rect metal2 [expr {$twist_x - 0.16}] [expr {$y_right - 0.16}] $high [expr {$y_right + 0.16}]
-            rect metal2 [expr {$twist_x - 0.16}] $y_left [expr {$twist_x + 0.16}] $y_right
+            rect metal2 $low [expr {$y_left - 0.07}] [expr {$twist_x + 0.16}] [expr {$y_left + 0.07}]
+            rect metal2 [expr {$twist_x - 0.16}] [expr {$y_right - 0.07}] $high [expr {$y_right + 0.07}]
+            rect metal2 [expr {$twist_x - 0.16}] [expr {min($y_left, $y_right) - 0.16}] \
+                [expr {$twist_x + 0.16}] [expr {max($y_left, $y_right) + 0.16}]
+            pad $twist_x $y_left 0.16 0.16
+            pad $twist_x $y_right 0.16 0.16
         }
     }
 }
@@ -615,10 +633,10 @@ foreach shield $shields {
     lassign $shield channel t supply kind
     set y [row_y $channel $t]
     if {$kind eq "whole"} {
-        rect metal2 0 [expr {$y - 0.16}] $row_end [expr {$y + 0.16}]
+        rect metal2 0 [expr {$y - 0.07}] $row_end [expr {$y + 0.07}]
     } else {
-        rect metal2 0 [expr {$y - 0.16}] [expr {$twist_x - 1.2}] [expr {$y + 0.16}]
-        rect metal2 [expr {$twist_x + 1.2}] [expr {$y - 0.16}] $row_end [expr {$y + 0.16}]
+        rect metal2 0 [expr {$y - 0.07}] [expr {$twist_x - 1.2}] [expr {$y + 0.07}]
+        rect metal2 [expr {$twist_x + 1.2}] [expr {$y - 0.07}] $row_end [expr {$y + 0.07}]
     }
 }
 
@@ -626,10 +644,13 @@ foreach shield $shields {
 dict for {net x} $connector_x {
     set y_up [track_y u $net $x]
     set y_down [track_y d $net $x]
-    rect metal3 [expr {$x - 0.2}] [expr {$y_down - 0.2}] [expr {$x + 0.2}] [expr {$y_up + 0.2}]
+    rect metal3 [expr {$x - 0.15}] [expr {$y_down + 0.2}] [expr {$x + 0.15}] [expr {$y_up - 0.2}]
+    foreach y [list $y_up $y_down] {
+        rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
     foreach y [list $y_up $y_down] {
         rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-        rect metal2 [expr {$x - 0.22}] [expr {$y - 0.16}] [expr {$x + 0.22}] [expr {$y + 0.16}]
+        pad $x $y 0.22 0.16
     }
 }
 
@@ -640,6 +661,7 @@ foreach x [list $cap_x1 $cap_x2] well {wellp welln} {
     set y_vdd [track_y u vdd]
     set xv [expr {$x + 6.2}]
     rect via2 [expr {$xv - 0.14}] [expr {$y_vdd - 0.14}] [expr {$xv + 0.14}] [expr {$y_vdd + 0.14}]
+    pad $xv $y_vdd 0.22 0.16
 
     # The plate's own metal3 is vdd, so the well leaves on metal4 and drops to metal3 1.7 um
     # clear of the MIM layer.
@@ -650,6 +672,7 @@ foreach x [list $cap_x1 $cap_x2] well {wellp welln} {
     rect via3 [expr {$xw - 0.16}] [expr {$yv - 0.16}] [expr {$xw + 0.16}] [expr {$yv + 0.16}]
     rect metal3 [expr {$xw - 0.25}] [expr {$yv - 0.25}] [expr {$xw + 0.25}] [expr {$y_well + 0.2}]
     rect via2 [expr {$xw - 0.14}] [expr {$y_well - 0.14}] [expr {$xw + 0.14}] [expr {$y_well + 0.14}]
+    pad $xw $y_well 0.22 0.16
 }
 
 # shared buses, one slice high, so that stacked slices join them
@@ -661,6 +684,20 @@ foreach net $shared_nets {
         set yt [track_y $channel $net]
         rect via2 [expr {$x - 0.14}] [expr {$yt - 0.14}] [expr {$x + 0.14}] [expr {$yt + 0.14}]
         rect metal2 [expr {$x - 0.22}] [expr {$yt - 0.16}] [expr {$x + 0.25}] [expr {$yt + 0.16}]
+    }
+}
+
+set by_row {}
+foreach item $pads { dict lappend by_row [lindex $item 0] $item }
+dict for {y list} $by_row {
+    set previous {}
+    foreach item [lsort -real -index 1 $list] {
+        lassign $item y_key low high half_y
+        if {[llength $previous] && $low > [lindex $previous 0] && $low - [lindex $previous 0] < 0.28} {
+            set h [expr {min($half_y, [lindex $previous 1])}]
+            rect metal2 [lindex $previous 0] [expr {$y - $h}] $low [expr {$y + $h}]
+        }
+        if {![llength $previous] || $high > [lindex $previous 0]} { set previous [list $high $half_y] }
     }
 }
 

@@ -277,11 +277,12 @@ foreach net $shared_nets {
 }
 
 # connectors across the band
-# The pairs of the two sides cross the band at mirrored places beside the axis and the tail on
-# the axis itself, so that the tail switch feeds the four fingers at their centroid. The rest
-# stay clear of the capacitors, the axis and each other.
+# The pairs of the two sides cross the band at mirrored places, the first-stage outputs at the
+# outer ends of the islands next to their gain nfets, and the tail on the axis itself, so that
+# the tail switch feeds the four fingers at their centroid. The rest stay clear of the
+# capacitors, the axis and each other.
 set connector_x [dict create tail $axis]
-foreach pair {{gainp gainn} {firstp firstn} {outp outn}} offset {1.5 3.0 4.5} {
+foreach pair {{gainp gainn} {outp outn} {firstp firstn}} offset {1.5 3.0 9.5} {
     dict set connector_x [lindex $pair 0] [expr {$axis - $offset}]
     dict set connector_x [lindex $pair 1] [expr {$axis + $offset}]
 }

@@ -309,6 +309,11 @@ dict for {net x} $connector_x {
     span_add d $net $x
 }
 
+# The A fingers' drains lie outside and the B fingers' inside, which leaves firstp with more
+# wiring than firstn; firstn's lower track runs on toward the axis to balance the two.
+set first_balance 4.0
+span_add d firstn [expr {[dict get $connector_x firstn] - $first_balance}]
+
 # track assignment in each channel, index 0 next to the band
 # The two comparator sides see the same neighbours. A pair whose nets overlap gets two tracks
 # with a supply shield between and beside them, and swaps tracks at the axis; since the sides

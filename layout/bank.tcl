@@ -311,7 +311,7 @@ dict for {net x} $connector_x {
 
 # The A fingers' drains lie outside and the B fingers' inside, which leaves firstp with more
 # wiring than firstn; firstn's lower track runs on toward the axis to balance the two.
-set first_balance 4.0
+set first_balance 2.0
 span_add d firstn [expr {[dict get $connector_x firstn] - $first_balance}]
 
 # track assignment in each channel, index 0 next to the band

@@ -43,3 +43,28 @@ chain alone is 639 of the converter's 1,500 devices.
 
 The sampler switch sweep (``make sampler-check``) is not part of CI and took 82 CPU seconds at
 ss_cold.
+
+Extracted bank
+--------------
+
+Every row that uses the bank now simulates its extraction (900 devices and about 5,300 wiring
+capacitors, against 642 instances in the schematic). Two runs on the extraction were timed on the
+development machine, with other simulations sharing it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU minutes
+     - On the schematic
+   * - delay bench, one corner and temperature (``signoff run signoff/bank.toml``)
+     - 0.9 to 1.2 (53 to 74 s of analysis)
+     - about 0.3
+   * - residual bench at tt, no mismatch (``signoff sim signoff/caitrimsar.toml residual --corner tt
+       --samples 0``)
+     - 21.1
+     - 5.5
+
+The residual run grew by a factor of 3.8. With its twelve runs (three corners, four samples) the
+residual row alone would take about 250 CPU minutes on the extraction, which is past the whole CI
+budget. The convert and trim benches have not been timed on the extraction yet.

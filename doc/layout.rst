@@ -22,7 +22,7 @@ track in each channel, joined by one metal3 connector across the band. The gate 
 contacted beside its source, through a short poly bar on the channel side, so that the gate stub
 runs parallel to the source and drain stubs.
 
-From left to right the slice holds:
+From left to right the slice (208 um by 54 um) holds:
 
 .. list-table::
    :header-rows: 1
@@ -39,8 +39,8 @@ From left to right the slice holds:
      - their nfets
    * - p half
      - the 15 magnitude switches of the fine trim, the gain-stage reset, the latch pfets
-     - the 15 sign legs in a vdd well of their own, the gain nfet, the first-stage reset, the latch
-       nfets
+     - the 15 sign legs in a vdd well of their own, the gain nfet (under the small pfets, clear of
+       the latch pfets' well), the first-stage reset, the latch nfets
    * - input pair
      - the fingers A B B A with a dummy at each end, in three n-well islands
      - under the islands: the tail switch on the axis, the fire inverter and the ready NOR with
@@ -48,6 +48,10 @@ From left to right the slice holds:
    * - n half
      - mirror image of the p half
      - mirror image of the p half
+
+Tracks, stubs, shields and connectors are of minimum width (0.14 um in metal1 and metal2, 0.3 um
+in metal3), with full pads only at the vias, because wiring capacitance sets the decision delay
+(failure note "Slow decisions on the extracted bank").
 
 Matching
 --------
@@ -68,12 +72,15 @@ of a few millivolts is as large as the residual offset that the trim must reach:
   the axis. One jumps over in metal3 and the other jogs in metal2. Each net then lies beside the
   same neighbours for the same length.
 - The first-stage outputs and the inputs are not mirror images (the A fingers are outside, the B
-  fingers inside), so each of these pairs runs over one common span.
-- The pairs' connectors cross the band at mirrored places beside the axis.
+  fingers inside), so each of these pairs runs over one common span above the band. Below the
+  band firstn's track runs on 2 um (``first_balance``), which brings its wiring to 10.8 fF against
+  firstp's 11.2 fF. Without it, the delay bench read wrong decisions at ff_hot and 125 C, and with
+  a full balance (4 um) the extra load cost too much delay at ss_cold.
+- The pairs' connectors cross the band at mirrored places, those of the first-stage outputs at the
+  outer ends of the islands, next to their gain nfets.
 
 The shields are the channel's own supply: vdd above the band, tied by every vdd tap's stub, and vss
-below it, tied by every substrate tap's stub. In the extraction the gain-stage outputs of a slice
-differ by less than 0.1 fF (42.8 fF each).
+below it, tied by every substrate tap's stub.
 
 The fine-trim legs stay multiplied devices in the schematic (m = 1, 2, 4 and 8). They are drawn as
 that many separate devices whose terminals are all joined, so LVS merges them back.
@@ -115,8 +122,9 @@ Extracted figures
 -----------------
 
 The extraction is capacitance only. The extracted bank has 900 devices against 642 instances in the
-schematic, because the fine-trim legs are drawn one by one. The decision delay on the extraction is
-in the table below, from ``signoff run signoff/bank.toml`` (delay bench, both temperatures).
+schematic, because the fine-trim legs are drawn one by one, and about 5,300 wiring capacitors.
+The decision delay of the slowest comparator on the extraction comes from ``signoff run
+signoff/bank.toml`` (delay bench, 8 mV differential input):
 
 .. list-table::
    :header-rows: 1
@@ -126,6 +134,18 @@ in the table below, from ``signoff run signoff/bank.toml`` (delay bench, both te
      - 125 C
      - Limit
    * - tt
-     - see below
-     - see below
+     - 1.14 ns
+     - 0.93 ns
      - 2.5 ns
+   * - ss_cold
+     - 2.39 ns
+     - 1.48 ns
+     - 2.5 ns
+   * - ff_hot
+     - 0.71 ns
+     - 0.64 ns
+     - 2.5 ns
+
+At ss_cold and -40 C the six comparators fire one after another in 1.94 to 2.39 ns each, and the
+sixth decides about 0.5 ns after the bench samples its outputs at 18.5 ns. On the schematic the same
+run gives 0.97 ns.

@@ -44,7 +44,17 @@ time constant of 0.52 ns against 0.89 ns (a seventh of the track time).
 
 ![Sampler switch on-resistance at ss_cold](doc/plots/sampler_ron.png)
 
-Every figure above is from the schematic (xschem netlists simulated with estimated wire loads).
+The drawn bank is judged by `signoff/bank.toml` on its own: DRC, LVS and extraction of the slice and
+the bank, and the decision delay on the extracted bank (delay bench, 8 mV differential input).
+
+| Figure (bench, extracted bank) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| decision plus ready at -40 C (delay) | at most 2.5 ns | 1.14 ns | 2.39 ns | 0.71 ns |
+| decision plus ready at 125 C (delay) | at most 2.5 ns | 0.93 ns | 1.48 ns | 0.64 ns |
+
+![Comparator bank layout](doc/plots/bank_layout.png)
+
+Every figure of the first table is from the schematic (xschem netlists simulated with estimated wire loads).
 The comparator bank is now drawn (see "Comparator bank layout" in `doc/`), and the rows that use
 the bank simulate its extraction from here on; the real-number model does not exist yet. The rows of the
 specification that are not met or not built yet are listed, with their reasons, in

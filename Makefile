@@ -87,8 +87,13 @@ clean:
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT := build/layout/slice.gds build/layout/bank.gds
 
-.PHONY: layout
+.PHONY: layout layout-plot
 layout: $(LAYOUT)
+
+# the bank plot in doc/, through KLayout's Python module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+layout-plot: build/layout/bank.gds
+	$(KLAYOUT_PYTHON) layout/bank_png.py build/layout/bank.gds doc/plots/bank_layout.png
 
 $(LAYOUT) &: layout/bank.tcl
 	mkdir -p build/layout

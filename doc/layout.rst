@@ -146,6 +146,6 @@ signoff/bank.toml`` (delay bench, 8 mV differential input):
      - 0.64 ns
      - 2.5 ns
 
-At ss_cold and -40 C the six comparators fire one after another in 1.94 to 2.39 ns each, and the
+At ss_cold and -40 C the six comparators take 2.02 to 2.39 ns each, one after another, and the
 sixth decides about 0.5 ns after the bench samples its outputs at 18.5 ns. On the schematic the same
 run gives 0.97 ns.

@@ -86,6 +86,7 @@ everything that failed is on the pending list.
 | `make logic-test` | the calibration logic's self-checking test alone, in Icarus |
 | `make sampler-check` | the sampler switch on-resistance sweep at ss_cold, and its plot |
 | `make layout` | draws the comparator slice and the bank in Magic and writes their GDS to `build/layout` |
+| `make layout-plot` | redraws the bank plot in `doc/plots` from that GDS with KLayout |
 | `.ci/run` | what CI runs: installs the packages, builds everything, `make check`, prints `signoff/pending` |
 
 ## Layout of the repository

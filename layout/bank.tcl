@@ -1,9 +1,9 @@
 # Comparator slice and six-slice bank, drawn with the kit's device generators.
 # Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/bank.tcl
-# Every device has an x range of its own in one band. pfets hang from the band's top edge and
-# nfets stand on its bottom edge, so each pfet terminal rises on metal1 into a channel of metal2
-# tracks above the band and each nfet terminal drops into one below. A net with terminals on both
-# sides joins its two tracks with one metal3 connector across the band.
+# All devices sit in one band. A device either hangs from the band's top edge, with its terminals
+# rising on metal1 into a channel of metal2 tracks above the band, or stands on the bottom edge,
+# with its terminals dropping into a channel below; a hanging and a standing device may share an
+# x range. A net with terminals on both sides joins its two tracks with one metal3 connector.
 
 set out_dir [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out_dir
@@ -453,7 +453,7 @@ proc stub {x row net yfrom} {
 }
 
 proc draw_fet {row type w l x d g s flip} {
-    # pfets hang from the top edge, nfets stand on the bottom edge
+    # row p hangs from the top edge, row n stands on the bottom edge
     set away [expr {$row eq "p" ? -1 : 1}]
     set edge [expr {$row eq "p" ? $::y_top : $::y_bot}]
     set cy [expr {$edge + $away * $w / 2.0}]

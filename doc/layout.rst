@@ -63,8 +63,9 @@ stands on the axis under the middle island, and its connector reaches the tail t
 centroid of the four fingers. The tail switch's own vdd well ends 1.5 um below the islands.
 
 Everything that belongs to one side of the comparator (gain stage, latch and fine-trim legs) is the
-mirror image of its partner about the axis. The wiring keeps that symmetry, because a layout offset
-of a few millivolts is as large as the residual offset that the trim must reach:
+mirror image of its partner about the axis. The wiring keeps that symmetry, since a few percent
+more load on one gain node or first-stage output, or a clock wire beside only one of them, is worth
+millivolts at the input (failure note "Wrong decisions on the first extracted bank"):
 
 - A pair whose two nets stay on their own sides (latch stacks and fine-trim nodes) shares one track.
 - A pair whose nets overlap (gain-stage outputs, latch outputs, first-stage outputs and the inputs)

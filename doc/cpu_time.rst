@@ -61,10 +61,13 @@ development machine, with other simulations sharing it:
      - 0.9 to 1.2 (53 to 74 s of analysis)
      - about 0.3
    * - residual bench at tt, no mismatch (``signoff sim signoff/caitrimsar.toml residual --corner tt
-       --samples 0``)
+       --samples 0``, an earlier drawing of the bank)
      - 21.1
      - 5.5
+   * - residual bench at tt, two mismatch samples (``--samples 2``, the bank as drawn now)
+     - 19.7 a sample
+     - 5.5
 
-The residual run grew by a factor of 3.8. With its twelve runs (three corners, four samples) the
+The residual run grew by a factor of 3.6 to 3.8. With its twelve runs (three corners, four samples) the
 residual row alone would take about 250 CPU minutes on the extraction, which is past the whole CI
 budget. The convert and trim benches have not been timed on the extraction yet.

@@ -16,6 +16,7 @@ foreach cell {scratch slice bank} { cellname create $cell }
 set decode_w_p 0.84
 set decode_w_n 0.42
 set decode_l 0.15
+set standby_l 0.2
 set select_w 6
 set tie_w 0.42
 set leg_w 0.42
@@ -71,7 +72,7 @@ segment left $tree {}
 set decode_top [list [top_tap vdd]]
 set decode_bottom [list [bottom_tap vss]]
 foreach in {trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 pd} {
-    lappend decode_top [top pfet $decode_w_p $decode_l ${in}b $in vdd]
+    lappend decode_top [top pfet $decode_w_p $standby_l ${in}b $in vdd]
     lappend decode_bottom [bottom nfet $decode_w_n $decode_l ${in}b $in vss]
     if {$in in {trim4 trim9}} {
         lappend decode_top [top_tap vdd]
@@ -131,8 +132,8 @@ set islands [list [spacer 1.6] [top_tap wellp A] \
 set under [list [bottom nfet 0.84 0.15 fireb fire vss] [bottom nfet 0.42 0.15 rdyb outp vss] \
     [bottom_tap vss] [spacer 0.8] [bottom_tap vdd] \
     [bottom pfet 1.68 0.15 fireb fire vdd] [bottom pfet 0.84 0.15 stackr outp vdd] \
-    [bottom pfet 4 0.15 tail fireb vdd] \
-    [bottom pfet 0.84 0.15 rdyb outn stackr 1] [bottom pfet 1.68 0.15 rdy rdyb vdd 1] \
+    [bottom pfet 4 $standby_l tail fireb vdd] \
+    [bottom pfet 0.84 0.15 rdyb outn stackr 1] [bottom pfet 1.68 $standby_l rdy rdyb vdd 1] \
     [bottom_tap vdd] [spacer 0.8] [bottom_tap vss] \
     [bottom nfet 0.42 0.15 rdyb outn vss 1] [bottom nfet 0.84 0.15 rdy rdyb vss 1]]
 segment center $islands $under

@@ -28,4 +28,22 @@ xstring pd tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 
 cwire_tp tp vss 20f
 cwire_tn tn vss 20f
 cwire_conv conv vss 5f
+cwire_outp1 outp1 vss 2f
+cwire_outn1 outn1 vss 2f
+cwire_rdy1 rdy1 vss 2f
+cwire_outp2 outp2 vss 2f
+cwire_outn2 outn2 vss 2f
+cwire_rdy2 rdy2 vss 2f
+cwire_outp3 outp3 vss 2f
+cwire_outn3 outn3 vss 2f
+cwire_rdy3 rdy3 vss 2f
+cwire_outp4 outp4 vss 2f
+cwire_outn4 outn4 vss 2f
+cwire_rdy4 rdy4 vss 2f
+cwire_outp5 outp5 vss 2f
+cwire_outn5 outn5 vss 2f
+cwire_rdy5 rdy5 vss 2f
+cwire_outp6 outp6 vss 2f
+cwire_outn6 outn6 vss 2f
+cwire_rdy6 rdy6 vss 2f
 .ends adc_core

@@ -11,7 +11,7 @@ CONFIG := signoff/caitrimsar.toml
 CELLS := sampler cdac slice bank ready_chain trim_string
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic sim check sampler-check clean
+.PHONY: all netlists logic sim check sampler-check crossed clean
 
 all: netlists logic
 
@@ -34,7 +34,7 @@ build/xschem build/home/.xschem:
 # d_cosim vectors in the order of Verilator's header, which is checked against the
 # order that the wrappers document.
 COSIM := build/cosim
-COSIM_LIBS := $(COSIM)/cal_cosim.so $(COSIM)/residual_seq.so $(COSIM)/trim_seq.so
+COSIM_LIBS := $(COSIM)/cal_cosim.so $(COSIM)/residual_seq.so $(COSIM)/trim_seq.so $(COSIM)/chain_seq.so
 HELPER_SOURCES := tb/search_seq.sv rtl/cal_ctrl.sv
 HELPER_PORTS := status code_12 code_34 code_56 trim_high trim_low
 
@@ -46,6 +46,8 @@ $(COSIM)/residual_seq.so: tb/residual_seq.v $(HELPER_SOURCES)
 $(COSIM)/residual_seq.so: PORTS := $(HELPER_PORTS)
 $(COSIM)/trim_seq.so: tb/trim_seq.v $(HELPER_SOURCES)
 $(COSIM)/trim_seq.so: PORTS := $(HELPER_PORTS)
+$(COSIM)/chain_seq.so: tb/chain_seq.v $(HELPER_SOURCES)
+$(COSIM)/chain_seq.so: PORTS := $(HELPER_PORTS)
 
 $(COSIM_LIBS): | $(COSIM)
 	rm -rf $@ $(@:.so=_obj_dir)
@@ -72,6 +74,10 @@ sampler-check: build/xschem/sampler.spice build/xschem/ready_chain.spice
 	cd build/sampler_ron && printf 'set num_threads=1\nset ngbehavior=hsa\n' > .spiceinit && ngspice -b ../../benches/sampler_ron.sp > sampler_ron.log
 	grep -E '^(ron|tau|settle)_' build/sampler_ron/sampler_ron.log
 	$(PYTHON) benches/sampler_ron_plot.py build/sampler_ron/sampler_ron.dat doc/plots/sampler_ron.png
+
+# bank benches at the crossed corners, outside CI
+crossed: all
+	signoff run benches/crossed.toml
 
 # checks
 check: all

@@ -6,37 +6,64 @@ import sys
 
 import numpy as np
 
-from waves import BenchError, clock_period, level_at, phase_end, phases, read_waves
+from waves import BenchError, edges, level_at, phase_end, phases, read_waves
 
 PHASE_BITS = ("ph5", "ph4", "ph3", "ph2", "ph1", "ph0")
 INPUTS = tuple(f"vin{k}" for k in range(1, 7))
 COLUMNS = ("clk", *PHASE_BITS, "clip", "miss", *INPUTS)
-BEFORE, CALIBRATION, AFTER = 1, 2, 3
+BEFORE, CALIBRATION, AFTER, CONVERSION = 1, 2, 3, 4
+CALIBRATION_PERIOD = 25e-9
+
+
+def clock_rises(waves):
+    return edges(waves["time"], waves["clk"], 0.5 * waves["clk"].max())
+
+
+def check_calibration_clock(waves, phase, period=CALIBRATION_PERIOD):
+    """The searches may step faster, but every cycle of the calibration must be one of the converter's."""
+    number = phases(waves, PHASE_BITS)
+    inside = waves["time"][number == phase]
+    if not len(inside):
+        raise BenchError(f"phase {phase} never ran")
+    rises = clock_rises(waves)
+    rises = rises[(rises >= inside[0]) & (rises <= inside[-1])]
+    if len(rises) < 3 or np.any(np.abs(np.diff(rises) - period) > 0.01 * period):
+        raise BenchError(f"the calibration in phase {phase} did not run at a {period * 1e9:g} ns clock")
 
 
 def trip_points(waves, phase):
     """Each slice's input in the last cycle of a search, which holds the search's result, in mV.
 
     The input is read half a clock period before the phase ends, because the next phase's code
-    reaches the input together with the phase number."""
+    reaches the input together with the phase number. The period is that of the phase's last cycle,
+    since the clock steps faster in the searches than in the calibration."""
     number = phases(waves, PHASE_BITS)
-    end = phase_end(waves, number, phase) - clock_period(waves, 0.5 * waves["clk"].max()) / 2
+    end = phase_end(waves, number, phase)
+    rises = clock_rises(waves)
+    rises = rises[rises <= end]
+    if len(rises) < 2:
+        raise BenchError(f"the clock hardly runs before the end of phase {phase}")
+    end -= (rises[-1] - rises[-2]) / 2
     inside = (number == phase)
     if np.any(waves["clip"][inside] > 0.5):
         raise BenchError(f"a search in phase {phase} ran out of range")
     return [float(level_at(waves, name, end)) * 1e3 for name in INPUTS]
 
 
-def figures(waves):
+def figures(waves, calibration_period=CALIBRATION_PERIOD):
     if np.any(waves["miss"] > 0.5):
         raise BenchError("a comparator did not decide within its cycle")
+    check_calibration_clock(waves, CALIBRATION, calibration_period)
     before = trip_points(waves, BEFORE)
     after = trip_points(waves, AFTER)
+    converting = trip_points(waves, CONVERSION)
     return {
         "before": before,
         "after": after,
+        "converting": converting,
         "pretrim_mv": max(abs(value) for value in before),
         "offset_mv": max(abs(value) for value in after),
+        "conversion_offset_mv": max(abs(value) for value in converting),
         "improved": sum(abs(late) < abs(early) for early, late in zip(before, after)),
     }
 
@@ -48,10 +75,13 @@ def main():
     except BenchError as error:
         print(f"residual_post: {error}", file=sys.stderr)
         return 1
-    for index, (before, after) in enumerate(zip(found["before"], found["after"]), 1):
-        print(f"comparator {index}: trip {before:+.2f} mV before trim, {after:+.2f} mV after")
+    rows = zip(found["before"], found["after"], found["converting"])
+    for index, (before, after, converting) in enumerate(rows, 1):
+        print(f"comparator {index}: trip {before:+.2f} mV before trim, {after:+.2f} mV after,"
+              f" {converting:+.2f} mV at its conversion common mode")
     print(f"pretrim_mv = {found['pretrim_mv']:.3f}")
     print(f"offset_mv = {found['offset_mv']:.3f}")
+    print(f"conversion_offset_mv = {found['conversion_offset_mv']:.3f}")
     print(f"comparators_improved = {found['improved']}")
     return 0
 

@@ -9,6 +9,7 @@
 
 module search_seq #(
     parameter bit RESIDUAL = 1'b1,
+    parameter bit THROUGH_CHAIN = 1'b0,
     parameter int SETTLE_CYCLES = 3,
     parameter int WINDOW_BITS = 10,
     parameter int LEAD_CYCLES = 2,
@@ -75,11 +76,30 @@ module search_seq #(
   // Segment table
   function automatic segment_t segment(input logic [5:0] index);
     segment = '0;
-    if (RESIDUAL) begin
+    if (RESIDUAL && THROUGH_CHAIN) begin
+      // Through the ready chain every decision is the latched bit, so one search follows
+      // the calibration.
       case (index)
         6'd0: segment.length = 8'(LEAD_CYCLES);
-        6'd1, 6'd3: segment.kind = SEARCH;
+        6'd1: segment.kind = CALIBRATE;
+        6'd2: begin
+          segment.kind = SEARCH;
+          segment.windowed = 1'b1;
+        end
+        default: segment.endless = 1'b1;
+      endcase
+    end else if (RESIDUAL) begin
+      // After calibration the trip points are searched twice, at the calibration common mode
+      // and at the one that each comparator meets in a conversion, which the deck sets while
+      // phase 4 runs. Both lie within 25.6 mV of zero once trimmed, so they search a window.
+      case (index)
+        6'd0: segment.length = 8'(LEAD_CYCLES);
+        6'd1: segment.kind = SEARCH;
         6'd2: segment.kind = CALIBRATE;
+        6'd3, 6'd4: begin
+          segment.kind = SEARCH;
+          segment.windowed = 1'b1;
+        end
         default: segment.endless = 1'b1;
       endcase
     end else if (index == 6'd0) begin

@@ -12,24 +12,36 @@ sys.path.insert(0, str(ROOT / "benches"))
 import residual_post  # noqa: E402
 from waves import BenchError, read_waves  # noqa: E402
 
-STEP = 1e-9
+STEP = 0.5e-9
 
 
-def sequence(before, after, clip_phase=None, miss=False, last_phase=4):
-    """Phases 0 to last_phase of 20 ns each; each search ends holding its result."""
-    time = np.arange(0, (last_phase + 1) * 20e-9 + 10e-9, STEP)
-    number = np.minimum((time // 20e-9).astype(int), last_phase)
-    waves = {"time": time, "clk": np.where(np.mod(time, 8e-9) < 2e-9, 1.8, 0.0)}
+PHASE = 100e-9
+
+
+def clock(time, number, calibration, calibration_period):
+    """25% high, stepping every 10 ns except in the calibration phase."""
+    start = np.where(number == calibration, calibration * PHASE, 0.0)
+    period = np.where(number == calibration, calibration_period, 10e-9)
+    return np.where(np.mod(time - start, period) < period / 4, 1.8, 0.0)
+
+
+def sequence(before, after, converting=None, clip_phase=None, miss=False, last_phase=5, calibration_period=25e-9):
+    """Phases 0 to last_phase of 100 ns each; each search ends holding its result."""
+    converting = CONVERTING if converting is None else converting
+    time = np.arange(0, (last_phase + 1) * PHASE + 10e-9, STEP)
+    number = np.minimum((time // PHASE).astype(int), last_phase)
+    waves = {"time": time, "clk": clock(time, number, residual_post.CALIBRATION, calibration_period)}
     for index, name in enumerate(residual_post.PHASE_BITS):
         waves[name] = ((number >> (5 - index)) & 1).astype(float)
     waves["clip"] = np.where(number == clip_phase, 1.0, 0.0) if clip_phase is not None else np.zeros_like(time)
     waves["miss"] = np.full_like(time, float(miss))
     for k, name in enumerate(residual_post.INPUTS):
         # a search wanders, holds its result, and in the phase's last nanosecond already moves on
-        holding = (np.mod(time, 20e-9) >= 12e-9) & (np.mod(time, 20e-9) < 19e-9)
+        holding = (np.mod(time, PHASE) >= 90e-9) & (np.mod(time, PHASE) < 99e-9)
         value = np.where(number == 1, 0.02, 0.0)
         value = np.where((number == 1) & holding, before[k] * 1e-3, value)
         value = np.where(number == 3, np.where(holding, after[k] * 1e-3, -0.01), value)
+        value = np.where(number == 4, np.where(holding, converting[k] * 1e-3, 0.015), value)
         waves[name] = value
     return waves
 
@@ -43,6 +55,7 @@ def write(waves, path):
 
 BEFORE = [12.0, -31.5, 4.0, -7.25, 20.0, 0.5]
 AFTER = [0.4, -1.2, 0.1, 0.9, -0.3, 0.2]
+CONVERTING = [0.4, -0.8, 0.6, 1.1, -2.35, 1.9]
 
 
 def test_known_trip_points():
@@ -51,19 +64,43 @@ def test_known_trip_points():
     assert found["after"] == pytest.approx(AFTER, abs=1e-6)
     assert found["pretrim_mv"] == pytest.approx(31.5)
     assert found["offset_mv"] == pytest.approx(1.2)
+    assert found["converting"] == pytest.approx(CONVERTING, abs=1e-6)
+    assert found["conversion_offset_mv"] == pytest.approx(2.35)
     assert found["improved"] == 6
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_in_either_order(order):
-    found = residual_post.figures(sequence(BEFORE[::order], AFTER[::order]))
+    found = residual_post.figures(sequence(BEFORE[::order], AFTER[::order], CONVERTING[::order]))
     assert found["pretrim_mv"] == pytest.approx(31.5)
     assert found["offset_mv"] == pytest.approx(1.2)
+    assert found["conversion_offset_mv"] == pytest.approx(2.35)
 
 
 def test_negative_offset_counts_by_magnitude():
     found = residual_post.figures(sequence(BEFORE, [0.1, 0.1, -2.5, 0.1, 0.1, 0.1]))
     assert found["offset_mv"] == pytest.approx(2.5)
+
+
+def test_conversion_offset_by_magnitude_and_apart():
+    found = residual_post.figures(sequence(BEFORE, AFTER, [0.1, 0.1, 0.1, 0.1, 0.1, 2.8]))
+    assert found["conversion_offset_mv"] == pytest.approx(2.8)
+    assert found["offset_mv"] == pytest.approx(1.2)
+
+
+def test_clipped_conversion_search_fails():
+    with pytest.raises(BenchError):
+        residual_post.figures(sequence(BEFORE, AFTER, clip_phase=4))
+
+
+def test_fast_calibration_clock_fails():
+    with pytest.raises(BenchError):
+        residual_post.figures(sequence(BEFORE, AFTER, calibration_period=10e-9))
+
+
+def test_calibration_clock_of_another_period_fails():
+    with pytest.raises(BenchError):
+        residual_post.figures(sequence(BEFORE, AFTER, calibration_period=20e-9))
 
 
 def test_worse_after_trim_is_counted():
@@ -83,7 +120,7 @@ def test_missed_decision_fails():
 
 def test_unfinished_run_fails():
     with pytest.raises(BenchError):
-        residual_post.figures(sequence(BEFORE, AFTER, last_phase=3))
+        residual_post.figures(sequence(BEFORE, AFTER, last_phase=4))
 
 
 def test_garbled_table_fails(tmp_path):
@@ -100,6 +137,7 @@ def test_script(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "offset_mv = 1.200" in result.stdout
     assert "pretrim_mv = 31.500" in result.stdout
+    assert "conversion_offset_mv = 2.350" in result.stdout
 
 
 def test_script_without_table_fails(tmp_path):

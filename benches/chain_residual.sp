@@ -1,0 +1,211 @@
+* caitrimsar chain residual bench: calibration by cal_ctrl and a trip search, every decision read through the ready chain
+
+.param tstop=827n
+.csparam tstop={tstop}
+
+* The supply net is not called vdd, because ngspice substitutes .param vdd into a node name
+* past the 100th node of a subcircuit call, which the bank's supply is.
+vsupply supply 0 {vdd}
+vdigital vdig 0 {vdd}
+
+* clock, and the convert phase through a kit inverter
+* The search steps at 100 MHz and the calibration runs at 40 MHz as in the converter, with spare
+* 40 MHz cycles at each end. chain_post.py checks that the calibration saw 40 MHz cycles only.
+* The sequencer samples the latched bits half a nanosecond before the clock rises, as in the
+* residual bench.
+vclock clk 0 pwl(0 0 1.00n 0 1.10n {vdd} 3.50n {vdd} 3.60n 0 11.00n 0 11.10n {vdd} 17.25n {vdd}
++ 17.35n 0 36.00n 0 36.10n {vdd} 42.25n {vdd} 42.35n 0 61.00n 0 61.10n {vdd} 67.25n {vdd}
++ 67.35n 0 86.00n 0 86.10n {vdd} 92.25n {vdd} 92.35n 0 111.00n 0 111.10n {vdd} 117.25n {vdd}
++ 117.35n 0 136.00n 0 136.10n {vdd} 142.25n {vdd} 142.35n 0 161.00n 0 161.10n {vdd} 167.25n {vdd}
++ 167.35n 0 186.00n 0 186.10n {vdd} 192.25n {vdd} 192.35n 0 211.00n 0 211.10n {vdd} 217.25n {vdd}
++ 217.35n 0 236.00n 0 236.10n {vdd} 242.25n {vdd} 242.35n 0 261.00n 0 261.10n {vdd} 267.25n {vdd}
++ 267.35n 0 286.00n 0 286.10n {vdd} 292.25n {vdd} 292.35n 0 311.00n 0 311.10n {vdd} 317.25n {vdd}
++ 317.35n 0 336.00n 0 336.10n {vdd} 342.25n {vdd} 342.35n 0 361.00n 0 361.10n {vdd} 367.25n {vdd}
++ 367.35n 0 386.00n 0 386.10n {vdd} 392.25n {vdd} 392.35n 0 411.00n 0 411.10n {vdd} 417.25n {vdd}
++ 417.35n 0 436.00n 0 436.10n {vdd} 442.25n {vdd} 442.35n 0 461.00n 0 461.10n {vdd} 467.25n {vdd}
++ 467.35n 0 486.00n 0 486.10n {vdd} 492.25n {vdd} 492.35n 0 511.00n 0 511.10n {vdd} 517.25n {vdd}
++ 517.35n 0 536.00n 0 536.10n {vdd} 542.25n {vdd} 542.35n 0 561.00n 0 561.10n {vdd} 567.25n {vdd}
++ 567.35n 0 586.00n 0 586.10n {vdd} 592.25n {vdd} 592.35n 0 611.00n 0 611.10n {vdd} 617.25n {vdd}
++ 617.35n 0 636.00n 0 636.10n {vdd} 642.25n {vdd} 642.35n 0 661.00n 0 661.10n {vdd} 667.25n {vdd}
++ 667.35n 0 686.00n 0 686.10n {vdd} 688.50n {vdd} 688.60n 0 696.00n 0 696.10n {vdd} 698.50n {vdd}
++ 698.60n 0 706.00n 0 706.10n {vdd} 708.50n {vdd} 708.60n 0 716.00n 0 716.10n {vdd} 718.50n {vdd}
++ 718.60n 0 726.00n 0 726.10n {vdd} 728.50n {vdd} 728.60n 0 736.00n 0 736.10n {vdd} 738.50n {vdd}
++ 738.60n 0 746.00n 0 746.10n {vdd} 748.50n {vdd} 748.60n 0 756.00n 0 756.10n {vdd} 758.50n {vdd}
++ 758.60n 0 766.00n 0 766.10n {vdd} 768.50n {vdd} 768.60n 0 776.00n 0 776.10n {vdd} 778.50n {vdd}
++ 778.60n 0 786.00n 0 786.10n {vdd} 788.50n {vdd} 788.60n 0 796.00n 0 796.10n {vdd} 798.50n {vdd}
++ 798.60n 0 806.00n 0 806.10n {vdd} 808.50n {vdd} 808.60n 0 816.00n 0 816.10n {vdd} 818.50n {vdd}
++ 818.60n 0)
+vsample sample 0 pwl(0 0 0.50n 0 0.60n {vdd} 3.00n {vdd} 3.10n 0 10.50n 0 10.60n {vdd} 16.75n {vdd}
++ 16.85n 0 35.50n 0 35.60n {vdd} 41.75n {vdd} 41.85n 0 60.50n 0 60.60n {vdd} 66.75n {vdd}
++ 66.85n 0 85.50n 0 85.60n {vdd} 91.75n {vdd} 91.85n 0 110.50n 0 110.60n {vdd} 116.75n {vdd}
++ 116.85n 0 135.50n 0 135.60n {vdd} 141.75n {vdd} 141.85n 0 160.50n 0 160.60n {vdd} 166.75n {vdd}
++ 166.85n 0 185.50n 0 185.60n {vdd} 191.75n {vdd} 191.85n 0 210.50n 0 210.60n {vdd} 216.75n {vdd}
++ 216.85n 0 235.50n 0 235.60n {vdd} 241.75n {vdd} 241.85n 0 260.50n 0 260.60n {vdd} 266.75n {vdd}
++ 266.85n 0 285.50n 0 285.60n {vdd} 291.75n {vdd} 291.85n 0 310.50n 0 310.60n {vdd} 316.75n {vdd}
++ 316.85n 0 335.50n 0 335.60n {vdd} 341.75n {vdd} 341.85n 0 360.50n 0 360.60n {vdd} 366.75n {vdd}
++ 366.85n 0 385.50n 0 385.60n {vdd} 391.75n {vdd} 391.85n 0 410.50n 0 410.60n {vdd} 416.75n {vdd}
++ 416.85n 0 435.50n 0 435.60n {vdd} 441.75n {vdd} 441.85n 0 460.50n 0 460.60n {vdd} 466.75n {vdd}
++ 466.85n 0 485.50n 0 485.60n {vdd} 491.75n {vdd} 491.85n 0 510.50n 0 510.60n {vdd} 516.75n {vdd}
++ 516.85n 0 535.50n 0 535.60n {vdd} 541.75n {vdd} 541.85n 0 560.50n 0 560.60n {vdd} 566.75n {vdd}
++ 566.85n 0 585.50n 0 585.60n {vdd} 591.75n {vdd} 591.85n 0 610.50n 0 610.60n {vdd} 616.75n {vdd}
++ 616.85n 0 635.50n 0 635.60n {vdd} 641.75n {vdd} 641.85n 0 660.50n 0 660.60n {vdd} 666.75n {vdd}
++ 666.85n 0 685.50n 0 685.60n {vdd} 688.00n {vdd} 688.10n 0 695.50n 0 695.60n {vdd} 698.00n {vdd}
++ 698.10n 0 705.50n 0 705.60n {vdd} 708.00n {vdd} 708.10n 0 715.50n 0 715.60n {vdd} 718.00n {vdd}
++ 718.10n 0 725.50n 0 725.60n {vdd} 728.00n {vdd} 728.10n 0 735.50n 0 735.60n {vdd} 738.00n {vdd}
++ 738.10n 0 745.50n 0 745.60n {vdd} 748.00n {vdd} 748.10n 0 755.50n 0 755.60n {vdd} 758.00n {vdd}
++ 758.10n 0 765.50n 0 765.60n {vdd} 768.00n {vdd} 768.10n 0 775.50n 0 775.60n {vdd} 778.00n {vdd}
++ 778.10n 0 785.50n 0 785.60n {vdd} 788.00n {vdd} 788.10n 0 795.50n 0 795.60n {vdd} 798.00n {vdd}
++ 798.10n 0 805.50n 0 805.60n {vdd} 808.00n {vdd} 808.10n 0 815.50n 0 815.60n {vdd} 818.00n {vdd}
++ 818.10n 0)
+xconvert clk 0 0 vdig vdig conv sky130_fd_sc_hd__inv_2
+
+* sequencer in d_cosim
+.model cosim_seq d_cosim simulation="$ROOT/build/cosim/chain_seq.so"
+.model to_digital adc_bridge(in_low=0.7 in_high=0.9 rise_delay=10p fall_delay=10p)
+.model to_level dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise=50p t_fall=50p)
+.model to_inverter dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2} input_load=1e-15 t_rise=100p t_fall=100p)
+abridge_in [sample done d5 d4 d3 d2 d1 d0] [clkq doneq decq1 decq2 decq3 decq4 decq5 decq6] to_digital
+asequencer [clkq doneq doneq doneq doneq doneq doneq decq1 decq2 decq3 decq4 decq5 decq6]
++ [phase5 phase4 phase3 phase2 phase1 phase0 pdq calq failq missq clipq c1_11 c1_10 c1_9 c1_8 c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 c2_11 c2_10 c2_9 c2_8 c2_7 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 c3_11 c3_10 c3_9 c3_8 c3_7 c3_6 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0 c4_11 c4_10 c4_9 c4_8 c4_7 c4_6 c4_5 c4_4 c4_3 c4_2 c4_1 c4_0 c5_11 c5_10 c5_9 c5_8 c5_7 c5_6 c5_5 c5_4 c5_3 c5_2 c5_1 c5_0 c6_11 c6_10 c6_9 c6_8 c6_7 c6_6 c6_5 c6_4 c6_3 c6_2 c6_1 c6_0 tq59 tq58 tq57 tq56 tq55 tq54 tq53 tq52 tq51 tq50 tq49 tq48 tq47 tq46 tq45 tq44 tq43 tq42 tq41 tq40 tq39 tq38 tq37 tq36 tq35 tq34 tq33 tq32 tq31 tq30 tq29 tq28 tq27 tq26 tq25 tq24 tq23 tq22 tq21 tq20 tq19 tq18 tq17 tq16 tq15 tq14 tq13 tq12 tq11 tq10 tq9 tq8 tq7 tq6 tq5 tq4 tq3 tq2 tq1 tq0] cosim_seq
+abridge_status [phase5 phase4 phase3 phase2 phase1 phase0 clipq missq] [ph5 ph4 ph3 ph2 ph1 ph0 clip miss] to_level
+abridge_codes [c1_11 c1_10 c1_9 c1_8 c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 c2_11 c2_10 c2_9 c2_8 c2_7 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 c3_11 c3_10 c3_9 c3_8 c3_7 c3_6 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0 c4_11 c4_10 c4_9 c4_8 c4_7 c4_6 c4_5 c4_4 c4_3 c4_2 c4_1 c4_0 c5_11 c5_10 c5_9 c5_8 c5_7 c5_6 c5_5 c5_4 c5_3 c5_2 c5_1 c5_0 c6_11 c6_10 c6_9 c6_8 c6_7 c6_6 c6_5 c6_4 c6_3 c6_2 c6_1 c6_0]
++ [ca1_11 ca1_10 ca1_9 ca1_8 ca1_7 ca1_6 ca1_5 ca1_4 ca1_3 ca1_2 ca1_1 ca1_0 ca2_11 ca2_10 ca2_9 ca2_8 ca2_7 ca2_6 ca2_5 ca2_4 ca2_3 ca2_2 ca2_1 ca2_0 ca3_11 ca3_10 ca3_9 ca3_8 ca3_7 ca3_6 ca3_5 ca3_4 ca3_3 ca3_2 ca3_1 ca3_0 ca4_11 ca4_10 ca4_9 ca4_8 ca4_7 ca4_6 ca4_5 ca4_4 ca4_3 ca4_2 ca4_1 ca4_0 ca5_11 ca5_10 ca5_9 ca5_8 ca5_7 ca5_6 ca5_5 ca5_4 ca5_3 ca5_2 ca5_1 ca5_0 ca6_11 ca6_10 ca6_9 ca6_8 ca6_7 ca6_6 ca6_5 ca6_4 ca6_3 ca6_2 ca6_1 ca6_0] to_level
+abridge_trim [tq59 tq58 tq57 tq56 tq55 tq54 tq53 tq52 tq51 tq50 tq49 tq48 tq47 tq46 tq45 tq44 tq43 tq42 tq41 tq40 tq39 tq38 tq37 tq36 tq35 tq34 tq33 tq32 tq31 tq30 tq29 tq28 tq27 tq26 tq25 tq24 tq23 tq22 tq21 tq20 tq19 tq18 tq17 tq16 tq15 tq14 tq13 tq12 tq11 tq10 tq9 tq8 tq7 tq6 tq5 tq4 tq3 tq2 tq1 tq0 pdq]
++ [trimb59 trimb58 trimb57 trimb56 trimb55 trimb54 trimb53 trimb52 trimb51 trimb50 trimb49 trimb48 trimb47 trimb46 trimb45 trimb44 trimb43 trimb42 trimb41 trimb40 trimb39 trimb38 trimb37 trimb36 trimb35 trimb34 trimb33 trimb32 trimb31 trimb30 trimb29 trimb28 trimb27 trimb26 trimb25 trimb24 trimb23 trimb22 trimb21 trimb20 trimb19 trimb18 trimb17 trimb16 trimb15 trimb14 trimb13 trimb12 trimb11 trimb10 trimb9 trimb8 trimb7 trimb6 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 pdb] to_inverter
+
+* slice inputs from the search codes, 0.05 mV a step, through 50 ohm
+bcode1 vin1 0 v=0.05m*(1*v(ca1_0) + 2*v(ca1_1) + 4*v(ca1_2) + 8*v(ca1_3) + 16*v(ca1_4) + 32*v(ca1_5) + 64*v(ca1_6) + 128*v(ca1_7) + 256*v(ca1_8) + 512*v(ca1_9) + 1024*v(ca1_10) - 2048*v(ca1_11))
+bcode2 vin2 0 v=0.05m*(1*v(ca2_0) + 2*v(ca2_1) + 4*v(ca2_2) + 8*v(ca2_3) + 16*v(ca2_4) + 32*v(ca2_5) + 64*v(ca2_6) + 128*v(ca2_7) + 256*v(ca2_8) + 512*v(ca2_9) + 1024*v(ca2_10) - 2048*v(ca2_11))
+bcode3 vin3 0 v=0.05m*(1*v(ca3_0) + 2*v(ca3_1) + 4*v(ca3_2) + 8*v(ca3_3) + 16*v(ca3_4) + 32*v(ca3_5) + 64*v(ca3_6) + 128*v(ca3_7) + 256*v(ca3_8) + 512*v(ca3_9) + 1024*v(ca3_10) - 2048*v(ca3_11))
+bcode4 vin4 0 v=0.05m*(1*v(ca4_0) + 2*v(ca4_1) + 4*v(ca4_2) + 8*v(ca4_3) + 16*v(ca4_4) + 32*v(ca4_5) + 64*v(ca4_6) + 128*v(ca4_7) + 256*v(ca4_8) + 512*v(ca4_9) + 1024*v(ca4_10) - 2048*v(ca4_11))
+bcode5 vin5 0 v=0.05m*(1*v(ca5_0) + 2*v(ca5_1) + 4*v(ca5_2) + 8*v(ca5_3) + 16*v(ca5_4) + 32*v(ca5_5) + 64*v(ca5_6) + 128*v(ca5_7) + 256*v(ca5_8) + 512*v(ca5_9) + 1024*v(ca5_10) - 2048*v(ca5_11))
+bcode6 vin6 0 v=0.05m*(1*v(ca6_0) + 2*v(ca6_1) + 4*v(ca6_2) + 8*v(ca6_3) + 16*v(ca6_4) + 32*v(ca6_5) + 64*v(ca6_6) + 128*v(ca6_7) + 256*v(ca6_8) + 512*v(ca6_9) + 1024*v(ca6_10) - 2048*v(ca6_11))
+binp1 inp1_s 0 v=0.35+0.5*v(vin1)
+binn1 inn1_s 0 v=0.35-0.5*v(vin1)
+rinp1 inp1_s inp1 50
+rinn1 inn1_s inn1 50
+binp2 inp2_s 0 v=0.35+0.5*v(vin2)
+binn2 inn2_s 0 v=0.35-0.5*v(vin2)
+rinp2 inp2_s inp2 50
+rinn2 inn2_s inn2 50
+binp3 inp3_s 0 v=0.35+0.5*v(vin3)
+binn3 inn3_s 0 v=0.35-0.5*v(vin3)
+rinp3 inp3_s inp3 50
+rinn3 inn3_s inn3 50
+binp4 inp4_s 0 v=0.35+0.5*v(vin4)
+binn4 inn4_s 0 v=0.35-0.5*v(vin4)
+rinp4 inp4_s inp4 50
+rinn4 inn4_s inn4 50
+binp5 inp5_s 0 v=0.35+0.5*v(vin5)
+binn5 inn5_s 0 v=0.35-0.5*v(vin5)
+rinp5 inp5_s inp5 50
+rinn5 inn5_s inn5 50
+binp6 inp6_s 0 v=0.35+0.5*v(vin6)
+binn6 inn6_s 0 v=0.35-0.5*v(vin6)
+rinp6 inp6_s inp6 50
+rinn6 inn6_s inn6 50
+
+* bank, string and ready chain, trim, pd and cal through kit inverters
+xtrim0 trimb0 0 0 vdig vdig trim0 sky130_fd_sc_hd__inv_1
+xtrim1 trimb1 0 0 vdig vdig trim1 sky130_fd_sc_hd__inv_1
+xtrim2 trimb2 0 0 vdig vdig trim2 sky130_fd_sc_hd__inv_1
+xtrim3 trimb3 0 0 vdig vdig trim3 sky130_fd_sc_hd__inv_1
+xtrim4 trimb4 0 0 vdig vdig trim4 sky130_fd_sc_hd__inv_1
+xtrim5 trimb5 0 0 vdig vdig trim5 sky130_fd_sc_hd__inv_1
+xtrim6 trimb6 0 0 vdig vdig trim6 sky130_fd_sc_hd__inv_1
+xtrim7 trimb7 0 0 vdig vdig trim7 sky130_fd_sc_hd__inv_1
+xtrim8 trimb8 0 0 vdig vdig trim8 sky130_fd_sc_hd__inv_1
+xtrim9 trimb9 0 0 vdig vdig trim9 sky130_fd_sc_hd__inv_1
+xtrim10 trimb10 0 0 vdig vdig trim10 sky130_fd_sc_hd__inv_1
+xtrim11 trimb11 0 0 vdig vdig trim11 sky130_fd_sc_hd__inv_1
+xtrim12 trimb12 0 0 vdig vdig trim12 sky130_fd_sc_hd__inv_1
+xtrim13 trimb13 0 0 vdig vdig trim13 sky130_fd_sc_hd__inv_1
+xtrim14 trimb14 0 0 vdig vdig trim14 sky130_fd_sc_hd__inv_1
+xtrim15 trimb15 0 0 vdig vdig trim15 sky130_fd_sc_hd__inv_1
+xtrim16 trimb16 0 0 vdig vdig trim16 sky130_fd_sc_hd__inv_1
+xtrim17 trimb17 0 0 vdig vdig trim17 sky130_fd_sc_hd__inv_1
+xtrim18 trimb18 0 0 vdig vdig trim18 sky130_fd_sc_hd__inv_1
+xtrim19 trimb19 0 0 vdig vdig trim19 sky130_fd_sc_hd__inv_1
+xtrim20 trimb20 0 0 vdig vdig trim20 sky130_fd_sc_hd__inv_1
+xtrim21 trimb21 0 0 vdig vdig trim21 sky130_fd_sc_hd__inv_1
+xtrim22 trimb22 0 0 vdig vdig trim22 sky130_fd_sc_hd__inv_1
+xtrim23 trimb23 0 0 vdig vdig trim23 sky130_fd_sc_hd__inv_1
+xtrim24 trimb24 0 0 vdig vdig trim24 sky130_fd_sc_hd__inv_1
+xtrim25 trimb25 0 0 vdig vdig trim25 sky130_fd_sc_hd__inv_1
+xtrim26 trimb26 0 0 vdig vdig trim26 sky130_fd_sc_hd__inv_1
+xtrim27 trimb27 0 0 vdig vdig trim27 sky130_fd_sc_hd__inv_1
+xtrim28 trimb28 0 0 vdig vdig trim28 sky130_fd_sc_hd__inv_1
+xtrim29 trimb29 0 0 vdig vdig trim29 sky130_fd_sc_hd__inv_1
+xtrim30 trimb30 0 0 vdig vdig trim30 sky130_fd_sc_hd__inv_1
+xtrim31 trimb31 0 0 vdig vdig trim31 sky130_fd_sc_hd__inv_1
+xtrim32 trimb32 0 0 vdig vdig trim32 sky130_fd_sc_hd__inv_1
+xtrim33 trimb33 0 0 vdig vdig trim33 sky130_fd_sc_hd__inv_1
+xtrim34 trimb34 0 0 vdig vdig trim34 sky130_fd_sc_hd__inv_1
+xtrim35 trimb35 0 0 vdig vdig trim35 sky130_fd_sc_hd__inv_1
+xtrim36 trimb36 0 0 vdig vdig trim36 sky130_fd_sc_hd__inv_1
+xtrim37 trimb37 0 0 vdig vdig trim37 sky130_fd_sc_hd__inv_1
+xtrim38 trimb38 0 0 vdig vdig trim38 sky130_fd_sc_hd__inv_1
+xtrim39 trimb39 0 0 vdig vdig trim39 sky130_fd_sc_hd__inv_1
+xtrim40 trimb40 0 0 vdig vdig trim40 sky130_fd_sc_hd__inv_1
+xtrim41 trimb41 0 0 vdig vdig trim41 sky130_fd_sc_hd__inv_1
+xtrim42 trimb42 0 0 vdig vdig trim42 sky130_fd_sc_hd__inv_1
+xtrim43 trimb43 0 0 vdig vdig trim43 sky130_fd_sc_hd__inv_1
+xtrim44 trimb44 0 0 vdig vdig trim44 sky130_fd_sc_hd__inv_1
+xtrim45 trimb45 0 0 vdig vdig trim45 sky130_fd_sc_hd__inv_1
+xtrim46 trimb46 0 0 vdig vdig trim46 sky130_fd_sc_hd__inv_1
+xtrim47 trimb47 0 0 vdig vdig trim47 sky130_fd_sc_hd__inv_1
+xtrim48 trimb48 0 0 vdig vdig trim48 sky130_fd_sc_hd__inv_1
+xtrim49 trimb49 0 0 vdig vdig trim49 sky130_fd_sc_hd__inv_1
+xtrim50 trimb50 0 0 vdig vdig trim50 sky130_fd_sc_hd__inv_1
+xtrim51 trimb51 0 0 vdig vdig trim51 sky130_fd_sc_hd__inv_1
+xtrim52 trimb52 0 0 vdig vdig trim52 sky130_fd_sc_hd__inv_1
+xtrim53 trimb53 0 0 vdig vdig trim53 sky130_fd_sc_hd__inv_1
+xtrim54 trimb54 0 0 vdig vdig trim54 sky130_fd_sc_hd__inv_1
+xtrim55 trimb55 0 0 vdig vdig trim55 sky130_fd_sc_hd__inv_1
+xtrim56 trimb56 0 0 vdig vdig trim56 sky130_fd_sc_hd__inv_1
+xtrim57 trimb57 0 0 vdig vdig trim57 sky130_fd_sc_hd__inv_1
+xtrim58 trimb58 0 0 vdig vdig trim58 sky130_fd_sc_hd__inv_1
+xtrim59 trimb59 0 0 vdig vdig trim59 sky130_fd_sc_hd__inv_1
+xpowerdown pdb 0 0 vdig vdig pd sky130_fd_sc_hd__inv_1
+xdut inp1 inn1 inp2 inn2 inp3 inn3 inp4 inn4 inp5 inn5 inp6 inn6
++ fire1 fire2 fire3 fire4 fire5 fire6 pd
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31 trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39 trim40 trim41 trim42 trim43 trim44 trim45 trim46 trim47 trim48 trim49 trim50 trim51 trim52 trim53 trim54 trim55 trim56 trim57 trim58 trim59
++ tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
++ outp1 outn1 rdy1 outp2 outn2 rdy2 outp3 outn3 rdy3 outp4 outn4 rdy4 outp5 outn5 rdy5 outp6 outn6 rdy6 supply 0 bank
+xstring pd tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 supply 0 trim_string
+* The chain stays in calibration mode throughout, so it fires all six comparators together
+* and every decision reaches the sequencer as a latched bit.
+xcalmode 0 0 0 vdig vdig cal sky130_fd_sc_hd__inv_1
+xchain conv cal pd outp1 outn1 rdy1 outp2 outn2 rdy2 outp3 outn3 rdy3 outp4 outn4 rdy4 outp5 outn5 rdy5 outp6 outn6 rdy6
++ fire1 fire2 fire3 fire4 fire5 fire6 bp16 bp8 bp4 bp2 bp1 bpd bn16 bn8 bn4 bn2 bn1 bnd vrefp vrefn vcm d5 d4 d3 d2 d1 d0 done supply 0 ready_chain
+
+* DAC as the chain's load, references and common modes through 50 ohm
+vrefp_source refp_s 0 0.55
+vrefn_source refn_s 0 0.05
+vcm_source cm_s 0 0.30
+vcmt_source cmt_s 0 0.35
+rrefp refp_s vrefp 50
+rrefn refn_s vrefn 50
+rcm cm_s vcm 50
+rtp cmt_s tp 50
+rtn cmt_s tn 50
+xcdac tp tn bp16 bp8 bp4 bp2 bp1 bpd bn16 bn8 bn4 bn2 bn1 bnd vrefp vrefn vcm supply 0 cdac
+
+* outputs load kit inverters
+xload5 d5 0 0 vdig vdig nc5 sky130_fd_sc_hd__inv_1
+xload4 d4 0 0 vdig vdig nc4 sky130_fd_sc_hd__inv_1
+xload3 d3 0 0 vdig vdig nc3 sky130_fd_sc_hd__inv_1
+xload2 d2 0 0 vdig vdig nc2 sky130_fd_sc_hd__inv_1
+xload1 d1 0 0 vdig vdig nc1 sky130_fd_sc_hd__inv_1
+xload0 d0 0 0 vdig vdig nc0 sky130_fd_sc_hd__inv_1
+xloaddone done 0 0 vdig vdig ncdone sky130_fd_sc_hd__inv_1
+
+.control
+save v(ph5) v(ph4) v(ph3) v(ph2) v(ph1) v(ph0) v(clip) v(miss) v(clk) v(vin1) v(vin2) v(vin3) v(vin4) v(vin5) v(vin6)
+tran 100p $&tstop
+linearize v(clk) v(ph5) v(ph4) v(ph3) v(ph2) v(ph1) v(ph0) v(clip) v(miss) v(vin1) v(vin2) v(vin3) v(vin4) v(vin5) v(vin6)
+set wr_singlescale
+set wr_vecnames
+wrdata chain_waves.txt v(clk) v(ph5) v(ph4) v(ph3) v(ph2) v(ph1) v(ph0) v(clip) v(miss) v(vin1) v(vin2) v(vin3) v(vin4) v(vin5) v(vin6)
+.endc
+.end

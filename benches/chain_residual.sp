@@ -1,6 +1,9 @@
 * caitrimsar chain residual bench: calibration by cal_ctrl and a trip search, every decision read through the ready chain
 
-.param tstop=827n
+* 40 MHz decisions, comparators fire while clk is low
+.param tper=25n
+.param ncycles=37
+.param tstop={ncycles*tper+2n}
 .csparam tstop={tstop}
 
 * The supply net is not called vdd, because ngspice substitutes .param vdd into a node name
@@ -9,54 +12,10 @@ vsupply supply 0 {vdd}
 vdigital vdig 0 {vdd}
 
 * clock, and the convert phase through a kit inverter
-* The search steps at 100 MHz and the calibration runs at 40 MHz as in the converter, with spare
-* 40 MHz cycles at each end. chain_post.py checks that the calibration saw 40 MHz cycles only.
 * The sequencer samples the latched bits half a nanosecond before the clock rises, as in the
 * residual bench.
-vclock clk 0 pwl(0 0 1.00n 0 1.10n {vdd} 3.50n {vdd} 3.60n 0 11.00n 0 11.10n {vdd} 17.25n {vdd}
-+ 17.35n 0 36.00n 0 36.10n {vdd} 42.25n {vdd} 42.35n 0 61.00n 0 61.10n {vdd} 67.25n {vdd}
-+ 67.35n 0 86.00n 0 86.10n {vdd} 92.25n {vdd} 92.35n 0 111.00n 0 111.10n {vdd} 117.25n {vdd}
-+ 117.35n 0 136.00n 0 136.10n {vdd} 142.25n {vdd} 142.35n 0 161.00n 0 161.10n {vdd} 167.25n {vdd}
-+ 167.35n 0 186.00n 0 186.10n {vdd} 192.25n {vdd} 192.35n 0 211.00n 0 211.10n {vdd} 217.25n {vdd}
-+ 217.35n 0 236.00n 0 236.10n {vdd} 242.25n {vdd} 242.35n 0 261.00n 0 261.10n {vdd} 267.25n {vdd}
-+ 267.35n 0 286.00n 0 286.10n {vdd} 292.25n {vdd} 292.35n 0 311.00n 0 311.10n {vdd} 317.25n {vdd}
-+ 317.35n 0 336.00n 0 336.10n {vdd} 342.25n {vdd} 342.35n 0 361.00n 0 361.10n {vdd} 367.25n {vdd}
-+ 367.35n 0 386.00n 0 386.10n {vdd} 392.25n {vdd} 392.35n 0 411.00n 0 411.10n {vdd} 417.25n {vdd}
-+ 417.35n 0 436.00n 0 436.10n {vdd} 442.25n {vdd} 442.35n 0 461.00n 0 461.10n {vdd} 467.25n {vdd}
-+ 467.35n 0 486.00n 0 486.10n {vdd} 492.25n {vdd} 492.35n 0 511.00n 0 511.10n {vdd} 517.25n {vdd}
-+ 517.35n 0 536.00n 0 536.10n {vdd} 542.25n {vdd} 542.35n 0 561.00n 0 561.10n {vdd} 567.25n {vdd}
-+ 567.35n 0 586.00n 0 586.10n {vdd} 592.25n {vdd} 592.35n 0 611.00n 0 611.10n {vdd} 617.25n {vdd}
-+ 617.35n 0 636.00n 0 636.10n {vdd} 642.25n {vdd} 642.35n 0 661.00n 0 661.10n {vdd} 667.25n {vdd}
-+ 667.35n 0 686.00n 0 686.10n {vdd} 688.50n {vdd} 688.60n 0 696.00n 0 696.10n {vdd} 698.50n {vdd}
-+ 698.60n 0 706.00n 0 706.10n {vdd} 708.50n {vdd} 708.60n 0 716.00n 0 716.10n {vdd} 718.50n {vdd}
-+ 718.60n 0 726.00n 0 726.10n {vdd} 728.50n {vdd} 728.60n 0 736.00n 0 736.10n {vdd} 738.50n {vdd}
-+ 738.60n 0 746.00n 0 746.10n {vdd} 748.50n {vdd} 748.60n 0 756.00n 0 756.10n {vdd} 758.50n {vdd}
-+ 758.60n 0 766.00n 0 766.10n {vdd} 768.50n {vdd} 768.60n 0 776.00n 0 776.10n {vdd} 778.50n {vdd}
-+ 778.60n 0 786.00n 0 786.10n {vdd} 788.50n {vdd} 788.60n 0 796.00n 0 796.10n {vdd} 798.50n {vdd}
-+ 798.60n 0 806.00n 0 806.10n {vdd} 808.50n {vdd} 808.60n 0 816.00n 0 816.10n {vdd} 818.50n {vdd}
-+ 818.60n 0)
-vsample sample 0 pwl(0 0 0.50n 0 0.60n {vdd} 3.00n {vdd} 3.10n 0 10.50n 0 10.60n {vdd} 16.75n {vdd}
-+ 16.85n 0 35.50n 0 35.60n {vdd} 41.75n {vdd} 41.85n 0 60.50n 0 60.60n {vdd} 66.75n {vdd}
-+ 66.85n 0 85.50n 0 85.60n {vdd} 91.75n {vdd} 91.85n 0 110.50n 0 110.60n {vdd} 116.75n {vdd}
-+ 116.85n 0 135.50n 0 135.60n {vdd} 141.75n {vdd} 141.85n 0 160.50n 0 160.60n {vdd} 166.75n {vdd}
-+ 166.85n 0 185.50n 0 185.60n {vdd} 191.75n {vdd} 191.85n 0 210.50n 0 210.60n {vdd} 216.75n {vdd}
-+ 216.85n 0 235.50n 0 235.60n {vdd} 241.75n {vdd} 241.85n 0 260.50n 0 260.60n {vdd} 266.75n {vdd}
-+ 266.85n 0 285.50n 0 285.60n {vdd} 291.75n {vdd} 291.85n 0 310.50n 0 310.60n {vdd} 316.75n {vdd}
-+ 316.85n 0 335.50n 0 335.60n {vdd} 341.75n {vdd} 341.85n 0 360.50n 0 360.60n {vdd} 366.75n {vdd}
-+ 366.85n 0 385.50n 0 385.60n {vdd} 391.75n {vdd} 391.85n 0 410.50n 0 410.60n {vdd} 416.75n {vdd}
-+ 416.85n 0 435.50n 0 435.60n {vdd} 441.75n {vdd} 441.85n 0 460.50n 0 460.60n {vdd} 466.75n {vdd}
-+ 466.85n 0 485.50n 0 485.60n {vdd} 491.75n {vdd} 491.85n 0 510.50n 0 510.60n {vdd} 516.75n {vdd}
-+ 516.85n 0 535.50n 0 535.60n {vdd} 541.75n {vdd} 541.85n 0 560.50n 0 560.60n {vdd} 566.75n {vdd}
-+ 566.85n 0 585.50n 0 585.60n {vdd} 591.75n {vdd} 591.85n 0 610.50n 0 610.60n {vdd} 616.75n {vdd}
-+ 616.85n 0 635.50n 0 635.60n {vdd} 641.75n {vdd} 641.85n 0 660.50n 0 660.60n {vdd} 666.75n {vdd}
-+ 666.85n 0 685.50n 0 685.60n {vdd} 688.00n {vdd} 688.10n 0 695.50n 0 695.60n {vdd} 698.00n {vdd}
-+ 698.10n 0 705.50n 0 705.60n {vdd} 708.00n {vdd} 708.10n 0 715.50n 0 715.60n {vdd} 718.00n {vdd}
-+ 718.10n 0 725.50n 0 725.60n {vdd} 728.00n {vdd} 728.10n 0 735.50n 0 735.60n {vdd} 738.00n {vdd}
-+ 738.10n 0 745.50n 0 745.60n {vdd} 748.00n {vdd} 748.10n 0 755.50n 0 755.60n {vdd} 758.00n {vdd}
-+ 758.10n 0 765.50n 0 765.60n {vdd} 768.00n {vdd} 768.10n 0 775.50n 0 775.60n {vdd} 778.00n {vdd}
-+ 778.10n 0 785.50n 0 785.60n {vdd} 788.00n {vdd} 788.10n 0 795.50n 0 795.60n {vdd} 798.00n {vdd}
-+ 798.10n 0 805.50n 0 805.60n {vdd} 808.00n {vdd} 808.10n 0 815.50n 0 815.60n {vdd} 818.00n {vdd}
-+ 818.10n 0)
+vclock clk 0 pulse(0 {vdd} 1n 100p 100p {0.25*tper-100p} {tper})
+vsample sample 0 pulse(0 {vdd} 0.5n 100p 100p {0.25*tper-100p} {tper})
 xconvert clk 0 0 vdig vdig conv sky130_fd_sc_hd__inv_2
 
 * sequencer in d_cosim

@@ -1,6 +1,9 @@
 * caitrimsar residual bench: trip search, calibration and trip search again on the bank
 
-.param tstop=1057n
+* 40 MHz decisions, comparators fire while clk is low
+.param tper=25n
+.param ncycles=59
+.param tstop={ncycles*tper+2n}
 .csparam tstop={tstop}
 
 * The supply net is not called vdd, because ngspice substitutes .param vdd into a node name
@@ -9,77 +12,10 @@ vsupply supply 0 {vdd}
 vdigital vdig 0 {vdd}
 
 * clock and firing through a kit inverter
-* The searches step at 100 MHz, which leaves every decision 7.5 ns, and the calibration runs at
-* 40 MHz as in the converter, with a spare 40 MHz cycle at each end. residual_post.py checks
-* that the calibration saw 40 MHz cycles only.
 * The sequencer samples the decisions half a nanosecond before the comparators reset, because
 * on the reset edge itself a fast corner clears outp before the bridged clock edge arrives.
-vclock clk 0 pwl(0 0 1.00n 0 1.10n {vdd} 3.50n {vdd} 3.60n 0 11.00n 0 11.10n {vdd} 13.50n {vdd}
-+ 13.60n 0 21.00n 0 21.10n {vdd} 23.50n {vdd} 23.60n 0 31.00n 0 31.10n {vdd} 33.50n {vdd}
-+ 33.60n 0 41.00n 0 41.10n {vdd} 43.50n {vdd} 43.60n 0 51.00n 0 51.10n {vdd} 53.50n {vdd}
-+ 53.60n 0 61.00n 0 61.10n {vdd} 63.50n {vdd} 63.60n 0 71.00n 0 71.10n {vdd} 73.50n {vdd}
-+ 73.60n 0 81.00n 0 81.10n {vdd} 83.50n {vdd} 83.60n 0 91.00n 0 91.10n {vdd} 93.50n {vdd}
-+ 93.60n 0 101.00n 0 101.10n {vdd} 103.50n {vdd} 103.60n 0 111.00n 0 111.10n {vdd} 113.50n {vdd}
-+ 113.60n 0 121.00n 0 121.10n {vdd} 123.50n {vdd} 123.60n 0 131.00n 0 131.10n {vdd} 137.25n {vdd}
-+ 137.35n 0 156.00n 0 156.10n {vdd} 162.25n {vdd} 162.35n 0 181.00n 0 181.10n {vdd} 187.25n {vdd}
-+ 187.35n 0 206.00n 0 206.10n {vdd} 212.25n {vdd} 212.35n 0 231.00n 0 231.10n {vdd} 237.25n {vdd}
-+ 237.35n 0 256.00n 0 256.10n {vdd} 262.25n {vdd} 262.35n 0 281.00n 0 281.10n {vdd} 287.25n {vdd}
-+ 287.35n 0 306.00n 0 306.10n {vdd} 312.25n {vdd} 312.35n 0 331.00n 0 331.10n {vdd} 337.25n {vdd}
-+ 337.35n 0 356.00n 0 356.10n {vdd} 362.25n {vdd} 362.35n 0 381.00n 0 381.10n {vdd} 387.25n {vdd}
-+ 387.35n 0 406.00n 0 406.10n {vdd} 412.25n {vdd} 412.35n 0 431.00n 0 431.10n {vdd} 437.25n {vdd}
-+ 437.35n 0 456.00n 0 456.10n {vdd} 462.25n {vdd} 462.35n 0 481.00n 0 481.10n {vdd} 487.25n {vdd}
-+ 487.35n 0 506.00n 0 506.10n {vdd} 512.25n {vdd} 512.35n 0 531.00n 0 531.10n {vdd} 537.25n {vdd}
-+ 537.35n 0 556.00n 0 556.10n {vdd} 562.25n {vdd} 562.35n 0 581.00n 0 581.10n {vdd} 587.25n {vdd}
-+ 587.35n 0 606.00n 0 606.10n {vdd} 612.25n {vdd} 612.35n 0 631.00n 0 631.10n {vdd} 637.25n {vdd}
-+ 637.35n 0 656.00n 0 656.10n {vdd} 662.25n {vdd} 662.35n 0 681.00n 0 681.10n {vdd} 687.25n {vdd}
-+ 687.35n 0 706.00n 0 706.10n {vdd} 712.25n {vdd} 712.35n 0 731.00n 0 731.10n {vdd} 737.25n {vdd}
-+ 737.35n 0 756.00n 0 756.10n {vdd} 762.25n {vdd} 762.35n 0 781.00n 0 781.10n {vdd} 787.25n {vdd}
-+ 787.35n 0 806.00n 0 806.10n {vdd} 808.50n {vdd} 808.60n 0 816.00n 0 816.10n {vdd} 818.50n {vdd}
-+ 818.60n 0 826.00n 0 826.10n {vdd} 828.50n {vdd} 828.60n 0 836.00n 0 836.10n {vdd} 838.50n {vdd}
-+ 838.60n 0 846.00n 0 846.10n {vdd} 848.50n {vdd} 848.60n 0 856.00n 0 856.10n {vdd} 858.50n {vdd}
-+ 858.60n 0 866.00n 0 866.10n {vdd} 868.50n {vdd} 868.60n 0 876.00n 0 876.10n {vdd} 878.50n {vdd}
-+ 878.60n 0 886.00n 0 886.10n {vdd} 888.50n {vdd} 888.60n 0 896.00n 0 896.10n {vdd} 898.50n {vdd}
-+ 898.60n 0 906.00n 0 906.10n {vdd} 908.50n {vdd} 908.60n 0 916.00n 0 916.10n {vdd} 918.50n {vdd}
-+ 918.60n 0 926.00n 0 926.10n {vdd} 928.50n {vdd} 928.60n 0 936.00n 0 936.10n {vdd} 938.50n {vdd}
-+ 938.60n 0 946.00n 0 946.10n {vdd} 948.50n {vdd} 948.60n 0 956.00n 0 956.10n {vdd} 958.50n {vdd}
-+ 958.60n 0 966.00n 0 966.10n {vdd} 968.50n {vdd} 968.60n 0 976.00n 0 976.10n {vdd} 978.50n {vdd}
-+ 978.60n 0 986.00n 0 986.10n {vdd} 988.50n {vdd} 988.60n 0 996.00n 0 996.10n {vdd} 998.50n {vdd}
-+ 998.60n 0 1006.00n 0 1006.10n {vdd} 1008.50n {vdd} 1008.60n 0 1016.00n 0 1016.10n {vdd} 1018.50n {vdd}
-+ 1018.60n 0 1026.00n 0 1026.10n {vdd} 1028.50n {vdd} 1028.60n 0 1036.00n 0 1036.10n {vdd} 1038.50n {vdd}
-+ 1038.60n 0 1046.00n 0 1046.10n {vdd} 1048.50n {vdd} 1048.60n 0)
-vsample sample 0 pwl(0 0 0.50n 0 0.60n {vdd} 3.00n {vdd} 3.10n 0 10.50n 0 10.60n {vdd} 13.00n {vdd}
-+ 13.10n 0 20.50n 0 20.60n {vdd} 23.00n {vdd} 23.10n 0 30.50n 0 30.60n {vdd} 33.00n {vdd}
-+ 33.10n 0 40.50n 0 40.60n {vdd} 43.00n {vdd} 43.10n 0 50.50n 0 50.60n {vdd} 53.00n {vdd}
-+ 53.10n 0 60.50n 0 60.60n {vdd} 63.00n {vdd} 63.10n 0 70.50n 0 70.60n {vdd} 73.00n {vdd}
-+ 73.10n 0 80.50n 0 80.60n {vdd} 83.00n {vdd} 83.10n 0 90.50n 0 90.60n {vdd} 93.00n {vdd}
-+ 93.10n 0 100.50n 0 100.60n {vdd} 103.00n {vdd} 103.10n 0 110.50n 0 110.60n {vdd} 113.00n {vdd}
-+ 113.10n 0 120.50n 0 120.60n {vdd} 123.00n {vdd} 123.10n 0 130.50n 0 130.60n {vdd} 136.75n {vdd}
-+ 136.85n 0 155.50n 0 155.60n {vdd} 161.75n {vdd} 161.85n 0 180.50n 0 180.60n {vdd} 186.75n {vdd}
-+ 186.85n 0 205.50n 0 205.60n {vdd} 211.75n {vdd} 211.85n 0 230.50n 0 230.60n {vdd} 236.75n {vdd}
-+ 236.85n 0 255.50n 0 255.60n {vdd} 261.75n {vdd} 261.85n 0 280.50n 0 280.60n {vdd} 286.75n {vdd}
-+ 286.85n 0 305.50n 0 305.60n {vdd} 311.75n {vdd} 311.85n 0 330.50n 0 330.60n {vdd} 336.75n {vdd}
-+ 336.85n 0 355.50n 0 355.60n {vdd} 361.75n {vdd} 361.85n 0 380.50n 0 380.60n {vdd} 386.75n {vdd}
-+ 386.85n 0 405.50n 0 405.60n {vdd} 411.75n {vdd} 411.85n 0 430.50n 0 430.60n {vdd} 436.75n {vdd}
-+ 436.85n 0 455.50n 0 455.60n {vdd} 461.75n {vdd} 461.85n 0 480.50n 0 480.60n {vdd} 486.75n {vdd}
-+ 486.85n 0 505.50n 0 505.60n {vdd} 511.75n {vdd} 511.85n 0 530.50n 0 530.60n {vdd} 536.75n {vdd}
-+ 536.85n 0 555.50n 0 555.60n {vdd} 561.75n {vdd} 561.85n 0 580.50n 0 580.60n {vdd} 586.75n {vdd}
-+ 586.85n 0 605.50n 0 605.60n {vdd} 611.75n {vdd} 611.85n 0 630.50n 0 630.60n {vdd} 636.75n {vdd}
-+ 636.85n 0 655.50n 0 655.60n {vdd} 661.75n {vdd} 661.85n 0 680.50n 0 680.60n {vdd} 686.75n {vdd}
-+ 686.85n 0 705.50n 0 705.60n {vdd} 711.75n {vdd} 711.85n 0 730.50n 0 730.60n {vdd} 736.75n {vdd}
-+ 736.85n 0 755.50n 0 755.60n {vdd} 761.75n {vdd} 761.85n 0 780.50n 0 780.60n {vdd} 786.75n {vdd}
-+ 786.85n 0 805.50n 0 805.60n {vdd} 808.00n {vdd} 808.10n 0 815.50n 0 815.60n {vdd} 818.00n {vdd}
-+ 818.10n 0 825.50n 0 825.60n {vdd} 828.00n {vdd} 828.10n 0 835.50n 0 835.60n {vdd} 838.00n {vdd}
-+ 838.10n 0 845.50n 0 845.60n {vdd} 848.00n {vdd} 848.10n 0 855.50n 0 855.60n {vdd} 858.00n {vdd}
-+ 858.10n 0 865.50n 0 865.60n {vdd} 868.00n {vdd} 868.10n 0 875.50n 0 875.60n {vdd} 878.00n {vdd}
-+ 878.10n 0 885.50n 0 885.60n {vdd} 888.00n {vdd} 888.10n 0 895.50n 0 895.60n {vdd} 898.00n {vdd}
-+ 898.10n 0 905.50n 0 905.60n {vdd} 908.00n {vdd} 908.10n 0 915.50n 0 915.60n {vdd} 918.00n {vdd}
-+ 918.10n 0 925.50n 0 925.60n {vdd} 928.00n {vdd} 928.10n 0 935.50n 0 935.60n {vdd} 938.00n {vdd}
-+ 938.10n 0 945.50n 0 945.60n {vdd} 948.00n {vdd} 948.10n 0 955.50n 0 955.60n {vdd} 958.00n {vdd}
-+ 958.10n 0 965.50n 0 965.60n {vdd} 968.00n {vdd} 968.10n 0 975.50n 0 975.60n {vdd} 978.00n {vdd}
-+ 978.10n 0 985.50n 0 985.60n {vdd} 988.00n {vdd} 988.10n 0 995.50n 0 995.60n {vdd} 998.00n {vdd}
-+ 998.10n 0 1005.50n 0 1005.60n {vdd} 1008.00n {vdd} 1008.10n 0 1015.50n 0 1015.60n {vdd} 1018.00n {vdd}
-+ 1018.10n 0 1025.50n 0 1025.60n {vdd} 1028.00n {vdd} 1028.10n 0 1035.50n 0 1035.60n {vdd} 1038.00n {vdd}
-+ 1038.10n 0 1045.50n 0 1045.60n {vdd} 1048.00n {vdd} 1048.10n 0)
+vclock clk 0 pulse(0 {vdd} 1n 100p 100p {0.25*tper-100p} {tper})
+vsample sample 0 pulse(0 {vdd} 0.5n 100p 100p {0.25*tper-100p} {tper})
 xfire clk 0 0 vdig vdig fire sky130_fd_sc_hd__inv_2
 
 * sequencer in d_cosim
@@ -100,13 +36,14 @@ abridge_trim [tq59 tq58 tq57 tq56 tq55 tq54 tq53 tq52 tq51 tq50 tq49 tq48 tq47 t
 * conversion common mode
 * In a conversion comparator k decides after the kicks of the k-1 before it on the floating top
 * plates. These rises over comparator 1's common mode come from the delay bench (trim code zero,
-* plates at vcmt) at each corner, told apart by temperature and supply, and are applied while
-* phase 4 searches (ph2 high).
-.param rise2_cold=7.54m rise2_room=14.02m rise2_hot={vdd < 1.8 ? 20.85m : 20.85m}
-.param rise3_cold=14.89m rise3_room=27.50m rise3_hot={vdd < 1.8 ? 40.97m : 40.97m}
-.param rise4_cold=22.00m rise4_room=40.48m rise4_hot={vdd < 1.8 ? 60.35m : 60.35m}
-.param rise5_cold=28.82m rise5_room=52.98m rise5_hot={vdd < 1.8 ? 79.04m : 79.04m}
-.param rise6_cold=35.40m rise6_room=65.03m rise6_hot={vdd < 1.8 ? 97.06m : 97.06m}
+* plates at vcmt) at tt, ss_cold and ff_hot, and at ff, 1.62 V and 125 C for the crossed corners.
+* The corner is told apart by temperature and supply, and the rise is applied while phase 4
+* searches (ph2 high).
+.param rise2_cold=7.54m rise2_room=14.02m rise2_hot={vdd < 1.8 ? 13.32m : 20.85m}
+.param rise3_cold=14.89m rise3_room=27.50m rise3_hot={vdd < 1.8 ? 26.19m : 40.97m}
+.param rise4_cold=22.00m rise4_room=40.48m rise4_hot={vdd < 1.8 ? 38.62m : 60.35m}
+.param rise5_cold=28.82m rise5_room=52.98m rise5_hot={vdd < 1.8 ? 50.64m : 79.04m}
+.param rise6_cold=35.40m rise6_room=65.03m rise6_hot={vdd < 1.8 ? 62.26m : 97.06m}
 
 * slice inputs from the search codes, 0.05 mV a step, through 50 ohm
 bcode1 vin1 0 v=0.05m*(1*v(ca1_0) + 2*v(ca1_1) + 4*v(ca1_2) + 8*v(ca1_3) + 16*v(ca1_4) + 32*v(ca1_5) + 64*v(ca1_6) + 128*v(ca1_7) + 256*v(ca1_8) + 512*v(ca1_9) + 1024*v(ca1_10) - 2048*v(ca1_11))

@@ -34,7 +34,8 @@ module chain_seq (
 
   search_seq #(
       .RESIDUAL(1'b1),
-      .THROUGH_CHAIN(1'b1)
+      .THROUGH_CHAIN(1'b1),
+      .WINDOW_BITS(9)
   ) sequencer (
       .clk(inputs[12]),
       .rdy(inputs[11:6]),

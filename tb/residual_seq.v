@@ -32,7 +32,8 @@ module residual_seq (
   wire             clip;
 
   search_seq #(
-      .RESIDUAL(1'b1)
+      .RESIDUAL(1'b1),
+      .WINDOW_BITS(9)
   ) sequencer (
       .clk(inputs[12]),
       .rdy(inputs[11:6]),

@@ -77,8 +77,8 @@ module search_seq #(
   function automatic segment_t segment(input logic [5:0] index);
     segment = '0;
     if (RESIDUAL && THROUGH_CHAIN) begin
-      // Through the ready chain every decision is the latched bit, so one search follows
-      // the calibration.
+      // Through the ready chain every decision is the latched bit, and one windowed search
+      // follows the calibration.
       case (index)
         6'd0: segment.length = 8'(LEAD_CYCLES);
         6'd1: segment.kind = CALIBRATE;
@@ -91,7 +91,8 @@ module search_seq #(
     end else if (RESIDUAL) begin
       // After calibration the trip points are searched twice, at the calibration common mode
       // and at the one that each comparator meets in a conversion, which the deck sets while
-      // phase 4 runs. Both lie within 25.6 mV of zero once trimmed, so they search a window.
+      // phase 4 runs. Both search a window around zero, so a trimmed comparator costs fewer
+      // decisions, and one whose trip lies outside it raises clip.
       case (index)
         6'd0: segment.length = 8'(LEAD_CYCLES);
         6'd1: segment.kind = SEARCH;

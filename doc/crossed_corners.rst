@@ -57,11 +57,11 @@ well, with the string of 15 segments of 5.73 x 2.04 um over a 0.69 x 46.4 um bot
      - 41.8 ns
      - 27.3
    * - ff_hot_high_rc
-     - FFHR_FB
-     - FFHR_RANGE
-     - FFHR_STEP
-     - FFHR_SETTLE
-     - FFHR_CPU
+     - 0.260 V
+     - 59.2 mV
+     - 2.25 mV
+     - 61.8 ns
+     - 28.3
 
 For comparison, the sign-off corners with the same string gave 0.263 V, 59.4 mV, 2.3 mV and 41.8 ns
 at ff_hot (30.0 CPU minutes). The forward bias at ss with low passives and -40 C is no higher than
@@ -103,8 +103,43 @@ The run at ff_hot_low_vdd also gave the rises of the plates' common mode as each
 (comparators 2 to 6 decide 13.3, 26.2, 38.6, 50.6 and 62.3 mV above comparator 1), which the
 residual bench applies at that corner.
 
+Well settling
+-------------
+
+The well step bench steps all six coarse codes from 0 to +12 together while the comparators fire,
+and counts the time constants that the slowest well has settled 50 ns later, at the end of the two
+default settling cycles. The sign-off corners gave 5.52 at ss_cold and 6.97 at tt.
+
+.. list-table:: Well step bench
+   :header-rows: 1
+
+   * - Corner
+     - Step
+     - Error at 50 ns
+     - Time constants
+     - String power
+     - CPU minutes
+   * - ss_cold_low_rc
+     - 145.4 mV
+     - 0.05 mV
+     - 8.06
+     - 124 uW
+     - 1.9
+   * - ff_hot_low_vdd
+     - 136.9 mV
+     - 0.17 mV
+     - 6.70
+     - 94 uW
+     - 1.8
+   * - ff_hot_high_rc
+     - 167.5 mV
+     - 0.54 mV
+     - 5.74
+     - 125 uW
+     - 1.7
+
 Not run
 -------
 
-The residual bench (about 11 to 15 CPU minutes a run) and the well step bench were not run at the
-crossed corners, and the trim bench not at ff_hot_low_vdd.
+The residual bench (11 to 15 CPU minutes a run) was not run at the crossed corners, and the trim
+bench not at ff_hot_low_vdd.

@@ -2,7 +2,7 @@
 
 * 40 MHz decisions, comparators fire while clk is low
 .param tper=25n
-.param ncycles=52
+.param ncycles=59
 .param tstop={ncycles*tper+2n}
 .csparam tstop={tstop}
 
@@ -33,6 +33,18 @@ abridge_codes [c1_11 c1_10 c1_9 c1_8 c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 c2_
 abridge_trim [tq59 tq58 tq57 tq56 tq55 tq54 tq53 tq52 tq51 tq50 tq49 tq48 tq47 tq46 tq45 tq44 tq43 tq42 tq41 tq40 tq39 tq38 tq37 tq36 tq35 tq34 tq33 tq32 tq31 tq30 tq29 tq28 tq27 tq26 tq25 tq24 tq23 tq22 tq21 tq20 tq19 tq18 tq17 tq16 tq15 tq14 tq13 tq12 tq11 tq10 tq9 tq8 tq7 tq6 tq5 tq4 tq3 tq2 tq1 tq0 pdq]
 + [trimb59 trimb58 trimb57 trimb56 trimb55 trimb54 trimb53 trimb52 trimb51 trimb50 trimb49 trimb48 trimb47 trimb46 trimb45 trimb44 trimb43 trimb42 trimb41 trimb40 trimb39 trimb38 trimb37 trimb36 trimb35 trimb34 trimb33 trimb32 trimb31 trimb30 trimb29 trimb28 trimb27 trimb26 trimb25 trimb24 trimb23 trimb22 trimb21 trimb20 trimb19 trimb18 trimb17 trimb16 trimb15 trimb14 trimb13 trimb12 trimb11 trimb10 trimb9 trimb8 trimb7 trimb6 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 pdb] to_inverter
 
+* conversion common mode
+* In a conversion comparator k decides after the kicks of the k-1 before it on the floating top
+* plates. These rises over comparator 1's common mode come from the delay bench (trim code zero,
+* plates at vcmt) at tt, ss_cold and ff_hot, and at ff, 1.62 V and 125 C for the crossed corners.
+* The corner is told apart by temperature and supply, and the rise is applied while phase 4
+* searches (ph2 high).
+.param rise2_cold=7.54m rise2_room=14.02m rise2_hot={vdd < 1.8 ? 13.32m : 20.85m}
+.param rise3_cold=14.89m rise3_room=27.50m rise3_hot={vdd < 1.8 ? 26.19m : 40.97m}
+.param rise4_cold=22.00m rise4_room=40.48m rise4_hot={vdd < 1.8 ? 38.62m : 60.35m}
+.param rise5_cold=28.82m rise5_room=52.98m rise5_hot={vdd < 1.8 ? 50.64m : 79.04m}
+.param rise6_cold=35.40m rise6_room=65.03m rise6_hot={vdd < 1.8 ? 62.26m : 97.06m}
+
 * slice inputs from the search codes, 0.05 mV a step, through 50 ohm
 bcode1 vin1 0 v=0.05m*(1*v(ca1_0) + 2*v(ca1_1) + 4*v(ca1_2) + 8*v(ca1_3) + 16*v(ca1_4) + 32*v(ca1_5) + 64*v(ca1_6) + 128*v(ca1_7) + 256*v(ca1_8) + 512*v(ca1_9) + 1024*v(ca1_10) - 2048*v(ca1_11))
 bcode2 vin2 0 v=0.05m*(1*v(ca2_0) + 2*v(ca2_1) + 4*v(ca2_2) + 8*v(ca2_3) + 16*v(ca2_4) + 32*v(ca2_5) + 64*v(ca2_6) + 128*v(ca2_7) + 256*v(ca2_8) + 512*v(ca2_9) + 1024*v(ca2_10) - 2048*v(ca2_11))
@@ -44,24 +56,24 @@ binp1 inp1_s 0 v=0.35+0.5*v(vin1)
 binn1 inn1_s 0 v=0.35-0.5*v(vin1)
 rinp1 inp1_s inp1 50
 rinn1 inn1_s inn1 50
-binp2 inp2_s 0 v=0.35+0.5*v(vin2)
-binn2 inn2_s 0 v=0.35-0.5*v(vin2)
+binp2 inp2_s 0 v=0.35+v(ph2)*(temper < 0 ? rise2_cold : (temper < 100 ? rise2_room : rise2_hot))+0.5*v(vin2)
+binn2 inn2_s 0 v=0.35+v(ph2)*(temper < 0 ? rise2_cold : (temper < 100 ? rise2_room : rise2_hot))-0.5*v(vin2)
 rinp2 inp2_s inp2 50
 rinn2 inn2_s inn2 50
-binp3 inp3_s 0 v=0.35+0.5*v(vin3)
-binn3 inn3_s 0 v=0.35-0.5*v(vin3)
+binp3 inp3_s 0 v=0.35+v(ph2)*(temper < 0 ? rise3_cold : (temper < 100 ? rise3_room : rise3_hot))+0.5*v(vin3)
+binn3 inn3_s 0 v=0.35+v(ph2)*(temper < 0 ? rise3_cold : (temper < 100 ? rise3_room : rise3_hot))-0.5*v(vin3)
 rinp3 inp3_s inp3 50
 rinn3 inn3_s inn3 50
-binp4 inp4_s 0 v=0.35+0.5*v(vin4)
-binn4 inn4_s 0 v=0.35-0.5*v(vin4)
+binp4 inp4_s 0 v=0.35+v(ph2)*(temper < 0 ? rise4_cold : (temper < 100 ? rise4_room : rise4_hot))+0.5*v(vin4)
+binn4 inn4_s 0 v=0.35+v(ph2)*(temper < 0 ? rise4_cold : (temper < 100 ? rise4_room : rise4_hot))-0.5*v(vin4)
 rinp4 inp4_s inp4 50
 rinn4 inn4_s inn4 50
-binp5 inp5_s 0 v=0.35+0.5*v(vin5)
-binn5 inn5_s 0 v=0.35-0.5*v(vin5)
+binp5 inp5_s 0 v=0.35+v(ph2)*(temper < 0 ? rise5_cold : (temper < 100 ? rise5_room : rise5_hot))+0.5*v(vin5)
+binn5 inn5_s 0 v=0.35+v(ph2)*(temper < 0 ? rise5_cold : (temper < 100 ? rise5_room : rise5_hot))-0.5*v(vin5)
 rinp5 inp5_s inp5 50
 rinn5 inn5_s inn5 50
-binp6 inp6_s 0 v=0.35+0.5*v(vin6)
-binn6 inn6_s 0 v=0.35-0.5*v(vin6)
+binp6 inp6_s 0 v=0.35+v(ph2)*(temper < 0 ? rise6_cold : (temper < 100 ? rise6_room : rise6_hot))+0.5*v(vin6)
+binn6 inn6_s 0 v=0.35+v(ph2)*(temper < 0 ? rise6_cold : (temper < 100 ? rise6_room : rise6_hot))-0.5*v(vin6)
 rinp6 inp6_s inp6 50
 rinn6 inn6_s inn6 50
 

@@ -1,0 +1,145 @@
+Crossed corners
+===============
+
+The sign-off corners move process, supply, temperature and the passives together (ss at 1.62 V and
+-40 C with high resistance and capacitance, ff at 1.98 V and 125 C with low). The specification's
+ranges also allow them to cross, and the kit's resistor heads carry no temperature coefficient, so
+the tap fractions of the trim string move with the corner (design review, case L10). We run the
+shortest form of each bank bench once at three crossings, outside CI, with ``make crossed``. Its
+configuration (``benches/crossed.toml``) has corners and rows of its own and the same library and
+benches as the sign-off configuration. The single runs below were started one bench and one corner
+at a time with ``signoff sim benches/crossed.toml BENCH --corner C``. Every figure is from the
+schematic, with nominal devices.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_cold_low_rc
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+   * - ff_hot_low_vdd
+     - ff
+     - 1.62 V
+     - 125 C
+     - typical
+   * - ff_hot_high_rc
+     - ff
+     - 1.98 V
+     - 125 C
+     - high
+
+Forward bias and trim
+---------------------
+
+The trim bench prints the largest forward bias of a trimmed input device's source junction to its
+well, with the string of 15 segments of 5.73 x 2.04 um over a 0.69 x 46.4 um bottom leg.
+
+.. list-table:: Trim bench
+   :header-rows: 1
+
+   * - Corner
+     - Forward bias
+     - Trim reach
+     - Fine step
+     - Well settling after pd
+     - CPU minutes
+   * - ss_cold_low_rc
+     - 0.233 V
+     - 44.1 mV
+     - 0.25 mV
+     - 41.8 ns
+     - 27.3
+   * - ff_hot_high_rc
+     - 0.260 V
+     - 59.2 mV
+     - 2.25 mV
+     - 61.8 ns
+     - 28.3
+
+For comparison, the sign-off corners with the same string gave 0.263 V, 59.4 mV, 2.3 mV and 41.8 ns
+at ff_hot (30.0 CPU minutes). The forward bias at ss with low passives and -40 C is no higher than
+at ss_cold, because the wider segments leave the heads a third of the segment resistance and the
+tap fractions move little with temperature. The trim bench was not run at ff_hot_low_vdd, where the
+supply and with it the forward bias is lowest.
+
+Decision delay
+--------------
+
+The delay bench fires the comparators in conversion order on floating 350 fF plates at 8 mV, at
+trim code zero and with every comparator at coarse +15 and -15, and prints the worst of the three.
+
+.. list-table:: Delay bench
+   :header-rows: 1
+
+   * - Corner
+     - Code zero
+     - Coarse +15
+     - Coarse -15
+     - CPU minutes
+   * - ss_cold_low_rc
+     - 1.000 ns
+     - 0.926 ns
+     - 0.927 ns
+     - 4.5
+   * - ff_hot_low_vdd
+     - 0.438 ns
+     - 0.433 ns
+     - 0.431 ns
+     - 4.4
+   * - ff_hot_high_rc
+     - 0.283 ns
+     - 0.280 ns
+     - 0.282 ns
+     - 4.6
+
+The run at ff_hot_low_vdd also gave the rises of the plates' common mode as each comparator fires
+(comparators 2 to 6 decide 13.3, 26.2, 38.6, 50.6 and 62.3 mV above comparator 1), which the
+residual bench applies at that corner.
+
+Well settling
+-------------
+
+The well step bench steps all six coarse codes from 0 to +12 together while the comparators fire,
+and counts the time constants that the slowest well has settled 50 ns later, at the end of the two
+default settling cycles. The sign-off corners gave 5.52 at ss_cold and 6.97 at tt.
+
+.. list-table:: Well step bench
+   :header-rows: 1
+
+   * - Corner
+     - Step
+     - Error at 50 ns
+     - Time constants
+     - String power
+     - CPU minutes
+   * - ss_cold_low_rc
+     - 145.4 mV
+     - 0.05 mV
+     - 8.06
+     - 124 uW
+     - 1.9
+   * - ff_hot_low_vdd
+     - 136.9 mV
+     - 0.17 mV
+     - 6.70
+     - 94 uW
+     - 1.8
+   * - ff_hot_high_rc
+     - 167.5 mV
+     - 0.54 mV
+     - 5.74
+     - 125 uW
+     - 1.7
+
+Not run
+-------
+
+The residual bench (11 to 15 CPU minutes a run) was not run at the crossed corners, and the trim
+bench not at ff_hot_low_vdd.

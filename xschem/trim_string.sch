@@ -147,7 +147,7 @@ C {devices/lab_pin.sym} 320 550 0 1 {name=l69 sig_type=std_logic lab=vss}
 N 320 500 340 500 {lab=vss}
 C {devices/lab_pin.sym} 340 500 0 1 {name=l70 sig_type=std_logic lab=vss}
 T {string switch, a few hundred ohms against the 22k bottom leg} 350 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 500 0 0 {name=Mpdbp W=0.84 L=0.15 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 700 500 0 0 {name=Mpdbp W=0.84 L=0.2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
 N 720 530 720 550 {lab=pdb}
 C {devices/lab_pin.sym} 720 550 0 1 {name=l71 sig_type=std_logic lab=pdb}
 N 680 500 660 500 {lab=pd}
@@ -156,7 +156,7 @@ N 720 470 720 450 {lab=vdd}
 C {devices/lab_pin.sym} 720 450 0 1 {name=l73 sig_type=std_logic lab=vdd}
 N 720 500 740 500 {lab=vdd}
 C {devices/lab_pin.sym} 740 500 0 1 {name=l74 sig_type=std_logic lab=vdd}
-T {pd inverter, minimum} 750 480 0 0 0.2 0.2 {}
+T {pd inverter, L = 0.2 um pfet because its gate sits at vdd in power-down} 750 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 620 0 0 {name=Mpdbn W=0.42 L=0.15 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 N 720 590 720 570 {lab=pdb}
 C {devices/lab_pin.sym} 720 570 0 1 {name=l75 sig_type=std_logic lab=pdb}

@@ -69,8 +69,18 @@ def figures(waves, vdd):
     if not all(record["done"] for record in levels):
         raise BenchError("a level conversion did not raise done")
 
-    before = levels[-1]["code"]
     after = [record for record in records if record["sample"] > release]
+    return {
+        "records": records,
+        "levels": levels,
+        "code_error_lsb": max(code_error(record) for record in levels),
+        "first_valid_ns": first_valid_ns(after, levels[-1]["code"], release),
+        "wake_conversions": len(after),
+    }
+
+
+def first_valid_ns(after, before, release):
+    """Release to done of the first code from which every code is within 1 LSB and equal to the code before pd."""
     if not after:
         raise BenchError("no conversion after power-down release")
     valid = [record["done"] and record["code"] == before and code_error(record) <= 1 for record in after]
@@ -81,13 +91,7 @@ def figures(waves, vdd):
             break
     if first is None or first["done_at"] is None:
         raise BenchError("no unbroken run of valid codes after power-down release")
-    return {
-        "records": records,
-        "levels": levels,
-        "code_error_lsb": max(code_error(record) for record in levels),
-        "first_valid_ns": (first["done_at"] - release) * 1e9,
-        "wake_conversions": len(after),
-    }
+    return (first["done_at"] - release) * 1e9
 
 
 def main():

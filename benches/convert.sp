@@ -21,6 +21,13 @@
 .csparam tstop={tstop}
 .csparam supply_volts={vdd}
 
+* solver and time-step control
+* ngspice lowers trtol to 1 for the whole circuit because of the d_cosim and bridge
+* devices; steptol above 1 sets it back.
+.option klu
+.param steptol=1
+.csparam steptol={steptol}
+
 * supplies, references and common modes through 50 ohm
 * The supply net is not called vdd, because ngspice substitutes .param vdd into a node name
 * past the 100th node of a subcircuit call, which the bank's supply is.
@@ -160,7 +167,11 @@ xcal calb 0 0 vdig vdig cal sky130_fd_sc_hd__inv_1
 .control
 save v(clk) v(pd) v(cal) v(busy_a) v(done) v(vin) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + i(vsupply) i(vrefp_source) i(vrefn_source) i(vcm_source) i(vcmt_source)
+if $&steptol > 1
+  set xtrtol=$&steptol
+end
 tran 100p $&tstop
+rusage all
 
 * power over the level conversions, every source apart
 let window_from = tlevels

@@ -239,6 +239,7 @@ if $&klu > 0
   option klu
 end
 tran 100p $&tstop
+rusage all
 
 * waveforms for levels_post.py
 linearize v(clk) v(done) v(vin) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)

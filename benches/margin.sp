@@ -12,7 +12,8 @@
 .func bit(code, weight) {floor(abs(code)/weight) - 2*floor(abs(code)/(2*weight))}
 .func negative(code) {floor((1 - sgn(code))/2)}
 
-* time-step control, as in the convert bench
+* solver and time-step control, as in the convert bench
+.option klu
 .param steptol=1
 .csparam steptol={steptol}
 
@@ -221,6 +222,7 @@ xcal calb 0 0 vdig vdig cal sky130_fd_sc_hd__inv_1
 save v(clk) v(pd) v(cal) v(done) v(vin) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.xchain.vddg)
 option trtol=$&steptol
 tran 100p $&tstop
+rusage all
 
 * gated rail at the end of power-down
 meas tran rail_pd_v find v(xdut.xchain.vddg) at=$&trelease

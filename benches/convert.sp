@@ -23,7 +23,7 @@
 
 * solver and time-step control
 * ngspice lowers trtol to 1 for the whole circuit because of the d_cosim and bridge
-* devices; steptol above 1 sets it back.
+* devices, and steptol above 1 sets it back.
 .option klu
 .param steptol=1
 .csparam steptol={steptol}

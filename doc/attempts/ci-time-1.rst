@@ -70,3 +70,12 @@ accurate enough for this converter at ff_hot (failure note "Loose time-step cont
 flips comparator decisions"). The circuit levers are small by comparison: the ready
 chain is 639 of about 1,800 devices in the bench, and the 61 trim and cal inverters of
 the bench another 122.
+
+The margin bench
+----------------
+
+The margin bench (forced trim codes, 24 clock cycles, KLU, trtol 1) did not finish at
+ff_hot within its 40-minute time-out (about 31 CPU minutes), and the same bench with
+trtol 7 stopped at the same time-out after 33.4 CPU minutes, all on the same loaded
+machine. Its rows therefore cost more than the 20 CPU minutes of the longest run as it
+stands, and its length has to come down before it joins CI.

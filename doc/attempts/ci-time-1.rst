@@ -77,5 +77,6 @@ The margin bench
 The margin bench (forced trim codes, 24 clock cycles, KLU, trtol 1) did not finish at
 ff_hot within its 40-minute time-out (about 31 CPU minutes), and the same bench with
 trtol 7 stopped at the same time-out after 33.4 CPU minutes, all on the same loaded
-machine. Its rows therefore cost more than the 20 CPU minutes of the longest run as it
+machine. A second try with an 80-minute time-out was stopped unfinished after 35 CPU
+minutes at both tt and ff_hot. Its rows therefore cost more than the 20 CPU minutes of the longest run as it
 stands, and its length has to come down before it joins CI.

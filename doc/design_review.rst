@@ -1,7 +1,8 @@
 Design review
 =============
 
-The plan was reviewed twice before transistor work started. The first review worked concrete cases
+The plan was reviewed twice before transistor work started, and the first circuit once after it
+converted at every corner on the schematic (cases L1 to L11). The first review worked concrete cases
 through the plan by hand (headroom, range, mode changes, budgets and CI time) and gave findings F1 to
 F12. A second reading of the plan and the specification gave cases R1 to R3. Every finding changed
 the design or its benches, and none eased a limit of the specification. The last column names the
@@ -91,7 +92,9 @@ where that evidence is still to come.
      - One settling cycle a coarse step left 26% of the step unsettled at the decision.
      - breaks residual offset
      - Programmable settling cycles, default 2.
-     - residual bench with the default settling: at most 1.4 mV over four samples at ff_hot
+     - residual bench with the default settling; well_step bench, six wells stepped to tap 12 reach
+       5.52 time constants in the two settling cycles at ss_cold with the string at 0.75 of its old
+       resistance (4.44 before)
    * - R1
      - The settling budget covered one well, but six wells share a tap; with all six on tap 12 and no
        wait before the fine search, the first fine decision saw most of the last coarse step.
@@ -105,7 +108,7 @@ where that evidence is still to come.
      - corrupts later trims
      - In calibration the ready chain fires all six comparators together, so each has the whole low
        phase; after the third failed repeat the search aborts, flags fail and keeps the old codes.
-     - cal_ctrl self-checking test; residual offset through the ready chain is still open and listed
+     - cal_ctrl self-checking test; chain_residual bench, 0.80 mV at tt on one sample (schematic)
    * - R3
      - The wake-up row never collapsed the ready chain's gated rail nor moved a trimmed well, and read
        the pd current before the rail had collapsed.
@@ -114,3 +117,77 @@ where that evidence is still to come.
        interval; the trim bench releases pd at the largest coarse code.
      - convert bench pd phase; trim bench well_settle_ns; the wake-up on a mismatch sample that needs
        large codes is still open and listed
+   * - L1
+     - A whole CI run took 295 CPU minutes and 43 minutes on 8 cores, and a repeat with other
+       simulations sharing the machine timed out the convert runs at 60 minutes.
+     - blocks every later landing
+     - The convert bench solves with KLU (35.3 CPU minutes at tt against more than 56 for the sparse
+       solver under the same load, same codes and figures); trtol stays at 1 because 7 is not accurate
+       at ff_hot. CI now prints the CPU time of every simulation run. Still over the budget and listed.
+     - CPU time record; attempt record "Convert bench CPU time, attempt 1"
+   * - L2
+     - With every trim bit high the slice's trim-decode pfets at L = 0.15 um leaked 10 uA at ff_hot.
+     - breaks pd_current for real trim codes
+     - Every slice pfet that sits across the supply in power-down (trim decode, pd inverter, tail
+       switch, ready driver) and the string's pd inverter use L = 0.2 um.
+     - standby bench at ff_hot: 16.1 uA before, 4.20 uA with every trim bit set and 4.16 uA with
+       alternating bits after (rows pd_current_trim_ones and pd_current_trim_mixed)
+   * - L3
+     - Copies made with m share one mismatch draw, so a common-centroid input pair needs separate
+       fingers.
+     - hides mismatch
+     - The input pair is four separate 2 um instances, drawn A B B A with dummies; the fine legs stay
+       multiplied.
+     - LVS of the drawn bank in ``signoff/bank.toml``; residual bench over four samples (schematic)
+   * - L4
+     - The slice and ready-chain schematics are grids of devices joined by labels.
+     - costs review and maintenance
+     - Not done. The cells touched here were edited in place, and the ready chain was not touched.
+     - open
+   * - L5
+     - Residual offset was read only at the calibration common mode, while later comparators decide
+       higher.
+     - costs residual margin unseen
+     - The residual bench also searches each trip point at the common mode measured for that comparator
+       in a conversion (rises of up to 65 mV at tt, 35 mV at ss_cold and 97 mV at ff_hot by comparator
+       6), and a second bench reads residual offset through the ready chain in calibration mode.
+     - rows residual_offset_conversion (0.60, 0.40 and 1.65 mV on one sample at tt, ss_cold and ff_hot)
+       and residual_offset_chain (0.80 mV at tt on one sample), schematic
+   * - L6
+     - The wake-up row never moved a trimmed well nor woke a collapsed chain with trims that matter.
+     - wake-up row passes while a real wake-up fails
+     - The margin bench forces coarse +15 and -15 onto comparators 1 and 2 and wakes the converter
+       from a collapsed rail.
+     - no figure yet (each run took over 31 CPU minutes); listed
+   * - L7
+     - The delay row was measured at trim code zero only.
+     - costs delay margin unseen
+     - The delay bench also fires with coarse +15 and -15 on every comparator, each plate pair offset
+       to that comparator's trip point, and prints the worst.
+     - delay bench on the schematic: 0.998 ns at ss_cold and -40 C, code zero the slowest in every run
+   * - L8
+     - A pd pulse between two rising clock edges pulled the wells to vdd while the search went on.
+     - breaks residual offset after one short pd
+     - pd sets a flop asynchronously, and the next edge aborts the search.
+     - cal_ctrl self-checking test, short pd case (fails without the flop)
+   * - L9
+     - Separate fingers and legs grow the bank, and every bank bench with it.
+     - breaks the CPU allowance
+     - The extracted bank holds 900 devices and 5,249 capacitors; a residual sample took 19.7 CPU
+       minutes on it against 5.5 recorded on the schematic, so the converter's rows still simulate the
+       schematic.
+     - listed (extracted_rows)
+   * - L10
+     - Tap 15 moves with corner and temperature, and at a crossed corner the forward bias margin is
+       about 10 mV.
+     - eats the forward-bias margin
+     - The crossed corners are run once outside CI (``make crossed``).
+     - trim bench: 0.233 V at ss, 1.62 V, -40 C with low passives and 0.260 V at ff, 1.98 V, 125 C with
+       high passives (crossed-corner record)
+   * - L11
+     - With trtol 7 the convert bench at ff_hot read four code-centre levels 1 LSB low.
+     - dc_inputs and wakeup at ff_hot hang on a hair
+     - Forced-code runs with trtol 7 misread by up to 4 LSB, far more than one coarse step, which
+       points to integration error; trtol stays at 1 in every deck that judges a code.
+     - failure note "Loose time-step control flips comparator decisions"; the default-setting runs
+       that would settle it and the quarter-LSB margin row are listed

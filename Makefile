@@ -75,7 +75,7 @@ sampler-check: build/xschem/sampler.spice build/xschem/ready_chain.spice
 	grep -E '^(ron|tau|settle)_' build/sampler_ron/sampler_ron.log
 	$(PYTHON) benches/sampler_ron_plot.py build/sampler_ron/sampler_ron.dat doc/plots/sampler_ron.png
 
-# bank benches at the crossed corners, outside CI
+# benches at the crossed corners, outside CI
 crossed: all
 	signoff run benches/crossed.toml
 

@@ -142,4 +142,11 @@ Not run
 -------
 
 The residual bench (11 to 15 CPU minutes a run) was not run at the crossed corners, and the trim
-bench not at ff_hot_low_vdd.
+bench not at ff_hot_low_vdd. The convert bench, which exercises the sampler, the DAC and the ready
+chain, was started at all three crossings with the sparse solver (``signoff sim`` on the same
+corners) while the machine carried about ten runs on eight cores, and was stopped unfinished after
+80 minutes of wall time. It is listed as open, and ``make crossed`` now includes it.
+
+The sampler's switches were not swept at the crossings. Its worst case stays ss at 1.62 V and
+-40 C, because the crossing with low passives only shortens the time constant, and both ff
+crossings have stronger switches than ss_cold.

@@ -147,6 +147,6 @@ chain, was started at all three crossings with the sparse solver (``signoff sim`
 corners) while the machine carried about ten runs on eight cores, and was stopped unfinished after
 80 minutes of wall time. It is listed as open, and ``make crossed`` now includes it.
 
-The sampler's switches were not swept at the crossings. Its worst case stays ss at 1.62 V and
--40 C, because the crossing with low passives only shortens the time constant, and both ff
-crossings have stronger switches than ss_cold.
+The sampler's switch sweep (``make sampler-check``) was not run at the crossings either. At ff,
+1.62 V and 125 C the lower mobility can outweigh the lower threshold, so that crossing is not
+covered by the ss_cold sweep, and it is listed with the rest.

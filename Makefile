@@ -25,6 +25,9 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) | build/xschem build
 	  -o $(CURDIR)/build/xschem $(notdir $<)
 	test -s $@
 
+# the bank's netlist carries the slice
+build/xschem/bank.spice: xschem/slice.sch
+
 build/xschem build/home/.xschem:
 	mkdir -p $@
 

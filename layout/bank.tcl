@@ -132,7 +132,7 @@ set islands [list [spacer 1.6] [top_tap wellp A] \
 set under [list [bottom nfet 0.84 0.15 fireb fire vss] [bottom nfet 0.42 0.15 rdyb outp vss] \
     [bottom_tap vss] [spacer 0.8] [bottom_tap vdd] \
     [bottom pfet 1.68 0.15 fireb fire vdd] [bottom pfet 0.84 0.15 stackr outp vdd] \
-    [bottom pfet 4 $standby_l tail fireb vdd] \
+    [bottom pfet 3 $standby_l tail fireb vdd 0] [bottom pfet 3 $standby_l tail fireb vdd 1] \
     [bottom pfet 0.84 0.15 rdyb outn stackr 1] [bottom pfet 1.68 $standby_l rdy rdyb vdd 1] \
     [bottom_tap vdd] [spacer 0.8] [bottom_tap vss] \
     [bottom nfet 0.42 0.15 rdyb outn vss 1] [bottom nfet 0.84 0.15 rdy rdyb vss 1]]
@@ -181,7 +181,6 @@ proc extents {slot} {
     }
     set pad [expr {$l / 2 + 0.765}]
     set diff [expr {$l / 2 + 0.305}]
-    if {$d eq "tail"} { return [list $pad $pad] }
     return [expr {$flip ? [list $diff $pad] : [list $pad $diff]}]
 }
 proc list_width {list} {
@@ -252,10 +251,19 @@ foreach net $shared_nets {
 }
 
 # net spans in each channel: u above the band, d below
+# The gain and latch outputs cross the axis only in the lower channel. Each upper-channel gate
+# of the far side takes a connector of its own, which keeps the upper tracks of these pairs
+# on their own sides of the axis.
+set far_side {gainp 1 gainn -1 outp 1 outn -1}
+set far_columns {}
 set spans [dict create u {} d {}]
 foreach column $all_columns {
     lassign $column x row net
     set channel [expr {$row eq "p" ? "u" : "d"}]
+    if {$channel eq "u" && [dict exists $far_side $net] && ($x - $axis) * [dict get $far_side $net] > 0} {
+        lappend far_columns [list $net $x]
+        continue
+    }
     dict with spans { dict lappend $channel $net $x }
 }
 proc span_add {channel net x} {
@@ -278,14 +286,20 @@ foreach net $shared_nets {
 }
 
 # connectors across the band
-# The pairs of the two sides cross the band at mirrored places, the first-stage outputs at the
-# outer ends of the islands next to their gain nfets, and the tail on the axis itself, so that
-# the tail switch feeds the four fingers at their centroid. The rest stay clear of the
-# capacitors, the axis and each other.
+# The pairs of the two sides cross the band at mirrored places, the gain outputs beside their
+# gain nfets, the latch outputs beside their latch pfets, the first-stage outputs at the outer
+# ends of the islands, and the tail on the axis itself, so that the tail switch feeds the four
+# fingers at their centroid. A far gate's connector stands 0.45 um toward the axis from its
+# stub. The rest stay clear of the capacitors, the axis and each other.
 set connector_x [dict create tail $axis]
-foreach pair {{gainp gainn} {outp outn} {firstp firstn}} offset {1.5 3.0 9.5} {
+foreach pair {{gainp gainn} {outp outn} {firstp firstn}} offset {18.05 12.27 9.5} {
     dict set connector_x [lindex $pair 0] [expr {$axis - $offset}]
     dict set connector_x [lindex $pair 1] [expr {$axis + $offset}]
+}
+set far_connectors {}
+foreach item $far_columns {
+    lassign $item net x
+    lappend far_connectors [list $net [expr {$x - 0.45 * [dict get $far_side $net]}] $x]
 }
 set wanted {}
 dict for {net xs} [dict get $spans d] {
@@ -294,6 +308,10 @@ dict for {net xs} [dict get $spans d] {
     lappend wanted [list [lindex $sorted [expr {[llength $sorted] / 2}]] $net]
 }
 set blocked [list $cap_zone [list [expr {$axis - 6.0}] [expr {$axis + 6.0}]] [list -1e9 0.5]]
+foreach x [concat [dict values $connector_x] [lmap item $far_connectors {lindex $item 1}]] {
+    lappend blocked [list [expr {$x - 0.9}] [expr {$x + 0.9}]]
+}
+set blocked [lsort -real -index 0 $blocked]
 set last -1e9
 foreach item [lsort -real -index 0 $wanted] {
     lassign $item x net
@@ -309,6 +327,9 @@ dict for {net x} $connector_x {
     span_add u $net $x
     span_add d $net $x
 }
+foreach item $far_connectors {
+    span_add d [lindex $item 0] [lindex $item 1]
+}
 
 # The A fingers' drains lie outside and the B fingers' inside, which leaves firstp with more
 # wiring than firstn; firstn's lower track runs on toward the axis to balance the two.
@@ -323,7 +344,6 @@ span_add d firstn [expr {[dict get $connector_x firstn] - $first_balance}]
 set unmirrored {{inp inn} {firstp firstn}}
 set track_of [dict create u {} d {}]
 set twisted [dict create u {} d {}]
-set shields {}
 set track_count [dict create u 0 d 0]
 
 proc assign {channel net t} {
@@ -350,11 +370,10 @@ proc plan {channel supply pairs singles side_pairs} {
         set second_xs [span_of $channel $second]
         if {[llength $first_xs] == 0} { continue }
 
-        # apart: one shared track
+        # apart: one shared track, and the far gates' stubs on the next one
         if {[tcl::mathfunc::max {*}$first_xs] + 0.8 < [tcl::mathfunc::min {*}$second_xs]} {
             assign $channel $first $next
             assign $channel $second $next
-            lappend ::shields [list $channel [expr {$next + 1}] $supply whole]
             incr next 2
             continue
         }
@@ -372,9 +391,7 @@ proc plan {channel supply pairs singles side_pairs} {
         }
         dict set ::spans $channel $list
         assign $channel $first $next
-        lappend ::shields [list $channel [expr {$next + 1}] $supply split]
         assign $channel $second [expr {$next + 2}]
-        lappend ::shields [list $channel [expr {$next + 3}] $supply whole]
         set list [dict get $::twisted $channel]
         dict set list $first [list $next [expr {$next + 2}] jump]
         dict set list $second [list [expr {$next + 2}] $next jog]
@@ -386,7 +403,6 @@ proc plan {channel supply pairs singles side_pairs} {
             foreach net $pair { assign $channel $net $next }
             incr next
         }
-        lappend ::shields [list $channel $next $supply whole]
         incr next
     }
 
@@ -425,12 +441,15 @@ proc row_y {channel t} {
     if {$channel eq "u"} { return [expr {$::y_top + 1.2 + $t * $::track_pitch}] }
     return [expr {$::y_bot - 1.2 - $t * $::track_pitch}]
 }
-proc track_y {channel net {x -1e9}} {
+proc track_y {channel net {x ""}} {
     set t [track_index $channel $net]
     set list [dict get $::twisted $channel]
     if {[dict exists $list $net]} {
         lassign [dict get $list $net] left right
-        set t [expr {$x < $::twist_x ? $left : $right}]
+        set t [expr {$x ne "" && $x >= $::twist_x ? $right : $left}]
+    } elseif {$channel eq "u" && $x ne "" && [dict exists $::far_side $net]
+              && ($x - $::axis) * [dict get $::far_side $net] > 0} {
+        incr t
     }
     return [row_y $channel $t]
 }
@@ -498,19 +517,6 @@ proc draw_tap {row net x} {
     rect viali [expr {$x - 0.085}] [expr {$edge + $away * 0.12}] [expr {$x + 0.085}] [expr {$inner - $away * 0.12}]
     rect metal1 [expr {$x - 0.13}] [expr {$edge + $away * 0.06}] [expr {$x + 0.13}] [expr {$inner - $away * 0.06}]
     stub $x $row $net $yfrom
-
-    # supply taps also reach the shields of their channel
-    set channel [expr {$row eq "p" ? "u" : "d"}]
-    if {$net ne [expr {$row eq "p" ? "vdd" : "vss"}]} { return }
-    foreach shield $::shields {
-        lassign $shield shield_channel t supply kind
-        if {$shield_channel ne $channel} { continue }
-        if {$kind eq "split" && abs($x - $::twist_x) < 1.6} { continue }
-        set y [row_y $channel $t]
-        rect metal1 [expr {$x - 0.13}] $yfrom [expr {$x + 0.13}] [expr {$y - $away * 0.16}]
-        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-        pad $x $y 0.13 0.16
-    }
 }
 
 proc label_net {name layer x y} {
@@ -635,20 +641,17 @@ foreach channel {u d} {
     }
 }
 
-# shields, tied by the supply taps; the one between a pair's tracks opens at the twist
-foreach shield $shields {
-    lassign $shield channel t supply kind
-    set y [row_y $channel $t]
-    if {$kind eq "whole"} {
-        rect metal2 0 [expr {$y - 0.07}] $row_end [expr {$y + 0.07}]
-    } else {
-        rect metal2 0 [expr {$y - 0.07}] [expr {$twist_x - 1.2}] [expr {$y + 0.07}]
-        rect metal2 [expr {$twist_x + 1.2}] [expr {$y - 0.07}] $row_end [expr {$y + 0.07}]
-    }
-}
-
 # connectors across the band
-dict for {net x} $connector_x {
+set drawn_connectors {}
+dict for {net x} $connector_x { lappend drawn_connectors [list $net $x] }
+foreach item $far_connectors {
+    lassign $item net x stub_x
+    set y [track_y u $net $x]
+    rect metal2 [expr {min($x, $stub_x)}] [expr {$y - 0.07}] [expr {max($x, $stub_x)}] [expr {$y + 0.07}]
+    lappend drawn_connectors [list $net $x]
+}
+foreach item $drawn_connectors {
+    lassign $item net x
     set y_up [track_y u $net $x]
     set y_down [track_y d $net $x]
     rect metal3 [expr {$x - 0.15}] [expr {$y_down + 0.2}] [expr {$x + 0.15}] [expr {$y_up - 0.2}]

@@ -31,14 +31,14 @@ set slice_count 6
 set shared_nets {vdd vss pd tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15}
 
 # segments
-# A slot is {row kind width length drain gate source flip well}: row p hangs from the band's
+# A slot is {row kind width length drain gate source flip well fingers}: row p hangs from the band's
 # top edge with its terminals going up, row n stands on the bottom edge with its terminals going
 # down. A segment holds a top list and a bottom list side by side in x, aligned to its left, its
 # right or its centre.
 set segments {}
 proc segment {align top bottom} { lappend ::segments [list $align $top $bottom] }
-proc top {type w l d g s {flip 0} {well main}} { return [list p $type $w $l $d $g $s $flip $well] }
-proc bottom {type w l d g s {flip 0} {well main}} { return [list n $type $w $l $d $g $s $flip $well] }
+proc top {type w l d g s {flip 0} {well main} {fingers 1}} { return [list p $type $w $l $d $g $s $flip $well $fingers] }
+proc bottom {type w l d g s {flip 0} {well main} {fingers 1}} { return [list n $type $w $l $d $g $s $flip $well $fingers] }
 proc top_tap {net {well main}} { return [list p tap 0 0 $net $net $net 0 $well] }
 proc bottom_tap {net} { return [list n tap 0 0 $net $net $net 0 main] }
 proc spacer {width} { return [list - gap $width 0 - - - 0 -] }
@@ -92,16 +92,9 @@ proc half {side flip} {
     set sign [expr {$side eq "p" ? "trim9b" : "trim9"}]
     set upper [list [top_tap vdd]]
     set lower [list [bottom_tap vdd]]
-    set count 0
     foreach weight {8 4 2 1} bit {8 7 6 5} {
-        for {set k 0} {$k < $weight} {incr k} {
-            lappend upper [top pfet $::leg_w 0.15 fine$side$weight trim${bit}b $gain $flip]
-            lappend lower [bottom pfet $::leg_w 0.15 unit$side$weight $sign fine$side$weight $flip]
-            if {[incr count] == 8} {
-                lappend upper [top_tap vdd]
-                lappend lower [bottom_tap vdd]
-            }
-        }
+        lappend upper [top pfet $::leg_w 0.15 $gain trim${bit}b fine$side$weight $flip main $weight]
+        lappend lower [bottom pfet $::leg_w 0.15 fine$side$weight $sign unit$side$weight $flip main $weight]
     }
     lappend upper [top_tap vdd] [top pfet 0.84 0.15 $gain fire vdd $flip] \
         [top pfet 4 0.15 stack$side gain$other vdd $flip] \
@@ -141,13 +134,13 @@ segment center $islands $under
 half n 1
 
 # device cells, one generator call for each size
-proc device_cell {type w l} {
-    set key $type/$w/$l
+proc device_cell {type w l {fingers 1}} {
+    set key $type/$w/$l/$fingers
     if {[info exists ::device_cells($key)]} { return $::device_cells($key) }
     load scratch
     set before [cellname list children scratch]
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 scratch_device w $w l $l nf 1 \
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 scratch_device w $w l $l nf $fingers \
         guard 0 topc 0 botc 0 full_metal 1 viasrc 0 viadrn 0 viagate 0
     foreach cell [cellname list children scratch] {
         if {[lsearch $before $cell] < 0} { set ::device_cells($key) $cell }
@@ -173,14 +166,18 @@ proc pad {x y half_x half_y} {
 }
 
 # x placement
+proc contact_offset {l fingers} {
+    return [expr {$fingers == 1 ? $l / 2 + 0.145 : $fingers * ($l + 0.33) / 2}]
+}
 proc extents {slot} {
-    lassign $slot row kind w l d g s flip well
+    lassign $slot row kind w l d g s flip well fingers
     switch $kind {
         gap { return [list 0 $w] }
         tap { return {0.4 0.4} }
     }
-    set pad [expr {$l / 2 + 0.765}]
-    set diff [expr {$l / 2 + 0.305}]
+    set outer [contact_offset $l $fingers]
+    set pad [expr {$outer + 0.62}]
+    set diff [expr {$outer + 0.16}]
     return [expr {$flip ? [list $diff $pad] : [list $pad $diff]}]
 }
 proc list_width {list} {
@@ -221,15 +218,26 @@ set axis [expr {([tcl::mathfunc::min {*}$b_centers] + [tcl::mathfunc::max {*}$b_
 set twist_x $axis
 
 # terminal columns: {x row net}
+proc contacts {x l flip fingers d s} {
+    set side [expr {$flip ? -1 : 1}]
+    set outer [contact_offset $l $fingers]
+    set step [expr {2 * $outer / $fingers}]
+    set list {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend list [expr {$x + $side * ($k * $step - $outer)}] [expr {$k % 2 ? $d : $s}]
+    }
+    return $list
+}
 proc columns {slot x} {
-    lassign $slot row kind w l d g s flip well
+    lassign $slot row kind w l d g s flip well fingers
     if {$kind eq "gap"} { return {} }
     if {$kind eq "tap"} { return [list [list $x $row $d]] }
     set side [expr {$flip ? -1 : 1}]
-    set xs [expr {$x - $side * ($l / 2 + 0.145)}]
-    set xd [expr {$x + $side * ($l / 2 + 0.145)}]
-    set xg [expr {$x - $side * ($l / 2 + 0.6)}]
-    return [list [list $xs $row $s] [list $xd $row $d] [list $xg $row $g]]
+    set list {}
+    foreach {xc net} [contacts $x $l $flip $fingers $d $s] { lappend list [list $xc $row $net] }
+    set xg [expr {$x - $side * ([contact_offset $l $fingers] + 0.455)}]
+    lappend list [list $xg $row $g]
+    return $list
 }
 
 set all_columns {}
@@ -472,17 +480,17 @@ proc stub {x row net yfrom} {
     pad $x $yt 0.13 0.16
 }
 
-proc draw_fet {row type w l x d g s flip} {
+proc draw_fet {row type w l x d g s flip fingers} {
     # row p hangs from the top edge, row n stands on the bottom edge
     set away [expr {$row eq "p" ? -1 : 1}]
     set edge [expr {$row eq "p" ? $::y_top : $::y_bot}]
     set cy [expr {$edge + $away * $w / 2.0}]
-    getcell [device_cell $type $w $l] child 0 0 parent ${x}um ${cy}um
+    getcell [device_cell $type $w $l $fingers] child 0 0 parent ${x}um ${cy}um
     set side [expr {$flip ? -1 : 1}]
+    set outer [contact_offset $l $fingers]
 
     # source and drain contacts up to metal1
-    foreach net [list $s $d] sign {-1 1} {
-        set xc [expr {$x + $sign * $side * ($l / 2 + 0.145)}]
+    foreach {xc net} [contacts $x $l $flip $fingers $d $s] {
         set y1 [expr {$cy - $w / 2.0 + 0.06}]
         set y2 [expr {$cy + $w / 2.0 - 0.06}]
         rect viali [expr {$xc - 0.085}] $y1 [expr {$xc + 0.085}] $y2
@@ -490,14 +498,21 @@ proc draw_fet {row type w l x d g s flip} {
         stub $xc $row $net [expr {$edge + $away * 0.1}]
     }
 
-    # gate contact beside the source, on the channel side
-    set xg [expr {$x - $side * ($l / 2 + 0.6)}]
+    # gate contact beside the source, on the channel side; one poly bar joins the fingers
+    set xg [expr {$x - $side * ($outer + 0.455)}]
     set yc [expr {$edge - $away * 0.365}]
     set gate_end [expr {$edge - $away * 0.05}]
     set bar_near [expr {$edge - $away * 0.2}]
     set bar_far [expr {$edge - $away * 0.53}]
-    rect poly [expr {$x - $l / 2}] $gate_end [expr {$x + $l / 2}] $bar_near
-    rect poly [expr {min($xg - 0.165, $x - $l / 2)}] $bar_near [expr {max($xg + 0.165, $x + $l / 2)}] $bar_far
+    set step [expr {2 * $outer / $fingers}]
+    set gate_xs {}
+    for {set k 0} {$k < $fingers} {incr k} {
+        set xf [expr {$x + $side * (($k + 0.5) * $step - $outer)}]
+        rect poly [expr {$xf - $l / 2}] $gate_end [expr {$xf + $l / 2}] $bar_near
+        lappend gate_xs [expr {$xf - $l / 2}] [expr {$xf + $l / 2}]
+    }
+    rect poly [tcl::mathfunc::min [expr {$xg - 0.165}] {*}$gate_xs] $bar_near \
+        [tcl::mathfunc::max [expr {$xg + 0.165}] {*}$gate_xs] $bar_far
     rect pc [expr {$xg - 0.085}] [expr {$yc - 0.085}] [expr {$xg + 0.085}] [expr {$yc + 0.085}]
     rect locali [expr {$xg - 0.165}] [expr {$yc - 0.165}] [expr {$xg + 0.165}] [expr {$yc + 0.165}]
     rect viali [expr {$xg - 0.085}] [expr {$yc - 0.085}] [expr {$xg + 0.085}] [expr {$yc + 0.085}]
@@ -534,8 +549,8 @@ proc port_place {net} {
 
 # device cells first, since each generator call works in a scratch cell
 foreach slot $items {
-    lassign $slot row kind w l
-    if {$kind in {pfet nfet}} { device_cell $kind $w $l }
+    lassign $slot row kind w l d g s flip well fingers
+    if {$kind in {pfet nfet}} { device_cell $kind $w $l $fingers }
 }
 load scratch
 set before [cellname list children scratch]
@@ -553,15 +568,15 @@ box 0 0 0 0
 
 set wells [dict create p {} n {}]
 foreach slot $items x $centers {
-    lassign $slot row kind w l d g s flip well
+    lassign $slot row kind w l d g s flip well fingers
     switch $kind {
         gap { continue }
         tap { draw_tap $row $d $x }
-        default { draw_fet $row $kind $w $l $x $d $g $s $flip }
+        default { draw_fet $row $kind $w $l $x $d $g $s $flip $fingers }
     }
     if {$kind eq "pfet" || ($kind eq "tap" && $d ne "vss")} {
         lassign [extents $slot] left right
-        set depth [expr {$kind eq "tap" ? 0.41 : $w}]
+        set depth [expr {$kind eq "tap" ? 0.41 : ($fingers > 1 ? $w + 0.15 : $w)}]
         dict lappend wells $row [list [expr {$x - $left - 0.15}] [expr {$x + $right + 0.15}] $well $depth]
     }
 }
@@ -595,9 +610,9 @@ foreach row {p n} {
         foreach {x1 x2 d} [concat [list $low $high $depth] $extra] {
             if {$x2 <= $x1} { continue }
             if {$row eq "p"} {
-                rect nwell $x1 [expr {$y_top - $d - 0.35}] $x2 [expr {$y_top + 0.35}]
+                rect nwell $x1 [expr {$y_top - $d - 0.35}] $x2 [expr {$y_top + 0.5}]
             } else {
-                rect nwell $x1 [expr {$y_bot - 0.35}] $x2 [expr {$y_bot + $d + 0.35}]
+                rect nwell $x1 [expr {$y_bot - 0.5}] $x2 [expr {$y_bot + $d + 0.35}]
             }
         }
     }

@@ -22,7 +22,7 @@ track in each channel, joined by one metal3 connector across the band. The gate 
 contacted beside its source, through a short poly bar on the channel side, so that the gate stub
 runs parallel to the source and drain stubs.
 
-From left to right the slice (208 um by 54 um) holds:
+From left to right the slice (184 um by 51.6 um) holds:
 
 .. list-table::
    :header-rows: 1
@@ -38,20 +38,22 @@ From left to right the slice (208 um by 54 um) holds:
      - the pfets of the ten trim-decode inverters and the pd inverter
      - their nfets
    * - p half
-     - the 15 magnitude switches of the fine trim, the gain-stage reset, the latch pfets
-     - the 15 sign legs in a vdd well of their own, the gain nfet (under the small pfets, clear of
+     - the four magnitude switches of the fine trim, the gain-stage reset, the latch pfets
+     - the four sign legs in a vdd well of their own, the gain nfet (under the small pfets, clear of
        the latch pfets' well), the first-stage reset, the latch nfets
    * - input pair
      - the fingers A B B A with a dummy at each end, in three n-well islands
-     - under the islands: the tail switch on the axis, the fire inverter and the ready NOR with
-       its driver
+     - under the islands: the tail switch as two halves meeting on the axis, the fire inverter and
+       the ready NOR with its driver
    * - n half
      - mirror image of the p half
      - mirror image of the p half
 
-Tracks, stubs, shields and connectors are of minimum width (0.14 um in metal1 and metal2, 0.3 um
-in metal3), with full pads only at the vias, because wiring capacitance sets the decision delay
-(failure note "Slow decisions on the extracted bank").
+Tracks, stubs and connectors are of minimum width (0.14 um in metal1 and metal2, 0.3 um in
+metal3), with full pads only at the vias, because wiring capacitance sets the decision delay
+(failure note "Slow decisions on the extracted bank"). For the same reason the channels carry no
+supply shields. A pair of comparator nets keeps an empty track between its two tracks and another
+beside them, which halves their coupling to each other and to the next pair.
 
 Matching
 --------
@@ -59,38 +61,52 @@ Matching
 The input pair is four separate fingers (W 2 um, L 0.3 um). The A fingers (inp, body wellp) sit in
 the two outer islands, which are joined in metal to wellp, and the B fingers (inn, body welln) share
 the middle island. The dummies carry wellp on every terminal, so LVS drops them. The tail switch
-stands on the axis under the middle island, and its connector reaches the tail track at the
-centroid of the four fingers. The tail switch's own vdd well ends 1.5 um below the islands.
+(W 6 um) is drawn as two 3 um devices under the middle island, mirrored about the axis with their
+drains next to it, and its connector reaches the tail track at the centroid of the four fingers.
+LVS merges the two halves. Their vdd well ends 2.5 um below the islands, whereas one 6 um device
+would reach into the islands' wells.
 
 Everything that belongs to one side of the comparator (gain stage, latch and fine-trim legs) is the
 mirror image of its partner about the axis. The wiring keeps that symmetry, since a few percent
 more load on one gain node or first-stage output, or a clock wire beside only one of them, is worth
 millivolts at the input (failure note "Wrong decisions on the first extracted bank"):
 
-- A pair whose two nets stay on their own sides (latch stacks and fine-trim nodes) shares one track.
-- A pair whose nets overlap (gain-stage outputs, latch outputs, first-stage outputs and the inputs)
-  gets two tracks with a supply shield between them and beside them, and the two nets swap tracks at
-  the axis. One jumps over in metal3 and the other jogs in metal2. Each net then lies beside the
-  same neighbours for the same length.
+- A pair whose two nets stay on their own sides (latch stacks, fine-trim nodes, and the first-stage
+  outputs below the band) shares one track.
+- A pair whose nets overlap (first-stage outputs and the inputs above the band, latch and
+  gain-stage outputs below it) gets two tracks, and the two nets swap tracks at the axis.
+  One jumps over in metal3 and the other jogs in metal2. Each net then lies beside the same
+  neighbours for the same length.
+- The gain-stage and latch outputs cross the axis only below the band. Above it their tracks stay
+  on their own sides, so the two nets of each pair share one track. The one gate that each of them
+  drives above the band on the far side (stack pfet and latch pfet of the other half) gets a
+  connector of its own, 0.45 um toward the axis from its stub, which lands on the next track up.
 - The first-stage outputs and the inputs are not mirror images (the A fingers are outside, the B
   fingers inside), so each of these pairs runs over one common span above the band. Below the
   band firstn's track runs on 2 um (``first_balance``), which brings its wiring to 10.8 fF against
   firstp's 11.2 fF. Without it, the delay bench read wrong decisions at ff_hot and 125 C, and with
   a full balance (4 um) the extra load cost too much delay at ss_cold.
 - The pairs' connectors cross the band at mirrored places, those of the first-stage outputs at the
-  outer ends of the islands, next to their gain nfets.
+  outer ends of the islands, those of the gain-stage outputs beside their gain nfets and those of
+  the latch outputs beside their latch pfets.
 
-The shields are the channel's own supply: vdd above the band, tied by every vdd tap's stub, and vss
-below it, tied by every substrate tap's stub.
-
-The fine-trim legs stay multiplied devices in the schematic (m = 1, 2, 4 and 8). They are drawn as
-that many separate devices whose terminals are all joined, so LVS merges them back.
+The fine-trim legs stay multiplied devices in the schematic (m = 1, 2, 4 and 8). Each is drawn as
+one device with that many fingers on shared diffusion. Magic extracts every finger as a device of
+its own, and LVS merges them back. The source and drain of the magnitude switches are swapped in
+the drawing so that the gain-stage output takes the inner contacts (four of the nine on the
+eight-finger switch), and the sign legs give their inner contacts to the fine-trim node in the
+same way. For fingers at L = 0.15 um
+the generator puts a gate contact on alternate ends of the fingers. We join the fingers with our
+own poly bar on the channel side, as on every other device, and leave the generator's contacts
+in place.
 
 Wells, taps and capacitors
 --------------------------
 
 Each run of pfets on one well net has one n-well, sized device by device, with a tap at least every
-15 um. Every nfet run has substrate taps, so a lone slice passes Magic's full DRC. The two 12 x 12 um
+15 um. The n-well reaches 0.5 um past the band's edge into the channel and, under a multi-finger
+device, 0.15 um deeper into the band, so that it covers the generator's own n-well around the gate
+contacts and leaves no notch. Every nfet run has substrate taps, so a lone slice passes Magic's full DRC. The two 12 x 12 um
 MIM well capacitors sit over the tap-select tree. Their bottom plates go to vdd at the plate's edge,
 and their top plates leave on metal4 and drop to metal3 1.7 um clear of the MIM layer.
 

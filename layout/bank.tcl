@@ -85,7 +85,9 @@ segment left $decode_top $decode_bottom
 
 # comparator half: the magnitude switches and the latch pfets on top, the sign legs in a well
 # of their own below them, then the gain stage, the first-stage reset and the latch nfets; the
-# 5 um gain nfet stands under the small pfets, clear of the latch pfets' well
+# 5 um gain nfet stands under the small pfets, clear of the latch pfets' well. Each leg weight
+# is one multi-finger device, drawn with source and drain swapped so that the gain and fine
+# nodes take the inner contacts.
 proc half {side flip} {
     set gain gain$side
     set other [expr {$side eq "p" ? "n" : "p"}]
@@ -112,9 +114,10 @@ proc half {side flip} {
 }
 half p 0
 
-# input pair A B B A with dummies outside, on top; under the islands, the tail switch on the
-# axis in a vdd well of its own, with the fire inverter and the ready NOR and its driver
-# mirrored about it. The islands' wells end 1.5 um above that well.
+# input pair A B B A with dummies outside, on top; under the islands, the tail switch in a vdd
+# well of its own, with the fire inverter and the ready NOR and its driver mirrored about it.
+# The 6 um tail switch is drawn as two 3 um halves with their drains on the axis, because one
+# 6 um device would bring its well within reach of the islands' wells (2.5 um apart now).
 set islands [list [spacer 1.6] [top_tap wellp A] \
     [top pfet $input_w $input_l wellp wellp wellp 0 A] \
     [top pfet $input_w $input_l firstp inp tail 0 A] [spacer 1.6] [top_tap welln B] \
@@ -346,9 +349,10 @@ span_add d firstn [expr {[dict get $connector_x firstn] - $first_balance}]
 
 # track assignment in each channel, index 0 next to the band
 # The two comparator sides see the same neighbours. A pair whose nets overlap gets two tracks
-# with a supply shield between and beside them, and swaps tracks at the axis; since the sides
+# with an empty track between and beside them, and swaps tracks at the axis; since the sides
 # mirror each other, both nets then lie beside the same neighbours for the same length. A pair
-# whose nets lie apart shares one track. The rest are packed left edge first.
+# whose nets lie apart shares one track. The rest are packed left edge first. Supply shields
+# between the pairs cost more delay than the empty tracks.
 set unmirrored {{inp inn} {firstp firstn}}
 set track_of [dict create u {} d {}]
 set twisted [dict create u {} d {}]

@@ -45,8 +45,69 @@ the conversion window again (comparator 1 2.05 ns). The track now runs on 2 um (
 that length, ff_hot and 125 C read no wrong decision (0.64 ns) and ss_cold and -40 C 2.39 ns with all
 six comparators firing.
 
-The margin at ss_cold is small. At ss_cold and -40 C comparator 6 decides about 0.5 ns after the bench samples
+The margin at ss_cold was small. At ss_cold and -40 C comparator 6 decides about 0.5 ns after the bench samples
 the outputs (18.5 ns), so the bench's count of wrong decisions reads 1 there, although every decision
 that the bench times has the right sign. The converter's conversion time at ss_cold will grow to match.
 Drawing the fine-trim legs and the latch with shared diffusion would cut the gain-stage wiring
 further, since the gate-beside-source contact of this script costs every device a slot of its own.
+
+Long-channel tail switch
+------------------------
+
+The tail switch then went from L = 0.15 um to L = 0.2 um (W 4 um) to cut its power-down leakage
+(failure note "Power-down leakage of minimum-length pfets"). With that, the same run fired comparator 1
+in 2.19 ns and comparators 2 to 5 in 2.25 to 2.48 ns, and comparator 6 no longer fired inside the
+conversion window, so the delay row read no value. A 6 um switch drawn as one device did not fit
+under the islands, because its well met theirs.
+
+Each attempt below was measured with ``signoff sim signoff/bank.toml delay --corner ss_cold --at
+temp=-40`` on the extracted bank, at 1.3 to 1.5 CPU-minutes a run. Each row keeps the changes of the
+rows above it unless it says otherwise:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Comparator 1
+     - Slowest
+   * - tail switch 6 um, drawn as two 3 um devices mirrored about the axis
+     - 2.07 ns
+     - comparator 6 does not fire
+   * - gain-stage outputs on the lower tracks next to the band (kept out)
+     - 2.11 ns
+     - comparator 6 does not fire
+   * - no supply shields, the shield tracks left empty
+     - 1.93 ns
+     - 2.45 ns
+   * - gain-stage and latch outputs cross the axis below the band only, with a connector of their
+       own for each far gate above it
+     - 1.91 ns
+     - 2.26 ns
+   * - fine-trim legs as one multi-finger device for each weight
+     - 1.89 ns
+     - 2.23 ns
+   * - latch outputs crossing in both channels again (kept out)
+     - 1.85 ns
+     - 2.28 ns
+   * - as the row above, and no empty track beside a pair below the band (kept out)
+     - 1.84 ns
+     - 2.66 ns
+   * - inputs on the upper tracks next to the band (kept out)
+     - 1.97 ns
+     - 2.42 ns
+
+The slice shrank from 208 um to 184 um. In slice 1 the wiring on the gain-stage outputs went from
+34.5 fF to 20.9 fF, on the latch outputs from 21.9 fF to 18.4 fF and on the first-stage outputs
+from 11.2 fF to 9.2 fF (firstp) and from 10.8 fF to 8.8 fF (firstn).
+
+The six comparators share the two floating top plates of the bench, and each one that fires
+kicks both plates through the input pair and through the wiring that runs beside the inputs.
+Comparator 1 gains little from the later changes, but the later comparators, which see the
+disturbed plates, gain or lose much more. The attempts that were kept out show it. Compacting the
+lower channel brought the latch outputs to within 0.6 um of the input stubs' crossings and put
+0.47 fF between each input and the opposite latch output, which set comparator 6 at 2.66 ns.
+Moving the inputs next to the band put them beside the fire track (0.5 fF each). In the drawing
+now each input carries about 1.2 fF of coupling to tail, fire and the first-stage outputs, and
+none to the latch outputs. Cutting that coupling further, for example by contacting the input
+gates away from the tail contacts, is the next step toward 2.0 ns for the slowest comparator.
+

@@ -83,9 +83,9 @@ millivolts at the input (failure note "Wrong decisions on the first extracted ba
   connector of its own, 0.45 um toward the axis from its stub, which lands on the next track up.
 - The first-stage outputs and the inputs are not mirror images (the A fingers are outside, the B
   fingers inside), so each of these pairs runs over one common span above the band. Below the
-  band firstn's track runs on 2 um (``first_balance``), which brings its wiring to 10.8 fF against
-  firstp's 11.2 fF. Without it, the delay bench read wrong decisions at ff_hot and 125 C, and with
-  a full balance (4 um) the extra load cost too much delay at ss_cold.
+  band firstn's track runs on 2 um (``first_balance``), which brings its wiring to 8.8 fF against
+  firstp's 9.2 fF. Without it, an earlier drawing read wrong decisions at ff_hot and 125 C, and
+  with a full balance (4 um) the extra load cost too much delay at ss_cold.
 - The pairs' connectors cross the band at mirrored places, those of the first-stage outputs at the
   outer ends of the islands, those of the gain-stage outputs beside their gain nfets and those of
   the latch outputs beside their latch pfets.
@@ -95,10 +95,9 @@ one device with that many fingers on shared diffusion. Magic extracts every fing
 its own, and LVS merges them back. The source and drain of the magnitude switches are swapped in
 the drawing so that the gain-stage output takes the inner contacts (four of the nine on the
 eight-finger switch), and the sign legs give their inner contacts to the fine-trim node in the
-same way. For fingers at L = 0.15 um
-the generator puts a gate contact on alternate ends of the fingers. We join the fingers with our
-own poly bar on the channel side, as on every other device, and leave the generator's contacts
-in place.
+same way. For fingers at L = 0.15 um the generator puts a gate contact on alternate ends of the
+fingers. We join the fingers with our own poly bar on the channel side, as on every other device,
+and leave the generator's contacts in place.
 
 Wells, taps and capacitors
 --------------------------
@@ -106,8 +105,8 @@ Wells, taps and capacitors
 Each run of pfets on one well net has one n-well, sized device by device, with a tap at least every
 15 um. The n-well reaches 0.5 um past the band's edge into the channel and, under a multi-finger
 device, 0.15 um deeper into the band, so that it covers the generator's own n-well around the gate
-contacts and leaves no notch. Every nfet run has substrate taps, so a lone slice passes Magic's full DRC. The two 12 x 12 um
-MIM well capacitors sit over the tap-select tree. Their bottom plates go to vdd at the plate's edge,
+contacts and leaves no notch. Every nfet run has substrate taps, so a lone slice passes Magic's
+full DRC. The two 12 x 12 um MIM well capacitors sit over the tap-select tree. Their bottom plates go to vdd at the plate's edge,
 and their top plates leave on metal4 and drop to metal3 1.7 um clear of the MIM layer.
 
 Bank
@@ -138,10 +137,34 @@ wells and the tracks follow it. For example, the trim-decode and pd inverters ta
 Extracted figures
 -----------------
 
-The extraction is capacitance only. The extracted bank has 900 devices against 642 instances in the
-schematic, because the fine-trim legs are drawn one by one, and about 5,300 wiring capacitors.
+The extraction is capacitance only. The extracted bank has 906 devices against 642 instances in the
+schematic, because Magic extracts every finger of a fine-trim leg and each half of the tail switch
+as a device of its own, and 5,207 wiring capacitors (6,231 fF in all, 1,041 fF in one slice). In
+slice 1 the dynamic nets carry this much wiring:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring
+   * - tail
+     - 8.3 fF
+   * - firstp, firstn
+     - 9.2 fF, 8.8 fF
+   * - gainp, gainn
+     - 20.9 fF, 20.8 fF
+   * - stackp, stackn
+     - 4.6 fF each
+   * - outp, outn
+     - 18.4 fF each
+   * - fire, fireb
+     - 11.5 fF, 9.7 fF
+   * - rdyb, rdy
+     - 10.7 fF, 4.8 fF
+
 The decision delay of the slowest comparator on the extraction comes from ``signoff run
-signoff/bank.toml`` (delay bench, 8 mV differential input):
+signoff/bank.toml`` (delay bench, 8 mV differential input, under 2 CPU-minutes for each corner and
+temperature):
 
 .. list-table::
    :header-rows: 1
@@ -151,18 +174,21 @@ signoff/bank.toml`` (delay bench, 8 mV differential input):
      - 125 C
      - Limit
    * - tt
-     - 1.14 ns
-     - 0.93 ns
+     - 1.10 ns
+     - 0.90 ns
      - 2.5 ns
    * - ss_cold
-     - 2.39 ns
-     - 1.48 ns
+     - 2.23 ns
+     - 1.44 ns
      - 2.5 ns
    * - ff_hot
-     - 0.71 ns
-     - 0.64 ns
+     - 0.69 ns
+     - 0.60 ns
      - 2.5 ns
 
-At ss_cold and -40 C the six comparators take 2.02 to 2.39 ns each, one after another, and the
-sixth decides about 0.5 ns after the bench samples its outputs at 18.5 ns. On the schematic the same
-run gives 0.97 ns.
+At ss_cold and -40 C the six comparators take 1.89 to 2.23 ns, one after another. We take the rise to
+come from the shared top plates, which every comparator that fires kicks through its input pair
+and the wiring beside its inputs (failure note "Slow decisions on the extracted bank"). The sixth is
+fired at 16.9 ns and decides at 19.2 ns, after the bench samples its outputs at 18.5 ns, so the
+bench's count of wrong decisions reads 1 there, although every timed decision has the right sign.
+On the schematic the same run gives 0.97 ns.

@@ -55,14 +55,14 @@ Long-channel tail switch
 ------------------------
 
 The tail switch then went from L = 0.15 um to L = 0.2 um (W 4 um) to cut its power-down leakage
-(failure note "Power-down leakage of minimum-length pfets"). With that, the same run fired comparator 1
-in 2.19 ns and comparators 2 to 5 in 2.25 to 2.48 ns, and comparator 6 no longer fired inside the
-conversion window, so the delay row read no value. A 6 um switch drawn as one device did not fit
+(failure note "Power-down leakage of minimum-length pfets"). With that, the same run fired
+comparator 1 in 2.19 ns and comparators 2 to 5 in 2.25 to 2.48 ns, and comparator 6 no longer
+fired inside the conversion window, so the delay row read no value. A 6 um switch drawn as one device did not fit
 under the islands, because its well met theirs.
 
 Each attempt below was measured with ``signoff sim signoff/bank.toml delay --corner ss_cold --at
-temp=-40`` on the extracted bank, at 1.3 to 1.5 CPU-minutes a run. Each row keeps the changes of the
-rows above it unless it says otherwise:
+temp=-40`` on the extracted bank, at 1.3 to 1.5 CPU-minutes a run. Each row adds to the last kept drawing
+above it. The rows marked "kept out" were dropped afterwards:
 
 .. list-table::
    :header-rows: 1
@@ -89,7 +89,8 @@ rows above it unless it says otherwise:
    * - latch outputs crossing in both channels again (kept out)
      - 1.85 ns
      - 2.28 ns
-   * - as the row above, and no empty track beside a pair below the band (kept out)
+   * - latch outputs crossing in both channels again, and no empty track beside a pair below the
+       band (kept out)
      - 1.84 ns
      - 2.66 ns
    * - inputs on the upper tracks next to the band (kept out)
@@ -98,16 +99,17 @@ rows above it unless it says otherwise:
 
 The slice shrank from 208 um to 184 um. In slice 1 the wiring on the gain-stage outputs went from
 34.5 fF to 20.9 fF, on the latch outputs from 21.9 fF to 18.4 fF and on the first-stage outputs
-from 11.2 fF to 9.2 fF (firstp) and from 10.8 fF to 8.8 fF (firstn).
+from 11.2 fF to 9.2 fF (firstp) and from 10.8 fF to 8.8 fF (firstn). The bank's sign-off run on this
+drawing meets the 2.5 ns limit at every corner, with 2.23 ns at ss_cold and -40 C (table in
+"Comparator bank layout").
 
 The six comparators share the two floating top plates of the bench, and each one that fires
 kicks both plates through the input pair and through the wiring that runs beside the inputs.
 Comparator 1 gains little from the later changes, but the later comparators, which see the
-disturbed plates, gain or lose much more. The attempts that were kept out show it. Compacting the
-lower channel brought the latch outputs to within 0.6 um of the input stubs' crossings and put
-0.47 fF between each input and the opposite latch output, which set comparator 6 at 2.66 ns.
-Moving the inputs next to the band put them beside the fire track (0.5 fF each). In the drawing
-now each input carries about 1.2 fF of coupling to tail, fire and the first-stage outputs, and
+disturbed plates, gain or lose much more. The attempts that were kept out show it. With the lower
+channel compacted, each input carried 0.47 fF of coupling to the opposite latch output, and
+comparator 6 took 2.66 ns. Moving the inputs next to the band put them beside the fire track
+(0.5 fF each). In the drawing now each input carries about 1.2 fF of coupling to tail, fire and the first-stage outputs, and
 none to the latch outputs. Cutting that coupling further, for example by contacting the input
 gates away from the tail contacts, is the next step toward 2.0 ns for the slowest comparator.
 

@@ -53,7 +53,7 @@ Tracks, stubs and connectors are of minimum width (0.14 um in metal1 and metal2,
 metal3), with full pads only at the vias, because wiring capacitance sets the decision delay
 (failure note "Slow decisions on the extracted bank"). For the same reason the channels carry no
 supply shields. A pair of comparator nets keeps an empty track between its two tracks and another
-beside them, which halves their coupling to each other and to the next pair.
+beside them, which keeps their coupling to each other and to the next pair low.
 
 Matching
 --------

@@ -31,14 +31,14 @@ set slice_count 6
 set shared_nets {vdd vss pd tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15}
 
 # segments
-# A slot is {row kind width length drain gate source flip well}: row p hangs from the band's
+# A slot is {row kind width length drain gate source flip well fingers}: row p hangs from the band's
 # top edge with its terminals going up, row n stands on the bottom edge with its terminals going
 # down. A segment holds a top list and a bottom list side by side in x, aligned to its left, its
 # right or its centre.
 set segments {}
 proc segment {align top bottom} { lappend ::segments [list $align $top $bottom] }
-proc top {type w l d g s {flip 0} {well main}} { return [list p $type $w $l $d $g $s $flip $well] }
-proc bottom {type w l d g s {flip 0} {well main}} { return [list n $type $w $l $d $g $s $flip $well] }
+proc top {type w l d g s {flip 0} {well main} {fingers 1}} { return [list p $type $w $l $d $g $s $flip $well $fingers] }
+proc bottom {type w l d g s {flip 0} {well main} {fingers 1}} { return [list n $type $w $l $d $g $s $flip $well $fingers] }
 proc top_tap {net {well main}} { return [list p tap 0 0 $net $net $net 0 $well] }
 proc bottom_tap {net} { return [list n tap 0 0 $net $net $net 0 main] }
 proc spacer {width} { return [list - gap $width 0 - - - 0 -] }
@@ -85,23 +85,18 @@ segment left $decode_top $decode_bottom
 
 # comparator half: the magnitude switches and the latch pfets on top, the sign legs in a well
 # of their own below them, then the gain stage, the first-stage reset and the latch nfets; the
-# 5 um gain nfet stands under the small pfets, clear of the latch pfets' well
+# 5 um gain nfet stands under the small pfets, clear of the latch pfets' well. Each leg weight
+# is one multi-finger device, drawn with source and drain swapped so that the gain and fine
+# nodes take the inner contacts.
 proc half {side flip} {
     set gain gain$side
     set other [expr {$side eq "p" ? "n" : "p"}]
     set sign [expr {$side eq "p" ? "trim9b" : "trim9"}]
     set upper [list [top_tap vdd]]
     set lower [list [bottom_tap vdd]]
-    set count 0
     foreach weight {8 4 2 1} bit {8 7 6 5} {
-        for {set k 0} {$k < $weight} {incr k} {
-            lappend upper [top pfet $::leg_w 0.15 fine$side$weight trim${bit}b $gain $flip]
-            lappend lower [bottom pfet $::leg_w 0.15 unit$side$weight $sign fine$side$weight $flip]
-            if {[incr count] == 8} {
-                lappend upper [top_tap vdd]
-                lappend lower [bottom_tap vdd]
-            }
-        }
+        lappend upper [top pfet $::leg_w 0.15 $gain trim${bit}b fine$side$weight $flip main $weight]
+        lappend lower [bottom pfet $::leg_w 0.15 fine$side$weight $sign unit$side$weight $flip main $weight]
     }
     lappend upper [top_tap vdd] [top pfet 0.84 0.15 $gain fire vdd $flip] \
         [top pfet 4 0.15 stack$side gain$other vdd $flip] \
@@ -119,9 +114,10 @@ proc half {side flip} {
 }
 half p 0
 
-# input pair A B B A with dummies outside, on top; under the islands, the tail switch on the
-# axis in a vdd well of its own, with the fire inverter and the ready NOR and its driver
-# mirrored about it. The islands' wells end 1.5 um above that well.
+# input pair A B B A with dummies outside, on top; under the islands, the tail switch in a vdd
+# well of its own, with the fire inverter and the ready NOR and its driver mirrored about it.
+# The 6 um tail switch is drawn as two 3 um halves with their drains on the axis, because one
+# 6 um device would bring its well within reach of the islands' wells (2.5 um apart now).
 set islands [list [spacer 1.6] [top_tap wellp A] \
     [top pfet $input_w $input_l wellp wellp wellp 0 A] \
     [top pfet $input_w $input_l firstp inp tail 0 A] [spacer 1.6] [top_tap welln B] \
@@ -132,7 +128,7 @@ set islands [list [spacer 1.6] [top_tap wellp A] \
 set under [list [bottom nfet 0.84 0.15 fireb fire vss] [bottom nfet 0.42 0.15 rdyb outp vss] \
     [bottom_tap vss] [spacer 0.8] [bottom_tap vdd] \
     [bottom pfet 1.68 0.15 fireb fire vdd] [bottom pfet 0.84 0.15 stackr outp vdd] \
-    [bottom pfet 4 $standby_l tail fireb vdd] \
+    [bottom pfet 3 $standby_l tail fireb vdd 0] [bottom pfet 3 $standby_l tail fireb vdd 1] \
     [bottom pfet 0.84 0.15 rdyb outn stackr 1] [bottom pfet 1.68 $standby_l rdy rdyb vdd 1] \
     [bottom_tap vdd] [spacer 0.8] [bottom_tap vss] \
     [bottom nfet 0.42 0.15 rdyb outn vss 1] [bottom nfet 0.84 0.15 rdy rdyb vss 1]]
@@ -141,13 +137,13 @@ segment center $islands $under
 half n 1
 
 # device cells, one generator call for each size
-proc device_cell {type w l} {
-    set key $type/$w/$l
+proc device_cell {type w l {fingers 1}} {
+    set key $type/$w/$l/$fingers
     if {[info exists ::device_cells($key)]} { return $::device_cells($key) }
     load scratch
     set before [cellname list children scratch]
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 scratch_device w $w l $l nf 1 \
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 scratch_device w $w l $l nf $fingers \
         guard 0 topc 0 botc 0 full_metal 1 viasrc 0 viadrn 0 viagate 0
     foreach cell [cellname list children scratch] {
         if {[lsearch $before $cell] < 0} { set ::device_cells($key) $cell }
@@ -173,15 +169,18 @@ proc pad {x y half_x half_y} {
 }
 
 # x placement
+proc contact_offset {l fingers} {
+    return [expr {$fingers == 1 ? $l / 2 + 0.145 : $fingers * ($l + 0.33) / 2}]
+}
 proc extents {slot} {
-    lassign $slot row kind w l d g s flip well
+    lassign $slot row kind w l d g s flip well fingers
     switch $kind {
         gap { return [list 0 $w] }
         tap { return {0.4 0.4} }
     }
-    set pad [expr {$l / 2 + 0.765}]
-    set diff [expr {$l / 2 + 0.305}]
-    if {$d eq "tail"} { return [list $pad $pad] }
+    set outer [contact_offset $l $fingers]
+    set pad [expr {$outer + 0.62}]
+    set diff [expr {$outer + 0.16}]
     return [expr {$flip ? [list $diff $pad] : [list $pad $diff]}]
 }
 proc list_width {list} {
@@ -222,15 +221,26 @@ set axis [expr {([tcl::mathfunc::min {*}$b_centers] + [tcl::mathfunc::max {*}$b_
 set twist_x $axis
 
 # terminal columns: {x row net}
+proc contacts {x l flip fingers d s} {
+    set side [expr {$flip ? -1 : 1}]
+    set outer [contact_offset $l $fingers]
+    set step [expr {2 * $outer / $fingers}]
+    set list {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend list [expr {$x + $side * ($k * $step - $outer)}] [expr {$k % 2 ? $d : $s}]
+    }
+    return $list
+}
 proc columns {slot x} {
-    lassign $slot row kind w l d g s flip well
+    lassign $slot row kind w l d g s flip well fingers
     if {$kind eq "gap"} { return {} }
     if {$kind eq "tap"} { return [list [list $x $row $d]] }
     set side [expr {$flip ? -1 : 1}]
-    set xs [expr {$x - $side * ($l / 2 + 0.145)}]
-    set xd [expr {$x + $side * ($l / 2 + 0.145)}]
-    set xg [expr {$x - $side * ($l / 2 + 0.6)}]
-    return [list [list $xs $row $s] [list $xd $row $d] [list $xg $row $g]]
+    set list {}
+    foreach {xc net} [contacts $x $l $flip $fingers $d $s] { lappend list [list $xc $row $net] }
+    set xg [expr {$x - $side * ([contact_offset $l $fingers] + 0.455)}]
+    lappend list [list $xg $row $g]
+    return $list
 }
 
 set all_columns {}
@@ -252,10 +262,19 @@ foreach net $shared_nets {
 }
 
 # net spans in each channel: u above the band, d below
+# The gain and latch outputs cross the axis only in the lower channel. Each upper-channel gate
+# of the far side takes a connector of its own, which keeps the upper tracks of these pairs
+# on their own sides of the axis.
+set far_side {gainp 1 gainn -1 outp 1 outn -1}
+set far_columns {}
 set spans [dict create u {} d {}]
 foreach column $all_columns {
     lassign $column x row net
     set channel [expr {$row eq "p" ? "u" : "d"}]
+    if {$channel eq "u" && [dict exists $far_side $net] && ($x - $axis) * [dict get $far_side $net] > 0} {
+        lappend far_columns [list $net $x]
+        continue
+    }
     dict with spans { dict lappend $channel $net $x }
 }
 proc span_add {channel net x} {
@@ -278,14 +297,20 @@ foreach net $shared_nets {
 }
 
 # connectors across the band
-# The pairs of the two sides cross the band at mirrored places, the first-stage outputs at the
-# outer ends of the islands next to their gain nfets, and the tail on the axis itself, so that
-# the tail switch feeds the four fingers at their centroid. The rest stay clear of the
-# capacitors, the axis and each other.
+# The pairs of the two sides cross the band at mirrored places, the gain outputs beside their
+# gain nfets, the latch outputs beside their latch pfets, the first-stage outputs at the outer
+# ends of the islands, and the tail on the axis itself, so that the tail switch feeds the four
+# fingers at their centroid. A far gate's connector stands 0.45 um toward the axis from its
+# stub. The rest stay clear of the capacitors, the axis and each other.
 set connector_x [dict create tail $axis]
-foreach pair {{gainp gainn} {outp outn} {firstp firstn}} offset {1.5 3.0 9.5} {
+foreach pair {{gainp gainn} {outp outn} {firstp firstn}} offset {18.05 12.27 9.5} {
     dict set connector_x [lindex $pair 0] [expr {$axis - $offset}]
     dict set connector_x [lindex $pair 1] [expr {$axis + $offset}]
+}
+set far_connectors {}
+foreach item $far_columns {
+    lassign $item net x
+    lappend far_connectors [list $net [expr {$x - 0.45 * [dict get $far_side $net]}] $x]
 }
 set wanted {}
 dict for {net xs} [dict get $spans d] {
@@ -294,6 +319,10 @@ dict for {net xs} [dict get $spans d] {
     lappend wanted [list [lindex $sorted [expr {[llength $sorted] / 2}]] $net]
 }
 set blocked [list $cap_zone [list [expr {$axis - 6.0}] [expr {$axis + 6.0}]] [list -1e9 0.5]]
+foreach x [concat [dict values $connector_x] [lmap item $far_connectors {lindex $item 1}]] {
+    lappend blocked [list [expr {$x - 0.9}] [expr {$x + 0.9}]]
+}
+set blocked [lsort -real -index 0 $blocked]
 set last -1e9
 foreach item [lsort -real -index 0 $wanted] {
     lassign $item x net
@@ -309,6 +338,9 @@ dict for {net x} $connector_x {
     span_add u $net $x
     span_add d $net $x
 }
+foreach item $far_connectors {
+    span_add d [lindex $item 0] [lindex $item 1]
+}
 
 # The A fingers' drains lie outside and the B fingers' inside, which leaves firstp with more
 # wiring than firstn; firstn's lower track runs on toward the axis to balance the two.
@@ -317,13 +349,13 @@ span_add d firstn [expr {[dict get $connector_x firstn] - $first_balance}]
 
 # track assignment in each channel, index 0 next to the band
 # The two comparator sides see the same neighbours. A pair whose nets overlap gets two tracks
-# with a supply shield between and beside them, and swaps tracks at the axis; since the sides
+# with an empty track between and beside them, and swaps tracks at the axis; since the sides
 # mirror each other, both nets then lie beside the same neighbours for the same length. A pair
-# whose nets lie apart shares one track. The rest are packed left edge first.
+# whose nets lie apart shares one track. The rest are packed left edge first. Supply shields
+# between the pairs cost more delay than the empty tracks.
 set unmirrored {{inp inn} {firstp firstn}}
 set track_of [dict create u {} d {}]
 set twisted [dict create u {} d {}]
-set shields {}
 set track_count [dict create u 0 d 0]
 
 proc assign {channel net t} {
@@ -350,11 +382,10 @@ proc plan {channel supply pairs singles side_pairs} {
         set second_xs [span_of $channel $second]
         if {[llength $first_xs] == 0} { continue }
 
-        # apart: one shared track
+        # apart: one shared track, and the far gates' stubs on the next one
         if {[tcl::mathfunc::max {*}$first_xs] + 0.8 < [tcl::mathfunc::min {*}$second_xs]} {
             assign $channel $first $next
             assign $channel $second $next
-            lappend ::shields [list $channel [expr {$next + 1}] $supply whole]
             incr next 2
             continue
         }
@@ -372,9 +403,7 @@ proc plan {channel supply pairs singles side_pairs} {
         }
         dict set ::spans $channel $list
         assign $channel $first $next
-        lappend ::shields [list $channel [expr {$next + 1}] $supply split]
         assign $channel $second [expr {$next + 2}]
-        lappend ::shields [list $channel [expr {$next + 3}] $supply whole]
         set list [dict get $::twisted $channel]
         dict set list $first [list $next [expr {$next + 2}] jump]
         dict set list $second [list [expr {$next + 2}] $next jog]
@@ -386,7 +415,6 @@ proc plan {channel supply pairs singles side_pairs} {
             foreach net $pair { assign $channel $net $next }
             incr next
         }
-        lappend ::shields [list $channel $next $supply whole]
         incr next
     }
 
@@ -425,12 +453,15 @@ proc row_y {channel t} {
     if {$channel eq "u"} { return [expr {$::y_top + 1.2 + $t * $::track_pitch}] }
     return [expr {$::y_bot - 1.2 - $t * $::track_pitch}]
 }
-proc track_y {channel net {x -1e9}} {
+proc track_y {channel net {x ""}} {
     set t [track_index $channel $net]
     set list [dict get $::twisted $channel]
     if {[dict exists $list $net]} {
         lassign [dict get $list $net] left right
-        set t [expr {$x < $::twist_x ? $left : $right}]
+        set t [expr {$x ne "" && $x >= $::twist_x ? $right : $left}]
+    } elseif {$channel eq "u" && $x ne "" && [dict exists $::far_side $net]
+              && ($x - $::axis) * [dict get $::far_side $net] > 0} {
+        incr t
     }
     return [row_y $channel $t]
 }
@@ -453,17 +484,17 @@ proc stub {x row net yfrom} {
     pad $x $yt 0.13 0.16
 }
 
-proc draw_fet {row type w l x d g s flip} {
+proc draw_fet {row type w l x d g s flip fingers} {
     # row p hangs from the top edge, row n stands on the bottom edge
     set away [expr {$row eq "p" ? -1 : 1}]
     set edge [expr {$row eq "p" ? $::y_top : $::y_bot}]
     set cy [expr {$edge + $away * $w / 2.0}]
-    getcell [device_cell $type $w $l] child 0 0 parent ${x}um ${cy}um
+    getcell [device_cell $type $w $l $fingers] child 0 0 parent ${x}um ${cy}um
     set side [expr {$flip ? -1 : 1}]
+    set outer [contact_offset $l $fingers]
 
     # source and drain contacts up to metal1
-    foreach net [list $s $d] sign {-1 1} {
-        set xc [expr {$x + $sign * $side * ($l / 2 + 0.145)}]
+    foreach {xc net} [contacts $x $l $flip $fingers $d $s] {
         set y1 [expr {$cy - $w / 2.0 + 0.06}]
         set y2 [expr {$cy + $w / 2.0 - 0.06}]
         rect viali [expr {$xc - 0.085}] $y1 [expr {$xc + 0.085}] $y2
@@ -471,14 +502,21 @@ proc draw_fet {row type w l x d g s flip} {
         stub $xc $row $net [expr {$edge + $away * 0.1}]
     }
 
-    # gate contact beside the source, on the channel side
-    set xg [expr {$x - $side * ($l / 2 + 0.6)}]
+    # gate contact beside the source, on the channel side; one poly bar joins the fingers
+    set xg [expr {$x - $side * ($outer + 0.455)}]
     set yc [expr {$edge - $away * 0.365}]
     set gate_end [expr {$edge - $away * 0.05}]
     set bar_near [expr {$edge - $away * 0.2}]
     set bar_far [expr {$edge - $away * 0.53}]
-    rect poly [expr {$x - $l / 2}] $gate_end [expr {$x + $l / 2}] $bar_near
-    rect poly [expr {min($xg - 0.165, $x - $l / 2)}] $bar_near [expr {max($xg + 0.165, $x + $l / 2)}] $bar_far
+    set step [expr {2 * $outer / $fingers}]
+    set gate_xs {}
+    for {set k 0} {$k < $fingers} {incr k} {
+        set xf [expr {$x + $side * (($k + 0.5) * $step - $outer)}]
+        rect poly [expr {$xf - $l / 2}] $gate_end [expr {$xf + $l / 2}] $bar_near
+        lappend gate_xs [expr {$xf - $l / 2}] [expr {$xf + $l / 2}]
+    }
+    rect poly [tcl::mathfunc::min [expr {$xg - 0.165}] {*}$gate_xs] $bar_near \
+        [tcl::mathfunc::max [expr {$xg + 0.165}] {*}$gate_xs] $bar_far
     rect pc [expr {$xg - 0.085}] [expr {$yc - 0.085}] [expr {$xg + 0.085}] [expr {$yc + 0.085}]
     rect locali [expr {$xg - 0.165}] [expr {$yc - 0.165}] [expr {$xg + 0.165}] [expr {$yc + 0.165}]
     rect viali [expr {$xg - 0.085}] [expr {$yc - 0.085}] [expr {$xg + 0.085}] [expr {$yc + 0.085}]
@@ -498,19 +536,6 @@ proc draw_tap {row net x} {
     rect viali [expr {$x - 0.085}] [expr {$edge + $away * 0.12}] [expr {$x + 0.085}] [expr {$inner - $away * 0.12}]
     rect metal1 [expr {$x - 0.13}] [expr {$edge + $away * 0.06}] [expr {$x + 0.13}] [expr {$inner - $away * 0.06}]
     stub $x $row $net $yfrom
-
-    # supply taps also reach the shields of their channel
-    set channel [expr {$row eq "p" ? "u" : "d"}]
-    if {$net ne [expr {$row eq "p" ? "vdd" : "vss"}]} { return }
-    foreach shield $::shields {
-        lassign $shield shield_channel t supply kind
-        if {$shield_channel ne $channel} { continue }
-        if {$kind eq "split" && abs($x - $::twist_x) < 1.6} { continue }
-        set y [row_y $channel $t]
-        rect metal1 [expr {$x - 0.13}] $yfrom [expr {$x + 0.13}] [expr {$y - $away * 0.16}]
-        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-        pad $x $y 0.13 0.16
-    }
 }
 
 proc label_net {name layer x y} {
@@ -528,8 +553,8 @@ proc port_place {net} {
 
 # device cells first, since each generator call works in a scratch cell
 foreach slot $items {
-    lassign $slot row kind w l
-    if {$kind in {pfet nfet}} { device_cell $kind $w $l }
+    lassign $slot row kind w l d g s flip well fingers
+    if {$kind in {pfet nfet}} { device_cell $kind $w $l $fingers }
 }
 load scratch
 set before [cellname list children scratch]
@@ -547,15 +572,15 @@ box 0 0 0 0
 
 set wells [dict create p {} n {}]
 foreach slot $items x $centers {
-    lassign $slot row kind w l d g s flip well
+    lassign $slot row kind w l d g s flip well fingers
     switch $kind {
         gap { continue }
         tap { draw_tap $row $d $x }
-        default { draw_fet $row $kind $w $l $x $d $g $s $flip }
+        default { draw_fet $row $kind $w $l $x $d $g $s $flip $fingers }
     }
     if {$kind eq "pfet" || ($kind eq "tap" && $d ne "vss")} {
         lassign [extents $slot] left right
-        set depth [expr {$kind eq "tap" ? 0.41 : $w}]
+        set depth [expr {$kind eq "tap" ? 0.41 : ($fingers > 1 ? $w + 0.15 : $w)}]
         dict lappend wells $row [list [expr {$x - $left - 0.15}] [expr {$x + $right + 0.15}] $well $depth]
     }
 }
@@ -589,9 +614,9 @@ foreach row {p n} {
         foreach {x1 x2 d} [concat [list $low $high $depth] $extra] {
             if {$x2 <= $x1} { continue }
             if {$row eq "p"} {
-                rect nwell $x1 [expr {$y_top - $d - 0.35}] $x2 [expr {$y_top + 0.35}]
+                rect nwell $x1 [expr {$y_top - $d - 0.35}] $x2 [expr {$y_top + 0.5}]
             } else {
-                rect nwell $x1 [expr {$y_bot - 0.35}] $x2 [expr {$y_bot + $d + 0.35}]
+                rect nwell $x1 [expr {$y_bot - 0.5}] $x2 [expr {$y_bot + $d + 0.35}]
             }
         }
     }
@@ -635,20 +660,17 @@ foreach channel {u d} {
     }
 }
 
-# shields, tied by the supply taps; the one between a pair's tracks opens at the twist
-foreach shield $shields {
-    lassign $shield channel t supply kind
-    set y [row_y $channel $t]
-    if {$kind eq "whole"} {
-        rect metal2 0 [expr {$y - 0.07}] $row_end [expr {$y + 0.07}]
-    } else {
-        rect metal2 0 [expr {$y - 0.07}] [expr {$twist_x - 1.2}] [expr {$y + 0.07}]
-        rect metal2 [expr {$twist_x + 1.2}] [expr {$y - 0.07}] $row_end [expr {$y + 0.07}]
-    }
-}
-
 # connectors across the band
-dict for {net x} $connector_x {
+set drawn_connectors {}
+dict for {net x} $connector_x { lappend drawn_connectors [list $net $x] }
+foreach item $far_connectors {
+    lassign $item net x stub_x
+    set y [track_y u $net $x]
+    rect metal2 [expr {min($x, $stub_x)}] [expr {$y - 0.07}] [expr {max($x, $stub_x)}] [expr {$y + 0.07}]
+    lappend drawn_connectors [list $net $x]
+}
+foreach item $drawn_connectors {
+    lassign $item net x
     set y_up [track_y u $net $x]
     set y_down [track_y d $net $x]
     rect metal3 [expr {$x - 0.15}] [expr {$y_down + 0.2}] [expr {$x + 0.15}] [expr {$y_up - 0.2}]

@@ -61,10 +61,10 @@ Matching
 The input pair is four separate fingers (W 2 um, L 0.3 um). The A fingers (inp, body wellp) sit in
 the two outer islands, which are joined in metal to wellp, and the B fingers (inn, body welln) share
 the middle island. The dummies carry wellp on every terminal, so LVS drops them. The tail switch
-(W 6 um) is drawn as two 3 um devices under the middle island, mirrored about the axis with their
+(W 4 um) is drawn as two 2 um devices under the middle island, mirrored about the axis with their
 drains next to it, and its connector reaches the tail track at the centroid of the four fingers.
-LVS merges the two halves. Their vdd well ends 2.5 um below the islands, whereas one 6 um device
-would reach into the islands' wells.
+LVS merges the two halves. Their vdd well ends below the islands' wells, which one wider device
+would reach.
 
 Everything that belongs to one side of the comparator (gain stage, latch and fine-trim legs) is the
 mirror image of its partner about the axis. The wiring keeps that symmetry, since a few percent

@@ -17,6 +17,7 @@ set decode_w_p 0.84
 set decode_w_n 0.42
 set decode_l 0.15
 set standby_l 0.2
+set tail_half_w 2
 set select_w 6
 set tie_w 0.42
 set leg_w 0.42
@@ -116,8 +117,8 @@ half p 0
 
 # input pair A B B A with dummies outside, on top; under the islands, the tail switch in a vdd
 # well of its own, with the fire inverter and the ready NOR and its driver mirrored about it.
-# The 6 um tail switch is drawn as two 3 um halves with their drains on the axis, because one
-# 6 um device would bring its well within reach of the islands' wells (2.5 um apart now).
+# The tail switch is drawn as two halves with their drains on the axis, so that the tail node
+# meets the four fingers at their centroid.
 set islands [list [spacer 1.6] [top_tap wellp A] \
     [top pfet $input_w $input_l wellp wellp wellp 0 A] \
     [top pfet $input_w $input_l firstp inp tail 0 A] [spacer 1.6] [top_tap welln B] \
@@ -128,7 +129,7 @@ set islands [list [spacer 1.6] [top_tap wellp A] \
 set under [list [bottom nfet 0.84 0.15 fireb fire vss] [bottom nfet 0.42 0.15 rdyb outp vss] \
     [bottom_tap vss] [spacer 0.8] [bottom_tap vdd] \
     [bottom pfet 1.68 0.15 fireb fire vdd] [bottom pfet 0.84 0.15 stackr outp vdd] \
-    [bottom pfet 3 $standby_l tail fireb vdd 0] [bottom pfet 3 $standby_l tail fireb vdd 1] \
+    [bottom pfet $tail_half_w $standby_l tail fireb vdd 0] [bottom pfet $tail_half_w $standby_l tail fireb vdd 1] \
     [bottom pfet 0.84 0.15 rdyb outn stackr 1] [bottom pfet 1.68 $standby_l rdy rdyb vdd 1] \
     [bottom_tap vdd] [spacer 0.8] [bottom_tap vss] \
     [bottom nfet 0.42 0.15 rdyb outn vss 1] [bottom nfet 0.84 0.15 rdy rdyb vss 1]]

@@ -22,7 +22,7 @@ track in each channel, joined by one metal3 connector across the band. The gate 
 contacted beside its source, through a short poly bar on the channel side, so that the gate stub
 runs parallel to the source and drain stubs.
 
-From left to right the slice (208 um by 54 um) holds:
+From left to right the slice (184 um by 51.6 um) holds:
 
 .. list-table::
    :header-rows: 1
@@ -38,20 +38,22 @@ From left to right the slice (208 um by 54 um) holds:
      - the pfets of the ten trim-decode inverters and the pd inverter
      - their nfets
    * - p half
-     - the 15 magnitude switches of the fine trim, the gain-stage reset, the latch pfets
-     - the 15 sign legs in a vdd well of their own, the gain nfet (under the small pfets, clear of
+     - the four magnitude switches of the fine trim, the gain-stage reset, the latch pfets
+     - the four sign legs in a vdd well of their own, the gain nfet (under the small pfets, clear of
        the latch pfets' well), the first-stage reset, the latch nfets
    * - input pair
      - the fingers A B B A with a dummy at each end, in three n-well islands
-     - under the islands: the tail switch on the axis, the fire inverter and the ready NOR with
-       its driver
+     - under the islands: the tail switch as two halves meeting on the axis, the fire inverter and
+       the ready NOR with its driver
    * - n half
      - mirror image of the p half
      - mirror image of the p half
 
-Tracks, stubs, shields and connectors are of minimum width (0.14 um in metal1 and metal2, 0.3 um
-in metal3), with full pads only at the vias, because wiring capacitance sets the decision delay
-(failure note "Slow decisions on the extracted bank").
+Tracks, stubs and connectors are of minimum width (0.14 um in metal1 and metal2, 0.3 um in
+metal3), with full pads only at the vias, because wiring capacitance sets the decision delay
+(failure note "Slow decisions on the extracted bank"). For the same reason the channels carry no
+supply shields. A pair of comparator nets keeps an empty track between its two tracks and another
+beside them, which keeps their coupling to each other and to the next pair low.
 
 Matching
 --------
@@ -59,39 +61,52 @@ Matching
 The input pair is four separate fingers (W 2 um, L 0.3 um). The A fingers (inp, body wellp) sit in
 the two outer islands, which are joined in metal to wellp, and the B fingers (inn, body welln) share
 the middle island. The dummies carry wellp on every terminal, so LVS drops them. The tail switch
-stands on the axis under the middle island, and its connector reaches the tail track at the
-centroid of the four fingers. The tail switch's own vdd well ends 1.5 um below the islands.
+(W 4 um) is drawn as two 2 um devices under the middle island, mirrored about the axis with their
+drains next to it, and its connector reaches the tail track at the centroid of the four fingers.
+LVS merges the two halves. Their vdd well ends below the islands' wells, which one wider device
+would reach.
 
 Everything that belongs to one side of the comparator (gain stage, latch and fine-trim legs) is the
 mirror image of its partner about the axis. The wiring keeps that symmetry, since a few percent
 more load on one gain node or first-stage output, or a clock wire beside only one of them, is worth
 millivolts at the input (failure note "Wrong decisions on the first extracted bank"):
 
-- A pair whose two nets stay on their own sides (latch stacks and fine-trim nodes) shares one track.
-- A pair whose nets overlap (gain-stage outputs, latch outputs, first-stage outputs and the inputs)
-  gets two tracks with a supply shield between them and beside them, and the two nets swap tracks at
-  the axis. One jumps over in metal3 and the other jogs in metal2. Each net then lies beside the
-  same neighbours for the same length.
+- A pair whose two nets stay on their own sides (latch stacks, fine-trim nodes, and the first-stage
+  outputs below the band) shares one track.
+- A pair whose nets overlap (first-stage outputs and the inputs above the band, latch and
+  gain-stage outputs below it) gets two tracks, and the two nets swap tracks at the axis.
+  One jumps over in metal3 and the other jogs in metal2. Each net then lies beside the same
+  neighbours for the same length.
+- The gain-stage and latch outputs cross the axis only below the band. Above it their tracks stay
+  on their own sides, so the two nets of each pair share one track. The one gate that each of them
+  drives above the band on the far side (stack pfet and latch pfet of the other half) gets a
+  connector of its own, 0.45 um toward the axis from its stub, which lands on the next track up.
 - The first-stage outputs and the inputs are not mirror images (the A fingers are outside, the B
   fingers inside), so each of these pairs runs over one common span above the band. Below the
-  band firstn's track runs on 2 um (``first_balance``), which brings its wiring to 10.8 fF against
-  firstp's 11.2 fF. Without it, the delay bench read wrong decisions at ff_hot and 125 C, and with
-  a full balance (4 um) the extra load cost too much delay at ss_cold.
+  band firstn's track runs on 2 um (``first_balance``), which brings its wiring to 8.8 fF against
+  firstp's 9.2 fF. Without it, an earlier drawing read wrong decisions at ff_hot and 125 C, and
+  with a full balance (4 um) the extra load cost too much delay at ss_cold.
 - The pairs' connectors cross the band at mirrored places, those of the first-stage outputs at the
-  outer ends of the islands, next to their gain nfets.
+  outer ends of the islands, those of the gain-stage outputs beside their gain nfets and those of
+  the latch outputs beside their latch pfets.
 
-The shields are the channel's own supply: vdd above the band, tied by every vdd tap's stub, and vss
-below it, tied by every substrate tap's stub.
-
-The fine-trim legs stay multiplied devices in the schematic (m = 1, 2, 4 and 8). They are drawn as
-that many separate devices whose terminals are all joined, so LVS merges them back.
+The fine-trim legs stay multiplied devices in the schematic (m = 1, 2, 4 and 8). Each is drawn as
+one device with that many fingers on shared diffusion. Magic extracts every finger as a device of
+its own, and LVS merges them back. The source and drain of the magnitude switches are swapped in
+the drawing so that the gain-stage output takes the inner contacts (four of the nine on the
+eight-finger switch), and the sign legs give their inner contacts to the fine-trim node in the
+same way. For fingers at L = 0.15 um the generator puts a gate contact on alternate ends of the
+fingers. We join the fingers with our own poly bar on the channel side, as on every other device,
+and leave the generator's contacts in place.
 
 Wells, taps and capacitors
 --------------------------
 
 Each run of pfets on one well net has one n-well, sized device by device, with a tap at least every
-15 um. Every nfet run has substrate taps, so a lone slice passes Magic's full DRC. The two 12 x 12 um
-MIM well capacitors sit over the tap-select tree. Their bottom plates go to vdd at the plate's edge,
+15 um. The n-well reaches 0.5 um past the band's edge into the channel and, under a multi-finger
+device, 0.15 um deeper into the band, so that it covers the generator's own n-well around the gate
+contacts and leaves no notch. Every nfet run has substrate taps, so a lone slice passes Magic's
+full DRC. The two 12 x 12 um MIM well capacitors sit over the tap-select tree. Their bottom plates go to vdd at the plate's edge,
 and their top plates leave on metal4 and drop to metal3 1.7 um clear of the MIM layer.
 
 Bank
@@ -122,10 +137,34 @@ wells and the tracks follow it. For example, the trim-decode and pd inverters ta
 Extracted figures
 -----------------
 
-The extraction is capacitance only. The extracted bank has 900 devices against 642 instances in the
-schematic, because the fine-trim legs are drawn one by one, and about 5,300 wiring capacitors.
+The extraction is capacitance only. The extracted bank has 906 devices against 642 instances in the
+schematic, because Magic extracts every finger of a fine-trim leg and each half of the tail switch
+as a device of its own, and 5,207 wiring capacitors (6,231 fF in all, 1,041 fF in one slice). In
+slice 1 the dynamic nets carry this much wiring:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring
+   * - tail
+     - 8.3 fF
+   * - firstp, firstn
+     - 9.2 fF, 8.8 fF
+   * - gainp, gainn
+     - 20.9 fF, 20.8 fF
+   * - stackp, stackn
+     - 4.6 fF each
+   * - outp, outn
+     - 18.4 fF each
+   * - fire, fireb
+     - 11.5 fF, 9.7 fF
+   * - rdyb, rdy
+     - 10.7 fF, 4.8 fF
+
 The decision delay of the slowest comparator on the extraction comes from ``signoff run
-signoff/bank.toml`` (delay bench, 8 mV differential input):
+signoff/bank.toml`` (delay bench, 8 mV differential input, under 2 CPU-minutes for each corner and
+temperature):
 
 .. list-table::
    :header-rows: 1
@@ -135,18 +174,21 @@ signoff/bank.toml`` (delay bench, 8 mV differential input):
      - 125 C
      - Limit
    * - tt
-     - 1.14 ns
-     - 0.93 ns
+     - 1.10 ns
+     - 0.90 ns
      - 2.5 ns
    * - ss_cold
-     - 2.39 ns
-     - 1.48 ns
+     - 2.23 ns
+     - 1.44 ns
      - 2.5 ns
    * - ff_hot
-     - 0.71 ns
-     - 0.64 ns
+     - 0.69 ns
+     - 0.60 ns
      - 2.5 ns
 
-At ss_cold and -40 C the six comparators take 2.02 to 2.39 ns each, one after another, and the
-sixth decides about 0.5 ns after the bench samples its outputs at 18.5 ns. On the schematic the same
-run gives 0.97 ns.
+At ss_cold and -40 C the six comparators take 1.89 to 2.23 ns, one after another. We take the rise to
+come from the shared top plates, which every comparator that fires kicks through its input pair
+and the wiring beside its inputs (failure note "Slow decisions on the extracted bank"). The sixth is
+fired at 16.9 ns and decides at 19.2 ns, after the bench samples its outputs at 18.5 ns, so the
+bench's count of wrong decisions reads 1 there, although every timed decision has the right sign.
+On the schematic the same run gives 0.97 ns.

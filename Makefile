@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists logic sim check sampler-check crossed clean
 
-all: netlists logic
+all: netlists logic layout
 
 # schematics
 # xschem wants a writable ~/.xschem, so it gets a home of its own under build/.

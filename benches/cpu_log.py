@@ -20,22 +20,22 @@ def stat_seconds(stat_text, ticks_per_second):
     return (int(fields[11]) + int(fields[12])) / ticks_per_second
 
 
-def run_name(cmdline):
-    """CONFIG/BENCH/RUN for an ngspice command line of a sign-off run, or None."""
-    if "ngspice" not in cmdline:
+def run_name(cmdline, root):
+    """CONFIG/BENCH/RUN for an ngspice command line of a sign-off run under root, or None."""
+    if "ngspice" not in cmdline or f"{root}/build/signoff/" not in cmdline:
         return None
     found = RUN_PATH.search(cmdline)
     return "/".join(found.groups()) if found else None
 
 
-def sample(seen, ticks_per_second):
+def sample(seen, ticks_per_second, root):
     for entry in os.listdir("/proc"):
         if not entry.isdigit():
             continue
         try:
             with open(f"/proc/{entry}/cmdline", "rb") as handle:
                 cmdline = handle.read().replace(b"\0", b" ").decode(errors="replace")
-            name = run_name(cmdline)
+            name = run_name(cmdline, root)
             if name is None:
                 continue
             with open(f"/proc/{entry}/stat") as handle:
@@ -66,13 +66,15 @@ def main():
     parser.add_argument("--every", type=float, default=2.0)
     args = parser.parse_args()
     ticks = os.sysconf("SC_CLK_TCK")
+    # Other trees on the machine may simulate too, so only runs under this one count.
+    root = os.getcwd()
     seen = {}
     stopping = []
     signal.signal(signal.SIGTERM, lambda *_: stopping.append(True))
     while not stopping:
-        sample(seen, ticks)
+        sample(seen, ticks, root)
         time.sleep(args.every)
-    sample(seen, ticks)
+    sample(seen, ticks, root)
     runs = totals(seen)
     write(args.out, runs)
     print(f"{len(runs)} runs, {sum(runs.values()) / 60:.1f} CPU minutes", file=sys.stderr)

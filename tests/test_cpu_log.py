@@ -30,9 +30,10 @@ def test_garbled_stat_fails():
 
 def test_run_names():
     cmdline = "ngspice -b /ci/build/signoff/caitrimsar/spec/convert/tt_fclk_40000000/run.sp"
-    assert run_name(cmdline) == "caitrimsar/convert/tt_fclk_40000000"
-    assert run_name("python3 build/signoff/caitrimsar/spec/convert/tt/run.sp") is None
-    assert run_name("ngspice -b deck.sp") is None
+    assert run_name(cmdline, "/ci") == "caitrimsar/convert/tt_fclk_40000000"
+    assert run_name(cmdline, "/other") is None
+    assert run_name("python3 /ci/build/signoff/caitrimsar/spec/convert/tt/run.sp", "/ci") is None
+    assert run_name("ngspice -b deck.sp", "/ci") is None
 
 
 def test_repeated_runs_add_up():

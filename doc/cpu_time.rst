@@ -1,25 +1,151 @@
 CPU time of the benches
 =======================
 
-Every ngspice run is single-threaded, so its CPU time is close to its wall time. The figures below
-are the wall times of single runs started with ``signoff sim signoff/caitrimsar.toml BENCH --corner C``
-on the 8-core development machine, with up to eight runs sharing it. The sign-off run starts every
-run of every row at once, one core each.
+Every ngspice run is single-threaded. CI prints the CPU time of every simulation run of
+``make check``, sampled from ``/proc`` by ``benches/cpu_log.py`` (user plus system time of each
+ngspice process, to within its 2 s sampling period). ``signoff run`` keeps eight runs going at
+once on the 8-core machine.
+
+Allowances
+----------
+
+The budget is 240 CPU minutes for the whole CI run, with the extracted bank and a model bench still
+to come, and 20 CPU minutes for the longest single run. The allowances below add up to that budget.
+The last column is this revision's CI run, and every bench over its allowance is listed as open.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Runs in ``signoff run``
+     - Runs
+     - Allowance a run
+     - Allowance in all
+     - This revision in all
+   * - convert
+     - 4
+     - 20
+     - 80
+     - 123.5, over
+   * - residual
+     - 12
+     - 5
+     - 60
+     - 147.7, over
+   * - chain_residual
+     - 2
+     - 8
+     - 16
+     - 45.2, over
+   * - trim
+     - 3
+     - 8
+     - 24
+     - 76.5, over
+   * - delay (schematic)
+     - 6
+     - 1
+     - 6
+     - 25.7, over
+   * - well_step
+     - 3
+     - 2
+     - 6
+     - 4.9
+   * - standby and its planted fault
+     - 3
+     - 2
+     - 6
+     - 3.3 (the fault's run is not logged)
+   * - delay on the extracted bank
+     - 6
+     - 2
+     - 12
+     - 92.2, over
+   * - model bench (not built yet)
+     - 3
+     - 10
+     - 30
+     -
+   * - total
+     -
+     -
+     - 240
+     - 519, over
+
+This revision's CI run
+----------------------
+
+The whole ``.ci/run`` in a clean clone took 79 minutes of wall time and 432 CPU minutes (the
+shell's user and system time, build and tests included), while about three other simulations shared
+the machine for most of it. Its bank configuration found no layout in that run, because ``make all``
+did not yet build it, so the extracted delay runs are the six of ``signoff run signoff/bank.toml`` on
+the development machine (two at a time, with the CI run beside them). CPU minutes of each run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes a run
+     - In all
+   * - convert
+     - tt at 40 MS/s, tt at 60 MS/s, ss_cold, ff_hot
+     - 32.0, 29.5, 30.8, 31.2
+     - 123.5
+   * - residual
+     - 3 corners, 4 samples
+     - 11.1 to 13.1
+     - 147.7
+   * - chain_residual
+     - tt, 2 samples
+     - 22.5, 22.7
+     - 45.2
+   * - trim
+     - tt, ss_cold, ff_hot
+     - 27.2, 24.2, 25.2
+     - 76.5
+   * - delay (schematic)
+     - 3 corners, -40 C and 125 C
+     - 3.8 to 4.8
+     - 25.7
+   * - well_step
+     - 3 corners
+     - 1.6
+     - 4.9
+   * - standby
+     - ff_hot, two trim patterns
+     - 1.6, 1.7
+     - 3.3
+   * - delay on the extracted bank
+     - 3 corners, -40 C and 125 C
+     - 13.2 to 18.3
+     - 92.2
+
+The longest runs are the convert runs at about 31 CPU minutes, against 20. The bench that grew most
+is the delay bench, whose trip searches at three trim states took it from about 0.3 to 4 CPU minutes
+on the schematic and to 13 to 18 on the extraction.
+
+The run before
+--------------
+
+The CI run of the previous revision, in a clean clone on the same machine, took 43 minutes of
+wall time and 295 CPU minutes (the shell's user time, build and tests included). Its runs, timed as
+single ``signoff sim`` runs on the development machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
      - CPU minutes a run
      - CPU minutes in all
    * - convert
      - 4 (tt at 40 and 60 MS/s, ss_cold, ff_hot)
-     - 35 to 37 (tt 37.2, tt at 60 MS/s 35.6, ss_cold 35.0, ff_hot 35.5)
+     - 35 to 37
      - 143
    * - residual
      - 12 (3 corners, 4 mismatch samples)
-     - 5.5 (tt, four samples took 22 CPU minutes)
+     - 5.5 (tt)
      - 66
    * - trim
      - 3
@@ -29,45 +155,19 @@ run of every row at once, one core each.
      - 6 (3 corners, -40 C and 125 C)
      - about 0.3
      - 2
-   * - total
-     -
-     -
-     - about 250
 
-A whole ``.ci/run`` in a clean clone on the 8-core machine took 43 minutes of wall time and 295 CPU
-minutes (the shell's user time, which includes the build and the tests), with the convert runs at
-about 42 minutes each once every core was busy. That is over the budget of 240 CPU minutes and the
-30 minutes that CI aims at, and it is listed as open. A machine with 2 cores would need about two
-hours, which is past what CI allows, so the convert bench is the first place to save time: the ready
-chain alone is 639 of the converter's 1,500 devices.
-
-The sampler switch sweep (``make sampler-check``) is not part of CI and took 82 CPU seconds at
-ss_cold.
+Since then the convert bench moved to KLU (attempt record "Convert bench CPU time, attempt 1"), the
+delay bench fires at three trim states with a trip search for each, the residual bench searches
+again at the conversion common mode, and the standby, well_step and chain_residual benches and the
+bank's own configuration joined the run.
 
 Extracted bank
 --------------
 
-Every row that uses the bank now simulates its extraction (900 devices and about 5,300 wiring
-capacitors, against 642 instances in the schematic). Two runs on the extraction were timed on the
-development machine, with other simulations sharing it:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - CPU minutes
-     - On the schematic
-   * - delay bench, one corner and temperature (``signoff run signoff/bank.toml``)
-     - 0.9 to 1.2 (53 to 74 s of analysis)
-     - about 0.3
-   * - residual bench at tt, no mismatch (``signoff sim signoff/caitrimsar.toml residual --corner tt
-       --samples 0``, an earlier drawing of the bank)
-     - 21.1
-     - 5.5
-   * - residual bench at tt, two mismatch samples (``--samples 2``, the bank as drawn now)
-     - 19.7 a sample
-     - 5.5
-
-The residual run grew by a factor of 3.6 to 3.8. With its twelve runs (three corners, four samples) the
-residual row alone would take about 250 CPU minutes on the extraction, which is past the whole CI
-budget. The convert and trim benches have not been timed on the extraction yet.
+The converter's configuration still simulates the bank's schematic. On the extraction (906 devices
+and 5,207 wiring capacitors, against 642 instances in the schematic) a residual run at tt took 20.2
+CPU minutes a sample (``signoff sim signoff/caitrimsar.toml residual --corner tt --samples 2`` with
+the bank's layout key added, in a scratch copy), against 11 to 15 for the same bench on the schematic.
+With its twelve runs the residual row alone would take about 240 CPU minutes there, the whole budget,
+so the extracted bank is listed as open for the converter's rows. The sampler switch sweep
+(``make sampler-check``) is not part of CI and took 82 CPU seconds at ss_cold.

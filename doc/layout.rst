@@ -163,8 +163,8 @@ slice 1 the dynamic nets carry this much wiring:
      - 10.7 fF, 4.8 fF
 
 The decision delay of the slowest comparator on the extraction comes from ``signoff run
-signoff/bank.toml`` (delay bench, 8 mV differential input, under 2 CPU-minutes for each corner and
-temperature):
+signoff/bank.toml`` (delay bench, 8 mV differential input, worst of trim code zero and coarse +15
+and -15, two runs at a time):
 
 .. list-table::
    :header-rows: 1
@@ -174,21 +174,21 @@ temperature):
      - 125 C
      - Limit
    * - tt
-     - 1.10 ns
-     - 0.90 ns
+     - 1.14 ns
+     - 0.94 ns
      - 2.5 ns
    * - ss_cold
-     - 2.23 ns
-     - 1.44 ns
+     - 2.52 ns
+     - 1.50 ns
      - 2.5 ns
    * - ff_hot
-     - 0.69 ns
-     - 0.60 ns
+     - 0.71 ns
+     - 0.62 ns
      - 2.5 ns
 
-At ss_cold and -40 C the six comparators take 1.89 to 2.23 ns, one after another. We take the rise to
-come from the shared top plates, which every comparator that fires kicks through its input pair
-and the wiring beside its inputs (failure note "Slow decisions on the extracted bank"). The sixth is
-fired at 16.9 ns and decides at 19.2 ns, after the bench samples its outputs at 18.5 ns, so the
-bench's count of wrong decisions reads 1 there, although every timed decision has the right sign.
-On the schematic the same run gives 0.97 ns.
+At ss_cold and -40 C the limit is missed, by 0.02 ns at coarse -15, and the row is open (2.40 ns at
+code zero, 2.42 ns at coarse +15). The six comparators take longer one after another. We take the
+rise to come from the shared top plates, which every comparator that fires kicks through its input
+pair and the wiring beside its inputs (failure note "Slow decisions on the extracted bank"). The
+sixth decides after the bench samples its outputs, so the bench's count of wrong decisions reads 1
+there for each trim state. On the schematic the same bench gives 1.06 ns.

@@ -99,9 +99,12 @@ above it. The rows marked "kept out" were dropped afterwards:
 
 The slice shrank from 208 um to 184 um. In slice 1 the wiring on the gain-stage outputs went from
 34.5 fF to 20.9 fF, on the latch outputs from 21.9 fF to 18.4 fF and on the first-stage outputs
-from 11.2 fF to 9.2 fF (firstp) and from 10.8 fF to 8.8 fF (firstn). The bank's sign-off run on this
-drawing meets the 2.5 ns limit at every corner, with 2.23 ns at ss_cold and -40 C (table in
-"Comparator bank layout").
+from 11.2 fF to 9.2 fF (firstp) and from 10.8 fF to 8.8 fF (firstn). With the 6 um tail the bank's sign-off run
+on this drawing met the 2.5 ns limit at every corner with the code-zero form of the delay bench,
+2.23 ns at ss_cold and -40 C. The tail was put back to 4 um (two 2 um halves) because a wider tail
+changes every converter row, and on the delay bench that also fires at coarse +15 and -15 the
+drawing now gives 2.52 ns at ss_cold and -40 C, so the row is still open (attempt record "Decision
+delay on the extracted bank, attempt 3").
 
 The six comparators share the two floating top plates of the bench, and each one that fires
 kicks both plates through the input pair and through the wiring that runs beside the inputs.

@@ -20,54 +20,70 @@ the macro wakes from power-down without recalibrating.
 
 ## Results
 
-Schematic figures (xschem netlists with estimated wire loads), each from one `signoff sim
-signoff/caitrimsar.toml BENCH --corner C` run of the bench named, with the specification's limit.
+The converter's rows are judged on the schematic (xschem netlists, with junction areas and estimated
+route loads between the blocks). The figures below come from the clean-clone CI run of this revision
+(`signoff run signoff/caitrimsar.toml`, every row at its corners), except where a row names another run.
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | code error, 16 DC levels at 40 MS/s (convert) | at most 1 LSB | 0 | 0 | 0 |
 | code error at 60 MS/s, stretch (convert) | at most 1 LSB | 0 | | |
-| first valid code after pd release (convert) | at most 200 ns | 26.8 ns | 32.7 ns | 24.5 ns |
-| power-down current (convert) | at most 10 uA at ff_hot | 0.61 uA | 0.51 uA | 7.45 uA |
-| power at 40 MS/s (convert) | at most 0.8 mW at tt | 0.321 mW | 0.239 mW | 0.467 mW |
-| residual offset after trim, 4 samples (residual) | at most 3 mV | 0.85 mV | 0.65 mV | 1.4 mV |
-| largest offset before trim, 4 samples (residual) | reported | 15.5 mV | 16.05 mV | 16.1 mV |
-| decision plus ready at 8 mV, -40 C and 125 C (delay) | at most 2.5 ns | 0.50 ns | 1.06 ns | 0.32 ns |
-| coarse plus fine reach (trim) | at least 40 mV | 52.2 mV | 46.0 mV | 64.2 mV |
-| largest fine step (trim) | under 3 mV | 1.2 mV | 0.2 mV | 2.4 mV |
-| source-to-well forward bias (trim) | at most 0.3 V | 0.256 V | 0.234 V | 0.262 V |
-| well settling after pd release at coarse +15 (trim) | 200 ns to a valid code | 61.8 ns | 71.8 ns | 51.8 ns |
+| first valid code after pd release (convert) | at most 200 ns | 27.1 ns | 33.0 ns | 24.7 ns |
+| power-down current, near-zero trim codes (convert) | at most 10 uA at ff_hot | 0.61 uA | 0.51 uA | 4.01 uA |
+| power at 40 MS/s (convert) | at most 0.8 mW at tt | 0.354 mW | 0.264 mW | 0.508 mW |
+| power-down current, every trim bit set (standby) | at most 10 uA | | | 4.06 uA |
+| power-down current, alternating trim bits (standby) | at most 10 uA | | | 4.02 uA |
+| residual offset after trim, 4 samples (residual) | at most 3 mV | 0.80 mV | 0.55 mV | 1.5 mV |
+| residual offset at the conversion common mode, 4 samples (residual) | at most 3 mV | 0.90 mV | 0.85 mV | 2.6 mV |
+| largest offset before trim, 4 samples (residual) | reported | 13.4 mV | 12.9 mV | 14.9 mV |
+| residual offset through the ready chain, 2 samples (chain_residual) | at most 3 mV | 0.6 mV | | |
+| decision plus ready at 8 mV, worst of -40 C and 125 C and of trim code zero and coarse +-15 (delay) | at most 2.5 ns | 0.51 ns | 1.06 ns | 0.33 ns |
+| coarse plus fine reach (trim) | at least 40 mV | 48.9 mV | 43.9 mV | 57.2 mV |
+| largest fine step (trim) | under 3 mV | 1.05 mV | 0.2 mV | 2.0 mV |
+| source-to-well forward bias (trim) | at most 0.3 V | 0.269 V | 0.240 V | 0.279 V |
+| well time constants in two settling cycles, six wells on tap 12 (well_step) | at least 5 | 6.97 | 5.52 | 8.51 |
 
-The convert bench has no mismatch, so it calibrates near code zero; the residual bench carries the
-mismatch samples. The sampler switch sweep at ss_cold (`make sampler-check`) gives a worst sampling
-time constant of 0.52 ns against 0.89 ns (a seventh of the track time).
+The convert bench has no mismatch, so it calibrates near code zero, and the standby bench holds the
+trim codes that the convert bench never reaches. The residual benches carry the mismatch samples.
+The sampler switch sweep at ss_cold (`make sampler-check`) gives a worst sampling time constant of
+0.52 ns against 0.89 ns (a seventh of the track time).
 
 ![Sampler switch on-resistance at ss_cold](doc/plots/sampler_ron.png)
 
-The drawn bank is judged by `signoff/bank.toml` on its own: DRC, LVS and extraction of the slice and
-the bank, and the decision delay on the extracted bank (delay bench, 8 mV differential input).
+The comparator bank is drawn (see "Comparator bank layout" in `doc/`) and judged by
+`signoff/bank.toml` on its own: DRC, LVS and extraction of the slice and the bank, the planted
+layout fault, and the decision delay on the extracted bank. The extraction is about twice as slow
+as the schematic at ss_cold, and the row is open.
 
-| Figure (bench, extracted bank) | Limit | tt | ss_cold | ff_hot |
+| Figure (delay bench on the extracted bank, `signoff run signoff/bank.toml`) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| decision plus ready at -40 C (delay) | at most 2.5 ns | 1.14 ns | 2.39 ns | 0.71 ns |
-| decision plus ready at 125 C (delay) | at most 2.5 ns | 0.93 ns | 1.48 ns | 0.64 ns |
+| decision plus ready at -40 C, worst of trim code zero and coarse +-15 | at most 2.5 ns | 1.14 ns | 2.52 ns | 0.71 ns |
+| decision plus ready at 125 C, worst of trim code zero and coarse +-15 | at most 2.5 ns | 0.94 ns | 1.50 ns | 0.62 ns |
 
 ![Comparator bank layout](doc/plots/bank_layout.png)
 
-Every figure of the first table is from the schematic (xschem netlists simulated with estimated wire loads).
-The comparator bank is now drawn (see "Comparator bank layout" in `doc/`), and the rows that use
-the bank simulate its extraction from here on; the real-number model does not exist yet. The rows of the
-specification that are not met or not built yet are listed, with their reasons, in
-`signoff/pending`, which CI prints at the end of every run.
+The converter's configuration does not simulate the extraction yet, because the extracted
+comparator misses its delay at ss_cold and a residual sample takes 20 CPU minutes on it. Nothing of
+the real-number model exists yet. Every row of the specification that is not met or not built yet is
+listed, with its reason, in `signoff/pending`, which CI prints at the end of every run.
 
 ## Changes to the plan
 
 The plan's levels (vcm 0.30 V, vrefp 0.55 V, vrefn 0.05 V, vcmt 0.35 V, 25% clock duty) are kept.
 Three sizes moved after simulation. The trim string spans 11% of vdd, not 14%, because the input pair's
 common source rises about 55 mV above vdd when its tail switch opens, and 14% left the forward bias at
-0.308 V (failure note "Forward bias above 0.3 V from the tail kick"). The string is 27 kOhm, not 162 kOhm,
-so that six wells on one tap settle within the two coarse settling cycles. The reference and park
-switches are low-Vt NMOS alone, since the window of 0.05 V to 0.55 V never needs the PMOS half.
+0.308 V (failure note "Forward bias above 0.3 V from the tail kick"). The string is far below the plan's 162 kOhm
+so that six wells on one tap settle within the two coarse settling cycles. Its resistances were later
+scaled to three quarters, because six wells on tap 12 reached only 4.4 time constants in those cycles
+at ss_cold (failure note "Well settling short of five time constants at ss_cold"), so it now draws about 126 uW at tt against the
+120 uW of the power budget. The reference and park switches are low-Vt NMOS alone, since the window
+of 0.05 V to 0.55 V never needs the PMOS half.
+
+Every slice pfet that sits across the supply in power-down (the trim-decode and pd inverters, the
+tail switch and the ready driver) has L = 0.2 um, because at L = 0.15 um such a device leaks about
+0.2 uA per um at ff and 125 C (failure note "Power-down leakage of the slice at any trim code"). The
+input pair is four separate 2 um fingers, so that the drawn common centroid has independent
+mismatch draws.
 
 ## Tools
 
@@ -87,7 +103,10 @@ everything that failed is on the pending list.
 | `make sampler-check` | the sampler switch on-resistance sweep at ss_cold, and its plot |
 | `make layout` | draws the comparator slice and the bank in Magic and writes their GDS to `build/layout` |
 | `make layout-plot` | redraws the bank plot in `doc/plots` from that GDS with KLayout |
-| `.ci/run` | what CI runs: installs the packages, builds everything, `make check`, prints `signoff/pending` |
+| `make crossed` | the benches at the crossed corners (`benches/crossed.toml`), outside CI |
+| `.ci/run` | what CI runs: installs the packages, builds everything, `make check`, prints the CPU time of every simulation run and `signoff/pending` |
+
+Both `make sim` and `make check` print nothing while ngspice runs. `make sim` is one convert run, about 35 CPU minutes (the KLU run at tt in the attempt record "Convert bench CPU time, attempt 1"). A whole `.ci/run`, which is mostly `make check`, took 79 minutes on 8 cores in a clean clone, with about three other simulations sharing the machine (CPU-time record).
 
 ## Layout of the repository
 
@@ -96,8 +115,8 @@ everything that failed is on the pending list.
 | `xschem/` | leaf schematics: sampler, cdac, slice, bank, ready_chain, trim_string |
 | `spice/` | `adc_core`, the hand-written assembly of the leaf cells |
 | `layout/` | the Magic Tcl script that draws the comparator slice and the bank, and the script for its plot |
-| `benches/` | ngspice decks (convert, residual, delay, trim, sampler_ron) and the scripts that turn their waveforms into figures |
+| `benches/` | ngspice decks (convert, standby, residual, chain_residual, delay, trim, well_step, levels, margin, sampler_ron), the scripts that turn their waveforms into figures, the crossed-corner configuration and the CPU-time logger |
 | `rtl/`, `tb/` | calibration logic, its d_cosim wrapper, its self-checking test and the bench sequencers |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, failure notes, CPU time, plots |
-| `tests/` | pytest tests of the measurement scripts |
+| `doc/` | design review, layout notes, crossed corners, failure notes, attempt records, CPU time, plots |
+| `tests/` | pytest tests of the measurement scripts, and the planted faults in `tests/faults/` |

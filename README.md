@@ -52,8 +52,8 @@ The sampler switch sweep at ss_cold (`make sampler-check`) gives a worst samplin
 
 The comparator bank is drawn (see "Comparator bank layout" in `doc/`) and judged by
 `signoff/bank.toml` on its own: DRC, LVS and extraction of the slice and the bank, the planted
-layout fault, and the decision delay on the extracted bank. The extraction is about twice as slow
-as the schematic at ss_cold, and the row is open.
+layout fault, and the decision delay on the extracted bank. The extracted comparator is more than twice as
+slow as the schematic at ss_cold and -40 C, where it misses 2.5 ns by 0.02 ns, and the row is open.
 
 | Figure (delay bench on the extracted bank, `signoff run signoff/bank.toml`) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

@@ -84,138 +84,80 @@ xdut vinp vinn vrefp vrefn vcm vcmt clk pd cal
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31 trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39 trim40 trim41 trim42 trim43 trim44 trim45 trim46 trim47 trim48 trim49 trim50 trim51 trim52 trim53 trim54 trim55 trim56 trim57 trim58 trim59
 + d5 d4 d3 d2 d1 d0 done supply 0 adc_core
 
-* outputs load kit inverters
-xload5 d5 0 0 vdig vdig nc5 sky130_fd_sc_hd__inv_1
-xload4 d4 0 0 vdig vdig nc4 sky130_fd_sc_hd__inv_1
-xload3 d3 0 0 vdig vdig nc3 sky130_fd_sc_hd__inv_1
-xload2 d2 0 0 vdig vdig nc2 sky130_fd_sc_hd__inv_1
-xload1 d1 0 0 vdig vdig nc1 sky130_fd_sc_hd__inv_1
-xload0 d0 0 0 vdig vdig nc0 sky130_fd_sc_hd__inv_1
-xloaddone done 0 0 vdig vdig ncdone sky130_fd_sc_hd__inv_1
+* outputs load 2.3 fF each, the input capacitance of a kit inv_1 (its Liberty at tt)
+cload5 d5 0 2.3f
+cload4 d4 0 2.3f
+cload3 d3 0 2.3f
+cload2 d2 0 2.3f
+cload1 d1 0 2.3f
+cload0 d0 0 2.3f
+cloaddone done 0 2.3f
 
-* trim bits, inverted ahead of the kit inverters
-vtrim0 trimb0 0 {vdd*(1-bit(coarse1,1))}
-vtrim1 trimb1 0 {vdd*(1-bit(coarse1,2))}
-vtrim2 trimb2 0 {vdd*(1-bit(coarse1,4))}
-vtrim3 trimb3 0 {vdd*(1-bit(coarse1,8))}
-vtrim4 trimb4 0 {vdd*(1-negative(coarse1))}
-vtrim5 trimb5 0 {vdd*(1-bit(fine1,1))}
-vtrim6 trimb6 0 {vdd*(1-bit(fine1,2))}
-vtrim7 trimb7 0 {vdd*(1-bit(fine1,4))}
-vtrim8 trimb8 0 {vdd*(1-bit(fine1,8))}
-vtrim9 trimb9 0 {vdd*(1-negative(fine1))}
-vtrim10 trimb10 0 {vdd*(1-bit(coarse2,1))}
-vtrim11 trimb11 0 {vdd*(1-bit(coarse2,2))}
-vtrim12 trimb12 0 {vdd*(1-bit(coarse2,4))}
-vtrim13 trimb13 0 {vdd*(1-bit(coarse2,8))}
-vtrim14 trimb14 0 {vdd*(1-negative(coarse2))}
-vtrim15 trimb15 0 {vdd*(1-bit(fine2,1))}
-vtrim16 trimb16 0 {vdd*(1-bit(fine2,2))}
-vtrim17 trimb17 0 {vdd*(1-bit(fine2,4))}
-vtrim18 trimb18 0 {vdd*(1-bit(fine2,8))}
-vtrim19 trimb19 0 {vdd*(1-negative(fine2))}
-vtrim20 trimb20 0 {vdd*(1-bit(coarse3,1))}
-vtrim21 trimb21 0 {vdd*(1-bit(coarse3,2))}
-vtrim22 trimb22 0 {vdd*(1-bit(coarse3,4))}
-vtrim23 trimb23 0 {vdd*(1-bit(coarse3,8))}
-vtrim24 trimb24 0 {vdd*(1-negative(coarse3))}
-vtrim25 trimb25 0 {vdd*(1-bit(fine3,1))}
-vtrim26 trimb26 0 {vdd*(1-bit(fine3,2))}
-vtrim27 trimb27 0 {vdd*(1-bit(fine3,4))}
-vtrim28 trimb28 0 {vdd*(1-bit(fine3,8))}
-vtrim29 trimb29 0 {vdd*(1-negative(fine3))}
-vtrim30 trimb30 0 {vdd*(1-bit(coarse4,1))}
-vtrim31 trimb31 0 {vdd*(1-bit(coarse4,2))}
-vtrim32 trimb32 0 {vdd*(1-bit(coarse4,4))}
-vtrim33 trimb33 0 {vdd*(1-bit(coarse4,8))}
-vtrim34 trimb34 0 {vdd*(1-negative(coarse4))}
-vtrim35 trimb35 0 {vdd*(1-bit(fine4,1))}
-vtrim36 trimb36 0 {vdd*(1-bit(fine4,2))}
-vtrim37 trimb37 0 {vdd*(1-bit(fine4,4))}
-vtrim38 trimb38 0 {vdd*(1-bit(fine4,8))}
-vtrim39 trimb39 0 {vdd*(1-negative(fine4))}
-vtrim40 trimb40 0 {vdd*(1-bit(coarse5,1))}
-vtrim41 trimb41 0 {vdd*(1-bit(coarse5,2))}
-vtrim42 trimb42 0 {vdd*(1-bit(coarse5,4))}
-vtrim43 trimb43 0 {vdd*(1-bit(coarse5,8))}
-vtrim44 trimb44 0 {vdd*(1-negative(coarse5))}
-vtrim45 trimb45 0 {vdd*(1-bit(fine5,1))}
-vtrim46 trimb46 0 {vdd*(1-bit(fine5,2))}
-vtrim47 trimb47 0 {vdd*(1-bit(fine5,4))}
-vtrim48 trimb48 0 {vdd*(1-bit(fine5,8))}
-vtrim49 trimb49 0 {vdd*(1-negative(fine5))}
-vtrim50 trimb50 0 {vdd*(1-bit(coarse6,1))}
-vtrim51 trimb51 0 {vdd*(1-bit(coarse6,2))}
-vtrim52 trimb52 0 {vdd*(1-bit(coarse6,4))}
-vtrim53 trimb53 0 {vdd*(1-bit(coarse6,8))}
-vtrim54 trimb54 0 {vdd*(1-negative(coarse6))}
-vtrim55 trimb55 0 {vdd*(1-bit(fine6,1))}
-vtrim56 trimb56 0 {vdd*(1-bit(fine6,2))}
-vtrim57 trimb57 0 {vdd*(1-bit(fine6,4))}
-vtrim58 trimb58 0 {vdd*(1-bit(fine6,8))}
-vtrim59 trimb59 0 {vdd*(1-negative(fine6))}
+* trim bits, driven straight as the bridges of the convert bench drive them
+vtrim0 trim0 0 {vdd*bit(coarse1,1)}
+vtrim1 trim1 0 {vdd*bit(coarse1,2)}
+vtrim2 trim2 0 {vdd*bit(coarse1,4)}
+vtrim3 trim3 0 {vdd*bit(coarse1,8)}
+vtrim4 trim4 0 {vdd*negative(coarse1)}
+vtrim5 trim5 0 {vdd*bit(fine1,1)}
+vtrim6 trim6 0 {vdd*bit(fine1,2)}
+vtrim7 trim7 0 {vdd*bit(fine1,4)}
+vtrim8 trim8 0 {vdd*bit(fine1,8)}
+vtrim9 trim9 0 {vdd*negative(fine1)}
+vtrim10 trim10 0 {vdd*bit(coarse2,1)}
+vtrim11 trim11 0 {vdd*bit(coarse2,2)}
+vtrim12 trim12 0 {vdd*bit(coarse2,4)}
+vtrim13 trim13 0 {vdd*bit(coarse2,8)}
+vtrim14 trim14 0 {vdd*negative(coarse2)}
+vtrim15 trim15 0 {vdd*bit(fine2,1)}
+vtrim16 trim16 0 {vdd*bit(fine2,2)}
+vtrim17 trim17 0 {vdd*bit(fine2,4)}
+vtrim18 trim18 0 {vdd*bit(fine2,8)}
+vtrim19 trim19 0 {vdd*negative(fine2)}
+vtrim20 trim20 0 {vdd*bit(coarse3,1)}
+vtrim21 trim21 0 {vdd*bit(coarse3,2)}
+vtrim22 trim22 0 {vdd*bit(coarse3,4)}
+vtrim23 trim23 0 {vdd*bit(coarse3,8)}
+vtrim24 trim24 0 {vdd*negative(coarse3)}
+vtrim25 trim25 0 {vdd*bit(fine3,1)}
+vtrim26 trim26 0 {vdd*bit(fine3,2)}
+vtrim27 trim27 0 {vdd*bit(fine3,4)}
+vtrim28 trim28 0 {vdd*bit(fine3,8)}
+vtrim29 trim29 0 {vdd*negative(fine3)}
+vtrim30 trim30 0 {vdd*bit(coarse4,1)}
+vtrim31 trim31 0 {vdd*bit(coarse4,2)}
+vtrim32 trim32 0 {vdd*bit(coarse4,4)}
+vtrim33 trim33 0 {vdd*bit(coarse4,8)}
+vtrim34 trim34 0 {vdd*negative(coarse4)}
+vtrim35 trim35 0 {vdd*bit(fine4,1)}
+vtrim36 trim36 0 {vdd*bit(fine4,2)}
+vtrim37 trim37 0 {vdd*bit(fine4,4)}
+vtrim38 trim38 0 {vdd*bit(fine4,8)}
+vtrim39 trim39 0 {vdd*negative(fine4)}
+vtrim40 trim40 0 {vdd*bit(coarse5,1)}
+vtrim41 trim41 0 {vdd*bit(coarse5,2)}
+vtrim42 trim42 0 {vdd*bit(coarse5,4)}
+vtrim43 trim43 0 {vdd*bit(coarse5,8)}
+vtrim44 trim44 0 {vdd*negative(coarse5)}
+vtrim45 trim45 0 {vdd*bit(fine5,1)}
+vtrim46 trim46 0 {vdd*bit(fine5,2)}
+vtrim47 trim47 0 {vdd*bit(fine5,4)}
+vtrim48 trim48 0 {vdd*bit(fine5,8)}
+vtrim49 trim49 0 {vdd*negative(fine5)}
+vtrim50 trim50 0 {vdd*bit(coarse6,1)}
+vtrim51 trim51 0 {vdd*bit(coarse6,2)}
+vtrim52 trim52 0 {vdd*bit(coarse6,4)}
+vtrim53 trim53 0 {vdd*bit(coarse6,8)}
+vtrim54 trim54 0 {vdd*negative(coarse6)}
+vtrim55 trim55 0 {vdd*bit(fine6,1)}
+vtrim56 trim56 0 {vdd*bit(fine6,2)}
+vtrim57 trim57 0 {vdd*bit(fine6,4)}
+vtrim58 trim58 0 {vdd*bit(fine6,8)}
+vtrim59 trim59 0 {vdd*negative(fine6)}
 
-* trim and cal reach the macro through kit inverters
-xtrim0 trimb0 0 0 vdig vdig trim0 sky130_fd_sc_hd__inv_1
-xtrim1 trimb1 0 0 vdig vdig trim1 sky130_fd_sc_hd__inv_1
-xtrim2 trimb2 0 0 vdig vdig trim2 sky130_fd_sc_hd__inv_1
-xtrim3 trimb3 0 0 vdig vdig trim3 sky130_fd_sc_hd__inv_1
-xtrim4 trimb4 0 0 vdig vdig trim4 sky130_fd_sc_hd__inv_1
-xtrim5 trimb5 0 0 vdig vdig trim5 sky130_fd_sc_hd__inv_1
-xtrim6 trimb6 0 0 vdig vdig trim6 sky130_fd_sc_hd__inv_1
-xtrim7 trimb7 0 0 vdig vdig trim7 sky130_fd_sc_hd__inv_1
-xtrim8 trimb8 0 0 vdig vdig trim8 sky130_fd_sc_hd__inv_1
-xtrim9 trimb9 0 0 vdig vdig trim9 sky130_fd_sc_hd__inv_1
-xtrim10 trimb10 0 0 vdig vdig trim10 sky130_fd_sc_hd__inv_1
-xtrim11 trimb11 0 0 vdig vdig trim11 sky130_fd_sc_hd__inv_1
-xtrim12 trimb12 0 0 vdig vdig trim12 sky130_fd_sc_hd__inv_1
-xtrim13 trimb13 0 0 vdig vdig trim13 sky130_fd_sc_hd__inv_1
-xtrim14 trimb14 0 0 vdig vdig trim14 sky130_fd_sc_hd__inv_1
-xtrim15 trimb15 0 0 vdig vdig trim15 sky130_fd_sc_hd__inv_1
-xtrim16 trimb16 0 0 vdig vdig trim16 sky130_fd_sc_hd__inv_1
-xtrim17 trimb17 0 0 vdig vdig trim17 sky130_fd_sc_hd__inv_1
-xtrim18 trimb18 0 0 vdig vdig trim18 sky130_fd_sc_hd__inv_1
-xtrim19 trimb19 0 0 vdig vdig trim19 sky130_fd_sc_hd__inv_1
-xtrim20 trimb20 0 0 vdig vdig trim20 sky130_fd_sc_hd__inv_1
-xtrim21 trimb21 0 0 vdig vdig trim21 sky130_fd_sc_hd__inv_1
-xtrim22 trimb22 0 0 vdig vdig trim22 sky130_fd_sc_hd__inv_1
-xtrim23 trimb23 0 0 vdig vdig trim23 sky130_fd_sc_hd__inv_1
-xtrim24 trimb24 0 0 vdig vdig trim24 sky130_fd_sc_hd__inv_1
-xtrim25 trimb25 0 0 vdig vdig trim25 sky130_fd_sc_hd__inv_1
-xtrim26 trimb26 0 0 vdig vdig trim26 sky130_fd_sc_hd__inv_1
-xtrim27 trimb27 0 0 vdig vdig trim27 sky130_fd_sc_hd__inv_1
-xtrim28 trimb28 0 0 vdig vdig trim28 sky130_fd_sc_hd__inv_1
-xtrim29 trimb29 0 0 vdig vdig trim29 sky130_fd_sc_hd__inv_1
-xtrim30 trimb30 0 0 vdig vdig trim30 sky130_fd_sc_hd__inv_1
-xtrim31 trimb31 0 0 vdig vdig trim31 sky130_fd_sc_hd__inv_1
-xtrim32 trimb32 0 0 vdig vdig trim32 sky130_fd_sc_hd__inv_1
-xtrim33 trimb33 0 0 vdig vdig trim33 sky130_fd_sc_hd__inv_1
-xtrim34 trimb34 0 0 vdig vdig trim34 sky130_fd_sc_hd__inv_1
-xtrim35 trimb35 0 0 vdig vdig trim35 sky130_fd_sc_hd__inv_1
-xtrim36 trimb36 0 0 vdig vdig trim36 sky130_fd_sc_hd__inv_1
-xtrim37 trimb37 0 0 vdig vdig trim37 sky130_fd_sc_hd__inv_1
-xtrim38 trimb38 0 0 vdig vdig trim38 sky130_fd_sc_hd__inv_1
-xtrim39 trimb39 0 0 vdig vdig trim39 sky130_fd_sc_hd__inv_1
-xtrim40 trimb40 0 0 vdig vdig trim40 sky130_fd_sc_hd__inv_1
-xtrim41 trimb41 0 0 vdig vdig trim41 sky130_fd_sc_hd__inv_1
-xtrim42 trimb42 0 0 vdig vdig trim42 sky130_fd_sc_hd__inv_1
-xtrim43 trimb43 0 0 vdig vdig trim43 sky130_fd_sc_hd__inv_1
-xtrim44 trimb44 0 0 vdig vdig trim44 sky130_fd_sc_hd__inv_1
-xtrim45 trimb45 0 0 vdig vdig trim45 sky130_fd_sc_hd__inv_1
-xtrim46 trimb46 0 0 vdig vdig trim46 sky130_fd_sc_hd__inv_1
-xtrim47 trimb47 0 0 vdig vdig trim47 sky130_fd_sc_hd__inv_1
-xtrim48 trimb48 0 0 vdig vdig trim48 sky130_fd_sc_hd__inv_1
-xtrim49 trimb49 0 0 vdig vdig trim49 sky130_fd_sc_hd__inv_1
-xtrim50 trimb50 0 0 vdig vdig trim50 sky130_fd_sc_hd__inv_1
-xtrim51 trimb51 0 0 vdig vdig trim51 sky130_fd_sc_hd__inv_1
-xtrim52 trimb52 0 0 vdig vdig trim52 sky130_fd_sc_hd__inv_1
-xtrim53 trimb53 0 0 vdig vdig trim53 sky130_fd_sc_hd__inv_1
-xtrim54 trimb54 0 0 vdig vdig trim54 sky130_fd_sc_hd__inv_1
-xtrim55 trimb55 0 0 vdig vdig trim55 sky130_fd_sc_hd__inv_1
-xtrim56 trimb56 0 0 vdig vdig trim56 sky130_fd_sc_hd__inv_1
-xtrim57 trimb57 0 0 vdig vdig trim57 sky130_fd_sc_hd__inv_1
-xtrim58 trimb58 0 0 vdig vdig trim58 sky130_fd_sc_hd__inv_1
-xtrim59 trimb59 0 0 vdig vdig trim59 sky130_fd_sc_hd__inv_1
+* cal reaches the macro through a kit inverter. The sources above drive the trim bits straight: they
+* change only between decisions, and the 60 kit inverters with the load inverters cost about a
+* quarter of the run (a 250 ns stretch of this bench at tt took 285 CPU seconds with them, 217 without).
 xcal calb 0 0 vdig vdig cal sky130_fd_sc_hd__inv_1
 
 .control

@@ -22,7 +22,6 @@ xconvert clk 0 0 vdig vdig conv sky130_fd_sc_hd__inv_2
 .model cosim_seq d_cosim simulation="$ROOT/build/cosim/chain_seq.so"
 .model to_digital adc_bridge(in_low=0.7 in_high=0.9 rise_delay=10p fall_delay=10p)
 .model to_level dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise=50p t_fall=50p)
-.model to_trim dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=100p t_fall=100p)
 .model to_inverter dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2} input_load=1e-15 t_rise=100p t_fall=100p)
 abridge_in [sample done d5 d4 d3 d2 d1 d0] [clkq doneq decq1 decq2 decq3 decq4 decq5 decq6] to_digital
 asequencer [clkq doneq doneq doneq doneq doneq doneq decq1 decq2 decq3 decq4 decq5 decq6]
@@ -30,9 +29,8 @@ asequencer [clkq doneq doneq doneq doneq doneq doneq decq1 decq2 decq3 decq4 dec
 abridge_status [phase5 phase4 phase3 phase2 phase1 phase0 clipq missq] [ph5 ph4 ph3 ph2 ph1 ph0 clip miss] to_level
 abridge_codes [c1_11 c1_10 c1_9 c1_8 c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 c2_11 c2_10 c2_9 c2_8 c2_7 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 c3_11 c3_10 c3_9 c3_8 c3_7 c3_6 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0 c4_11 c4_10 c4_9 c4_8 c4_7 c4_6 c4_5 c4_4 c4_3 c4_2 c4_1 c4_0 c5_11 c5_10 c5_9 c5_8 c5_7 c5_6 c5_5 c5_4 c5_3 c5_2 c5_1 c5_0 c6_11 c6_10 c6_9 c6_8 c6_7 c6_6 c6_5 c6_4 c6_3 c6_2 c6_1 c6_0]
 + [ca1_11 ca1_10 ca1_9 ca1_8 ca1_7 ca1_6 ca1_5 ca1_4 ca1_3 ca1_2 ca1_1 ca1_0 ca2_11 ca2_10 ca2_9 ca2_8 ca2_7 ca2_6 ca2_5 ca2_4 ca2_3 ca2_2 ca2_1 ca2_0 ca3_11 ca3_10 ca3_9 ca3_8 ca3_7 ca3_6 ca3_5 ca3_4 ca3_3 ca3_2 ca3_1 ca3_0 ca4_11 ca4_10 ca4_9 ca4_8 ca4_7 ca4_6 ca4_5 ca4_4 ca4_3 ca4_2 ca4_1 ca4_0 ca5_11 ca5_10 ca5_9 ca5_8 ca5_7 ca5_6 ca5_5 ca5_4 ca5_3 ca5_2 ca5_1 ca5_0 ca6_11 ca6_10 ca6_9 ca6_8 ca6_7 ca6_6 ca6_5 ca6_4 ca6_3 ca6_2 ca6_1 ca6_0] to_level
-abridge_trim [tq59 tq58 tq57 tq56 tq55 tq54 tq53 tq52 tq51 tq50 tq49 tq48 tq47 tq46 tq45 tq44 tq43 tq42 tq41 tq40 tq39 tq38 tq37 tq36 tq35 tq34 tq33 tq32 tq31 tq30 tq29 tq28 tq27 tq26 tq25 tq24 tq23 tq22 tq21 tq20 tq19 tq18 tq17 tq16 tq15 tq14 tq13 tq12 tq11 tq10 tq9 tq8 tq7 tq6 tq5 tq4 tq3 tq2 tq1 tq0]
-+ [trim59 trim58 trim57 trim56 trim55 trim54 trim53 trim52 trim51 trim50 trim49 trim48 trim47 trim46 trim45 trim44 trim43 trim42 trim41 trim40 trim39 trim38 trim37 trim36 trim35 trim34 trim33 trim32 trim31 trim30 trim29 trim28 trim27 trim26 trim25 trim24 trim23 trim22 trim21 trim20 trim19 trim18 trim17 trim16 trim15 trim14 trim13 trim12 trim11 trim10 trim9 trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0] to_trim
-abridge_pd [pdq] [pdb] to_inverter
+abridge_trim [tq59 tq58 tq57 tq56 tq55 tq54 tq53 tq52 tq51 tq50 tq49 tq48 tq47 tq46 tq45 tq44 tq43 tq42 tq41 tq40 tq39 tq38 tq37 tq36 tq35 tq34 tq33 tq32 tq31 tq30 tq29 tq28 tq27 tq26 tq25 tq24 tq23 tq22 tq21 tq20 tq19 tq18 tq17 tq16 tq15 tq14 tq13 tq12 tq11 tq10 tq9 tq8 tq7 tq6 tq5 tq4 tq3 tq2 tq1 tq0 pdq]
++ [trimb59 trimb58 trimb57 trimb56 trimb55 trimb54 trimb53 trimb52 trimb51 trimb50 trimb49 trimb48 trimb47 trimb46 trimb45 trimb44 trimb43 trimb42 trimb41 trimb40 trimb39 trimb38 trimb37 trimb36 trimb35 trimb34 trimb33 trimb32 trimb31 trimb30 trimb29 trimb28 trimb27 trimb26 trimb25 trimb24 trimb23 trimb22 trimb21 trimb20 trimb19 trimb18 trimb17 trimb16 trimb15 trimb14 trimb13 trimb12 trimb11 trimb10 trimb9 trimb8 trimb7 trimb6 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 pdb] to_inverter
 
 * slice inputs from the search codes, 0.05 mV a step, through 50 ohm
 bcode1 vin1 0 v=0.05m*(1*v(ca1_0) + 2*v(ca1_1) + 4*v(ca1_2) + 8*v(ca1_3) + 16*v(ca1_4) + 32*v(ca1_5) + 64*v(ca1_6) + 128*v(ca1_7) + 256*v(ca1_8) + 512*v(ca1_9) + 1024*v(ca1_10) - 2048*v(ca1_11))
@@ -66,8 +64,67 @@ binn6 inn6_s 0 v=0.35-0.5*v(vin6)
 rinp6 inp6_s inp6 50
 rinn6 inn6_s inn6 50
 
-* bank and string, pd through a kit inverter. The bridges drive the trim bits straight: they change
-* only between decisions, and kit inverters on them cost about a quarter of a convert run.
+* bank, string and ready chain, trim, pd and cal through kit inverters
+xtrim0 trimb0 0 0 vdig vdig trim0 sky130_fd_sc_hd__inv_1
+xtrim1 trimb1 0 0 vdig vdig trim1 sky130_fd_sc_hd__inv_1
+xtrim2 trimb2 0 0 vdig vdig trim2 sky130_fd_sc_hd__inv_1
+xtrim3 trimb3 0 0 vdig vdig trim3 sky130_fd_sc_hd__inv_1
+xtrim4 trimb4 0 0 vdig vdig trim4 sky130_fd_sc_hd__inv_1
+xtrim5 trimb5 0 0 vdig vdig trim5 sky130_fd_sc_hd__inv_1
+xtrim6 trimb6 0 0 vdig vdig trim6 sky130_fd_sc_hd__inv_1
+xtrim7 trimb7 0 0 vdig vdig trim7 sky130_fd_sc_hd__inv_1
+xtrim8 trimb8 0 0 vdig vdig trim8 sky130_fd_sc_hd__inv_1
+xtrim9 trimb9 0 0 vdig vdig trim9 sky130_fd_sc_hd__inv_1
+xtrim10 trimb10 0 0 vdig vdig trim10 sky130_fd_sc_hd__inv_1
+xtrim11 trimb11 0 0 vdig vdig trim11 sky130_fd_sc_hd__inv_1
+xtrim12 trimb12 0 0 vdig vdig trim12 sky130_fd_sc_hd__inv_1
+xtrim13 trimb13 0 0 vdig vdig trim13 sky130_fd_sc_hd__inv_1
+xtrim14 trimb14 0 0 vdig vdig trim14 sky130_fd_sc_hd__inv_1
+xtrim15 trimb15 0 0 vdig vdig trim15 sky130_fd_sc_hd__inv_1
+xtrim16 trimb16 0 0 vdig vdig trim16 sky130_fd_sc_hd__inv_1
+xtrim17 trimb17 0 0 vdig vdig trim17 sky130_fd_sc_hd__inv_1
+xtrim18 trimb18 0 0 vdig vdig trim18 sky130_fd_sc_hd__inv_1
+xtrim19 trimb19 0 0 vdig vdig trim19 sky130_fd_sc_hd__inv_1
+xtrim20 trimb20 0 0 vdig vdig trim20 sky130_fd_sc_hd__inv_1
+xtrim21 trimb21 0 0 vdig vdig trim21 sky130_fd_sc_hd__inv_1
+xtrim22 trimb22 0 0 vdig vdig trim22 sky130_fd_sc_hd__inv_1
+xtrim23 trimb23 0 0 vdig vdig trim23 sky130_fd_sc_hd__inv_1
+xtrim24 trimb24 0 0 vdig vdig trim24 sky130_fd_sc_hd__inv_1
+xtrim25 trimb25 0 0 vdig vdig trim25 sky130_fd_sc_hd__inv_1
+xtrim26 trimb26 0 0 vdig vdig trim26 sky130_fd_sc_hd__inv_1
+xtrim27 trimb27 0 0 vdig vdig trim27 sky130_fd_sc_hd__inv_1
+xtrim28 trimb28 0 0 vdig vdig trim28 sky130_fd_sc_hd__inv_1
+xtrim29 trimb29 0 0 vdig vdig trim29 sky130_fd_sc_hd__inv_1
+xtrim30 trimb30 0 0 vdig vdig trim30 sky130_fd_sc_hd__inv_1
+xtrim31 trimb31 0 0 vdig vdig trim31 sky130_fd_sc_hd__inv_1
+xtrim32 trimb32 0 0 vdig vdig trim32 sky130_fd_sc_hd__inv_1
+xtrim33 trimb33 0 0 vdig vdig trim33 sky130_fd_sc_hd__inv_1
+xtrim34 trimb34 0 0 vdig vdig trim34 sky130_fd_sc_hd__inv_1
+xtrim35 trimb35 0 0 vdig vdig trim35 sky130_fd_sc_hd__inv_1
+xtrim36 trimb36 0 0 vdig vdig trim36 sky130_fd_sc_hd__inv_1
+xtrim37 trimb37 0 0 vdig vdig trim37 sky130_fd_sc_hd__inv_1
+xtrim38 trimb38 0 0 vdig vdig trim38 sky130_fd_sc_hd__inv_1
+xtrim39 trimb39 0 0 vdig vdig trim39 sky130_fd_sc_hd__inv_1
+xtrim40 trimb40 0 0 vdig vdig trim40 sky130_fd_sc_hd__inv_1
+xtrim41 trimb41 0 0 vdig vdig trim41 sky130_fd_sc_hd__inv_1
+xtrim42 trimb42 0 0 vdig vdig trim42 sky130_fd_sc_hd__inv_1
+xtrim43 trimb43 0 0 vdig vdig trim43 sky130_fd_sc_hd__inv_1
+xtrim44 trimb44 0 0 vdig vdig trim44 sky130_fd_sc_hd__inv_1
+xtrim45 trimb45 0 0 vdig vdig trim45 sky130_fd_sc_hd__inv_1
+xtrim46 trimb46 0 0 vdig vdig trim46 sky130_fd_sc_hd__inv_1
+xtrim47 trimb47 0 0 vdig vdig trim47 sky130_fd_sc_hd__inv_1
+xtrim48 trimb48 0 0 vdig vdig trim48 sky130_fd_sc_hd__inv_1
+xtrim49 trimb49 0 0 vdig vdig trim49 sky130_fd_sc_hd__inv_1
+xtrim50 trimb50 0 0 vdig vdig trim50 sky130_fd_sc_hd__inv_1
+xtrim51 trimb51 0 0 vdig vdig trim51 sky130_fd_sc_hd__inv_1
+xtrim52 trimb52 0 0 vdig vdig trim52 sky130_fd_sc_hd__inv_1
+xtrim53 trimb53 0 0 vdig vdig trim53 sky130_fd_sc_hd__inv_1
+xtrim54 trimb54 0 0 vdig vdig trim54 sky130_fd_sc_hd__inv_1
+xtrim55 trimb55 0 0 vdig vdig trim55 sky130_fd_sc_hd__inv_1
+xtrim56 trimb56 0 0 vdig vdig trim56 sky130_fd_sc_hd__inv_1
+xtrim57 trimb57 0 0 vdig vdig trim57 sky130_fd_sc_hd__inv_1
+xtrim58 trimb58 0 0 vdig vdig trim58 sky130_fd_sc_hd__inv_1
+xtrim59 trimb59 0 0 vdig vdig trim59 sky130_fd_sc_hd__inv_1
 xpowerdown pdb 0 0 vdig vdig pd sky130_fd_sc_hd__inv_1
 xdut inp1 inn1 inp2 inn2 inp3 inn3 inp4 inn4 inp5 inn5 inp6 inn6
 + fire1 fire2 fire3 fire4 fire5 fire6 pd
@@ -93,14 +150,14 @@ rtp cmt_s tp 50
 rtn cmt_s tn 50
 xcdac tp tn bp16 bp8 bp4 bp2 bp1 bpd bn16 bn8 bn4 bn2 bn1 bnd vrefp vrefn vcm supply 0 cdac
 
-* outputs load 2.3 fF each, the input capacitance of a kit inv_1 (its Liberty at tt)
-cload5 d5 0 2.3f
-cload4 d4 0 2.3f
-cload3 d3 0 2.3f
-cload2 d2 0 2.3f
-cload1 d1 0 2.3f
-cload0 d0 0 2.3f
-cloaddone done 0 2.3f
+* outputs load kit inverters
+xload5 d5 0 0 vdig vdig nc5 sky130_fd_sc_hd__inv_1
+xload4 d4 0 0 vdig vdig nc4 sky130_fd_sc_hd__inv_1
+xload3 d3 0 0 vdig vdig nc3 sky130_fd_sc_hd__inv_1
+xload2 d2 0 0 vdig vdig nc2 sky130_fd_sc_hd__inv_1
+xload1 d1 0 0 vdig vdig nc1 sky130_fd_sc_hd__inv_1
+xload0 d0 0 0 vdig vdig nc0 sky130_fd_sc_hd__inv_1
+xloaddone done 0 0 vdig vdig ncdone sky130_fd_sc_hd__inv_1
 
 .control
 save v(ph5) v(ph4) v(ph3) v(ph2) v(ph1) v(ph0) v(clip) v(miss) v(clk) v(vin1) v(vin2) v(vin3) v(vin4) v(vin5) v(vin6)

@@ -36,24 +36,24 @@ xdut inputs inputs inputs inputs inputs inputs inputs inputs inputs inputs input
 + tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
 + outp1 outn1 rdy1 outp2 outn2 rdy2 outp3 outn3 rdy3 outp4 outn4 rdy4 outp5 outn5 rdy5 outp6 outn6 rdy6 supply 0 bank
 xstring pd tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 string_supply 0 trim_string
-cloadp1 outp1 0 2.3f
-cloadn1 outn1 0 2.3f
-cloadr1 rdy1 0 2.3f
-cloadp2 outp2 0 2.3f
-cloadn2 outn2 0 2.3f
-cloadr2 rdy2 0 2.3f
-cloadp3 outp3 0 2.3f
-cloadn3 outn3 0 2.3f
-cloadr3 rdy3 0 2.3f
-cloadp4 outp4 0 2.3f
-cloadn4 outn4 0 2.3f
-cloadr4 rdy4 0 2.3f
-cloadp5 outp5 0 2.3f
-cloadn5 outn5 0 2.3f
-cloadr5 rdy5 0 2.3f
-cloadp6 outp6 0 2.3f
-cloadn6 outn6 0 2.3f
-cloadr6 rdy6 0 2.3f
+xloadp1 outp1 0 0 vdig vdig ncp1 sky130_fd_sc_hd__inv_1
+xloadn1 outn1 0 0 vdig vdig ncn1 sky130_fd_sc_hd__inv_1
+xloadr1 rdy1 0 0 vdig vdig ncr1 sky130_fd_sc_hd__inv_1
+xloadp2 outp2 0 0 vdig vdig ncp2 sky130_fd_sc_hd__inv_1
+xloadn2 outn2 0 0 vdig vdig ncn2 sky130_fd_sc_hd__inv_1
+xloadr2 rdy2 0 0 vdig vdig ncr2 sky130_fd_sc_hd__inv_1
+xloadp3 outp3 0 0 vdig vdig ncp3 sky130_fd_sc_hd__inv_1
+xloadn3 outn3 0 0 vdig vdig ncn3 sky130_fd_sc_hd__inv_1
+xloadr3 rdy3 0 0 vdig vdig ncr3 sky130_fd_sc_hd__inv_1
+xloadp4 outp4 0 0 vdig vdig ncp4 sky130_fd_sc_hd__inv_1
+xloadn4 outn4 0 0 vdig vdig ncn4 sky130_fd_sc_hd__inv_1
+xloadr4 rdy4 0 0 vdig vdig ncr4 sky130_fd_sc_hd__inv_1
+xloadp5 outp5 0 0 vdig vdig ncp5 sky130_fd_sc_hd__inv_1
+xloadn5 outn5 0 0 vdig vdig ncn5 sky130_fd_sc_hd__inv_1
+xloadr5 rdy5 0 0 vdig vdig ncr5 sky130_fd_sc_hd__inv_1
+xloadp6 outp6 0 0 vdig vdig ncp6 sky130_fd_sc_hd__inv_1
+xloadn6 outn6 0 0 vdig vdig ncn6 sky130_fd_sc_hd__inv_1
+xloadr6 rdy6 0 0 vdig vdig ncr6 sky130_fd_sc_hd__inv_1
 
 .control
 save v(tap12) i(vstring) v(xdut.x1.wellp) v(xdut.x2.wellp) v(xdut.x3.wellp) v(xdut.x4.wellp) v(xdut.x5.wellp) v(xdut.x6.wellp)

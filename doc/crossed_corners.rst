@@ -138,6 +138,41 @@ default settling cycles. The sign-off corners gave 5.52 at ss_cold and 6.97 at t
      - 125 uW
      - 1.7
 
+Sampler switches
+----------------
+
+The sampler's switch sweep (``benches/sampler_ron.sp``, the deck behind ``make sampler-check``)
+closes every switch and reads its on-resistance across the level range, then the worst sampling time
+constant of a plate group and the settling error at the end of tracking. It has no corner of its own,
+so copies of the deck with the crossed corner's model, passive and temperature lines were run with
+plain ngspice, one at a time a core, next to the sign-off corner ss_cold and one more crossing, ss at
+1.62 V and 125 C, where the lower mobility works against the lower threshold.
+
+.. list-table:: Sampler sweep
+   :header-rows: 1
+
+   * - Corner
+     - Worst sampling time constant
+     - Settling error, plate groups 16, 8 and 4
+   * - ss_cold (sign-off corner)
+     - 0.519 ns
+     - 0.002, 0.010 and 0.012 LSB
+   * - ss_cold_low_rc
+     - 0.519 ns
+     - 0.002, 0.010 and 0.012 LSB
+   * - ss, 1.62 V, 125 C, high passives
+     - 0.679 ns
+     - 0.019, 0.054 and 0.050 LSB
+   * - ff_hot_low_vdd
+     - 0.432 ns
+     - 0.001, 0.004 and 0.005 LSB
+   * - ff_hot_high_rc
+     - 0.273 ns
+     - under 0.001 LSB
+
+The sweep sees only transistors, so the passives do not move it, and ss at 125 C is the slowest
+case, still within the 0.89 ns that a 6.25 ns track phase allows for seven time constants.
+
 Not run
 -------
 
@@ -146,7 +181,3 @@ bench not at ff_hot_low_vdd. The convert bench, which exercises the sampler, the
 chain, was started at all three crossings with the sparse solver (``signoff sim`` on the same
 corners) while the machine carried about ten runs on eight cores, and was stopped unfinished after
 80 minutes of wall time. It is listed as open, and ``make crossed`` now includes it.
-
-The sampler's switch sweep (``make sampler-check``) was not run at the crossings either. At ff,
-1.62 V and 125 C the lower mobility can outweigh the lower threshold, so that crossing is not
-covered by the ss_cold sweep, and it is listed with the rest.

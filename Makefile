@@ -95,12 +95,15 @@ clean:
 	rm -rf build
 
 # layout
-# Magic draws the slice and the bank from layout/bank.tcl and writes GDS only.
+# Magic draws the slice and the bank from layout/bank.tcl and writes GDS, with the places where
+# the extraction labels the slices' inner nets.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-LAYOUT := build/layout/slice.gds build/layout/bank.gds
+LAYOUT := build/layout/slice.gds build/layout/bank.gds build/layout/bank_nets.txt
+PEX := build/pex/bank.spice
 
-.PHONY: layout layout-plot
-layout: $(LAYOUT)
+.PHONY: layout layout-plot pex
+layout: $(LAYOUT) $(PEX)
+pex: $(PEX)
 
 # the bank plot in doc/, through KLayout's Python module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
@@ -111,4 +114,11 @@ $(LAYOUT) &: layout/bank.tcl
 	mkdir -p build/layout
 	LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/bank.tcl > build/layout/magic.log 2>&1 < /dev/null
 	grep -a '^slice .* tracks$$' build/layout/magic.log
-	test -s build/layout/bank.gds && test -s build/layout/slice.gds
+	test -s build/layout/bank.gds && test -s build/layout/slice.gds && test -s build/layout/bank_nets.txt
+
+# the bank's extraction for simulation, capacitance only, parallel copies merged
+$(PEX): $(LAYOUT) layout/extract.tcl layout/bank_pex.py build/xschem/bank.spice
+	mkdir -p build/pex
+	LAYOUT_DIR=build/layout PEX_DIR=build/pex magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/pex/magic.log 2>&1 < /dev/null
+	grep -q '^extraction finished' build/pex/magic.log || { cat build/pex/magic.log; exit 1; }
+	$(PYTHON) layout/bank_pex.py build/pex/bank_flat.spice build/xschem/bank.spice $@

@@ -472,6 +472,11 @@ set slice_height [expr {$slice_top - $slice_bottom}]
 set cap_y [expr {($y_bot + $y_top) / 2}]
 
 # drawing helpers
+# The extraction labels each net on the metal1 of its first device contact.
+set net_points [dict create]
+proc mark {net x y} {
+    if {![dict exists $::net_points $net]} { dict set ::net_points $net [list $x $y] }
+}
 # Stubs and tracks are of minimum width, with full pads only at the vias, to keep their
 # capacitance down.
 proc stub {x row net yfrom} {
@@ -500,6 +505,7 @@ proc draw_fet {row type w l x d g s flip fingers} {
         set y2 [expr {$cy + $w / 2.0 - 0.06}]
         rect viali [expr {$xc - 0.085}] $y1 [expr {$xc + 0.085}] $y2
         rect metal1 [expr {$xc - 0.115}] [expr {$y1 - 0.06}] [expr {$xc + 0.115}] [expr {$y2 + 0.06}]
+        mark $net $xc $cy
         stub $xc $row $net [expr {$edge + $away * 0.1}]
     }
 
@@ -522,6 +528,7 @@ proc draw_fet {row type w l x d g s flip fingers} {
     rect locali [expr {$xg - 0.165}] [expr {$yc - 0.165}] [expr {$xg + 0.165}] [expr {$yc + 0.165}]
     rect viali [expr {$xg - 0.085}] [expr {$yc - 0.085}] [expr {$xg + 0.085}] [expr {$yc + 0.085}]
     rect metal1 [expr {$xg - 0.145}] [expr {$yc - 0.145}] [expr {$xg + 0.145}] [expr {$yc + 0.145}]
+    mark $g $xg $yc
     stub $xg $row $g $yc
 }
 
@@ -762,6 +769,18 @@ foreach net $shared_nets {
     label_net $net metal3 $x [expr {$slice_bottom + 0.5}]
 }
 gds write $out_dir/bank.gds
+
+# labels of the slices' inner nets for the extraction, named as in the bank schematic
+set file [open $out_dir/bank_nets.txt w]
+for {set k 1} {$k <= $slice_count} {incr k} {
+    set y0 [expr {($k - 1) * $slice_height}]
+    dict for {net point} $net_points {
+        if {$net in $slice_ports || $net in $shared_nets} { continue }
+        lassign $point x y
+        puts $file [format "x%d_%s %.3f %.3f" $k $net $x [expr {$y0 + $y}]]
+    }
+}
+close $file
 load slice
 gds write $out_dir/slice.gds
 puts "slice [format %.2f [expr {$row_end + 1.2 + 1.2 * [llength $shared_nets]}]] x [format %.2f $slice_height] um, [dict get $track_count u] + [dict get $track_count d] tracks"

@@ -85,8 +85,8 @@ lappend decode_bottom [bottom_tap vss]
 segment left $decode_top $decode_bottom
 
 # comparator half: the magnitude switches and the latch pfets on top, the sign legs in a well
-# of their own below them, then the gain stage, the first-stage reset and the latch nfets; the
-# 5 um gain nfet stands under the small pfets, clear of the latch pfets' well. Each leg weight
+# of their own below them, then the gain nfet and the latch nfets; the 5 um gain nfet stands
+# under the small pfets, clear of the latch pfets' well. Each leg weight
 # is one multi-finger device, drawn with source and drain swapped so that the gain and fine
 # nodes take the inner contacts.
 proc half {side flip} {
@@ -103,8 +103,7 @@ proc half {side flip} {
         [top pfet 4 0.15 stack$side gain$other vdd $flip] \
         [top pfet 4 0.15 out$side out$other stack$side $flip] [top_tap vdd]
     lappend lower [bottom_tap vdd] [spacer 0.8] [bottom_tap vss] \
-        [bottom nfet 5 0.15 $gain first$side vss $flip] \
-        [bottom nfet 0.42 0.15 first$side fireb vss $flip] [bottom_tap vss] \
+        [bottom nfet 5 0.15 $gain first$side vss $flip] [bottom_tap vss] \
         [bottom nfet 0.42 0.15 out$side gain$other vss $flip] \
         [bottom nfet 0.42 0.15 out$side out$other vss $flip] [bottom_tap vss]
     if {$side eq "n"} {
@@ -116,9 +115,10 @@ proc half {side flip} {
 half p 0
 
 # input pair A B B A with dummies outside, on top; under the islands, the tail switch in a vdd
-# well of its own, with the fire inverter and the ready NOR and its driver mirrored about it.
-# The tail switch is drawn as two halves with their drains on the axis, so that the tail node
-# meets the four fingers at their centroid.
+# well of its own, with the fire inverter, the first-stage resets and the ready NOR and its
+# driver mirrored about it. The tail switch is drawn as two halves with their drains on the
+# axis, so that the tail node meets the four fingers at their centroid. The resets sit here,
+# next to the fire inverter, which keeps fireb short.
 set islands [list [spacer 1.6] [top_tap wellp A] \
     [top pfet $input_w $input_l wellp wellp wellp 0 A] \
     [top pfet $input_w $input_l firstp inp tail 0 A] [spacer 1.6] [top_tap welln B] \
@@ -127,11 +127,11 @@ set islands [list [spacer 1.6] [top_tap wellp A] \
     [top pfet $input_w $input_l firstp inp tail 1 A] \
     [top pfet $input_w $input_l wellp wellp wellp 1 A] [top_tap wellp A] [spacer 1.6]]
 set under [list [bottom nfet 0.84 0.15 fireb fire vss] [bottom nfet 0.42 0.15 rdyb outp vss] \
-    [bottom_tap vss] [spacer 0.8] [bottom_tap vdd] \
+    [bottom nfet 0.42 0.15 firstp fireb vss] [bottom_tap vss] [spacer 0.8] [bottom_tap vdd] \
     [bottom pfet 1.68 0.15 fireb fire vdd] [bottom pfet 0.84 0.15 stackr outp vdd] \
     [bottom pfet $tail_half_w $standby_l tail fireb vdd 0] [bottom pfet $tail_half_w $standby_l tail fireb vdd 1] \
     [bottom pfet 0.84 0.15 rdyb outn stackr 1] [bottom pfet 1.68 $standby_l rdy rdyb vdd 1] \
-    [bottom_tap vdd] [spacer 0.8] [bottom_tap vss] \
+    [bottom_tap vdd] [spacer 0.8] [bottom_tap vss] [bottom nfet 0.42 0.15 firstn fireb vss 1] \
     [bottom nfet 0.42 0.15 rdyb outn vss 1] [bottom nfet 0.84 0.15 rdy rdyb vss 1]]
 segment center $islands $under
 
@@ -301,17 +301,41 @@ foreach net $shared_nets {
 # The pairs of the two sides cross the band at mirrored places, the gain outputs beside their
 # gain nfets, the latch outputs beside their latch pfets, the first-stage outputs at the outer
 # ends of the islands, and the tail on the axis itself, so that the tail switch feeds the four
-# fingers at their centroid. A far gate's connector stands 0.45 um toward the axis from its
-# stub. The rest stay clear of the capacitors, the axis and each other.
-set connector_x [dict create tail $axis]
-foreach pair {{gainp gainn} {outp outn} {firstp firstn}} offset {18.05 12.27 9.5} {
-    dict set connector_x [lindex $pair 0] [expr {$axis - $offset}]
-    dict set connector_x [lindex $pair 1] [expr {$axis + $offset}]
+# fingers at their centroid. The rest stay clear of the capacitors, the axis and each other.
+proc slot_x {kind drain gate} {
+    foreach slot $::items x $::centers {
+        lassign $slot row slot_kind w l d g
+        if {$slot_kind eq $kind && $d eq $drain && $g eq $gate} { return $x }
+    }
+    error "no $kind with drain $drain and gate $gate"
 }
+set connector_x [dict create tail $axis]
+foreach side {p n} other {n p} inward {1 -1} {
+    dict set connector_x gain$side [expr {[slot_x nfet gain$side first$side] + $inward * 0.55}]
+    dict set connector_x out$side [expr {[slot_x pfet out$side out$other] + $inward * 0.67}]
+    dict set connector_x first$side [expr {$axis - $inward * 9.5}]
+}
+
+# A far gate's connector stands as near its stub as it can while keeping 2 um from every
+# connector placed before it, the latch outputs' first. Two connectors side by side across the
+# band couple far more than the stretch of track that keeps them apart.
 set far_connectors {}
-foreach item $far_columns {
+set taken [dict values $connector_x]
+foreach item [lsort -index 0 -decreasing $far_columns] {
     lassign $item net x
-    lappend far_connectors [list $net [expr {$x - 0.45 * [dict get $far_side $net]}] $x]
+    set inward [expr {-[dict get $far_side $net]}]
+    set best {}
+    foreach step {1 -1 2 -2 3 -3 4 -4 5 -5 6 -6 7 -7} {
+        set candidate [expr {$x + $inward * 0.45 * $step}]
+        set clear [tcl::mathfunc::min {*}[lmap other $taken {expr {abs($other - $candidate)}}]]
+        if {$clear >= 2.0} {
+            set best [list $candidate $clear]
+            break
+        }
+        if {![llength $best] || $clear > [lindex $best 1] + 0.01} { set best [list $candidate $clear] }
+    }
+    lappend far_connectors [list $net [lindex $best 0] $x]
+    lappend taken [lindex $best 0]
 }
 set wanted {}
 dict for {net xs} [dict get $spans d] {
@@ -345,7 +369,7 @@ foreach item $far_connectors {
 
 # The A fingers' drains lie outside and the B fingers' inside, which leaves firstp with more
 # wiring than firstn; firstn's lower track runs on toward the axis to balance the two.
-set first_balance 2.0
+set first_balance 3.0
 span_add d firstn [expr {[dict get $connector_x firstn] - $first_balance}]
 
 # track assignment in each channel, index 0 next to the band
@@ -354,6 +378,11 @@ span_add d firstn [expr {[dict get $connector_x firstn] - $first_balance}]
 # mirror each other, both nets then lie beside the same neighbours for the same length. A pair
 # whose nets lie apart shares one track. The rest are packed left edge first. Supply shields
 # between the pairs cost more delay than the empty tracks.
+# The planned nets take tracks from the band out in the order given, and "-" leaves one empty.
+# The order follows what a femtofarad costs in decision delay on each net: most on the
+# first-stage outputs, then on the latch outputs, fireb and rdyb, least on the gain outputs,
+# whose 5 um nfets hardly notice it. The tail comes first in both channels, since its connector
+# on the axis must end short of the pairs' crossings.
 set unmirrored {{inp inn} {firstp firstn}}
 set track_of [dict create u {} d {}]
 set twisted [dict create u {} d {}]
@@ -369,15 +398,21 @@ proc track_index {channel net} {
     return [expr {[dict exists $list $net] ? [dict get $list $net] : -1}]
 }
 
-proc plan {channel supply pairs singles side_pairs} {
+proc plan {channel supply order side_pairs} {
     assign $channel $supply 0
     set next 1
-    foreach net $singles {
-        if {[llength [span_of $channel $net]] == 0} { continue }
-        assign $channel $net $next
-        incr next
-    }
-    foreach pair $pairs {
+    foreach pair $order {
+        if {$pair eq "-"} {
+            incr next
+            continue
+        }
+        if {[llength $pair] == 1} {
+            if {[llength [span_of $channel $pair]]} {
+                assign $channel $pair $next
+                incr next
+            }
+            continue
+        }
         lassign $pair first second
         set first_xs [span_of $channel $first]
         set second_xs [span_of $channel $second]
@@ -391,16 +426,17 @@ proc plan {channel supply pairs singles side_pairs} {
             continue
         }
 
-        # crossing: both reach the twist, and a pair that is no mirror image (the input pair's
-        # outer and inner fingers) runs over one span
+        # crossing: both reach the twist, and each net of a pair that is no mirror image (the
+        # input pair's outer and inner fingers) also covers the mirror image of its partner
         set list [dict get $::spans $channel]
         foreach net $pair {
             dict lappend list $net [expr {$::twist_x - 1.5}] [expr {$::twist_x + 1.5}]
         }
         if {$pair in $::unmirrored} {
-            set both [concat [dict get $list $first] [dict get $list $second]]
-            dict set list $first $both
-            dict set list $second $both
+            set mirrored [lmap x [dict get $list $second] {expr {2 * $::axis - $x}}]
+            set own [concat [dict get $list $first] $mirrored]
+            dict set list $first $own
+            dict set list $second [lmap x $own {expr {2 * $::axis - $x}}]
         }
         dict set ::spans $channel $list
         assign $channel $first $next
@@ -442,10 +478,10 @@ proc plan {channel supply pairs singles side_pairs} {
     dict set ::track_count $channel [expr {$next + [llength $ends]}]
 }
 
-plan u vdd {{gainp gainn} {firstp firstn} {outp outn} {inp inn}} {tail fire} \
+plan u vdd {tail {firstp firstn} fire {outp outn} {gainp gainn} {inp inn}} \
     {{stackp stackn} {finep8 finen8} {finep4 finen4} {finep2 finen2} {finep1 finen1}
      {unitp8 unitn8} {unitp4 unitn4} {unitp2 unitn2}}
-plan d vss {{firstp firstn} {outp outn} {gainp gainn}} {tail fireb fire} {}
+plan d vss {tail rdyb {firstp firstn} fireb - {outp outn} {gainp gainn} fire} {}
 
 # heights
 set y_bot 0.0

@@ -144,7 +144,7 @@ def main():
     for words in others:
         count += 1
         out.append(f"X{count} " + " ".join(words[1:]))
-    for index, (pair, value) in enumerate(capacitors.items()):
+    for index, (pair, value) in enumerate(sorted(capacitors.items())):
         out.append(f"C{index} {pair[0]} {pair[1]} {value * 1e15:.6g}f")
     out.append(".ends bank")
     with open(output, "w") as handle:

@@ -382,7 +382,8 @@ span_add d firstn [expr {[dict get $connector_x firstn] - $first_balance}]
 # The order follows what a femtofarad costs in decision delay on each net: most on the
 # first-stage outputs, then on the latch outputs, fireb and rdyb, least on the gain outputs,
 # whose 5 um nfets hardly notice it. The tail comes first in both channels, since its connector
-# on the axis must end short of the pairs' crossings.
+# on the axis must end short of the pairs' crossings, and one more track lies between it and the
+# first crossing pair, whose metal3 jump would otherwise come within 0.3 um of the tail's via.
 set unmirrored {{inp inn} {firstp firstn}}
 set track_of [dict create u {} d {}]
 set twisted [dict create u {} d {}]
@@ -478,7 +479,7 @@ proc plan {channel supply order side_pairs} {
     dict set ::track_count $channel [expr {$next + [llength $ends]}]
 }
 
-plan u vdd {tail {firstp firstn} fire {outp outn} {gainp gainn} {inp inn}} \
+plan u vdd {tail fire {firstp firstn} {outp outn} {gainp gainn} {inp inn}} \
     {{stackp stackn} {finep8 finen8} {finep4 finen4} {finep2 finen2} {finep1 finen1}
      {unitp8 unitn8} {unitp4 unitn4} {unitp2 unitn2}}
 plan d vss {tail rdyb {firstp firstn} fireb - {outp outn} {gainp gainn} fire} {}

@@ -136,8 +136,8 @@ where that evidence is still to come.
      - Copies made with m share one mismatch draw, so a common-centroid input pair needs separate
        fingers.
      - hides mismatch
-     - The input pair is four separate 2 um instances, drawn A B B A with dummies; the fine legs stay
-       multiplied.
+     - The input pair is four separate 2 um instances, drawn A B B A with dummies, and they stay four
+       devices in the bank's extraction for simulation; the fine legs stay multiplied.
      - LVS of the drawn bank in ``signoff/bank.toml``; residual bench over four samples (schematic)
    * - L4
      - The slice and ready-chain schematics are grids of devices joined by labels.
@@ -173,10 +173,12 @@ where that evidence is still to come.
    * - L9
      - Separate fingers and legs grow the bank, and every bank bench with it.
      - breaks the CPU allowance
-     - The extracted bank holds 900 devices and 5,249 capacitors; a residual sample took 19.7 CPU
-       minutes on it against 5.5 recorded on the schematic, so the converter's rows still simulate the
-       schematic.
-     - listed (extracted_rows)
+     - The bank is simulated on its own extraction, where the fingers of each fine-trim leg and the
+       halves of the tail switch are one device with m and the input pair's four fingers stay
+       separate: 624 devices, as in the schematic, against 906 in Magic's. A delay run at ss_cold
+       took 5.0 CPU minutes on it, 7.5 on Magic's and 4.0 on the schematic. The converter's rows
+       still simulate the schematic.
+     - "Comparator bank layout", section "Extraction for simulation"; listed (extracted_rows)
    * - L10
      - Tap 15 moves with corner and temperature, and at a crossed corner the forward bias margin is
        about 10 mV.

@@ -5,7 +5,9 @@ The bank is six copies of the comparator slice stacked on top of each other. Bot
 Magic Tcl script (``layout/bank.tcl``), which places the kit's own device generators
 (``sky130_fd_pr__pfet_01v8``, ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__cap_mim_m3_1``) and
 paints all wiring itself. ``make layout`` writes ``build/layout/slice.gds`` and
-``build/layout/bank.gds``, and ``signoff/bank.toml`` checks both with DRC and LVS and extracts the bank.
+``build/layout/bank.gds``, and with them the bank's own extraction for simulation,
+``build/pex/bank.spice`` (see "Extraction for simulation" below). ``signoff/bank.toml`` checks both
+cells with DRC and LVS and simulates the bank on that extraction.
 
 .. image:: plots/bank_layout.png
 
@@ -22,7 +24,7 @@ track in each channel, joined by one metal3 connector across the band. The gate 
 contacted beside its source, through a short poly bar on the channel side, so that the gate stub
 runs parallel to the source and drain stubs.
 
-From left to right the slice (184 um by 51.6 um) holds:
+From left to right the slice (183.5 um by 52.8 um) holds:
 
 .. list-table::
    :header-rows: 1
@@ -40,11 +42,11 @@ From left to right the slice (184 um by 51.6 um) holds:
    * - p half
      - the four magnitude switches of the fine trim, the gain-stage reset, the latch pfets
      - the four sign legs in a vdd well of their own, the gain nfet (under the small pfets, clear of
-       the latch pfets' well), the first-stage reset, the latch nfets
+       the latch pfets' well), the latch nfets
    * - input pair
      - the fingers A B B A with a dummy at each end, in three n-well islands
-     - under the islands: the tail switch as two halves meeting on the axis, the fire inverter and
-       the ready NOR with its driver
+     - under the islands: the tail switch as two halves meeting on the axis, the fire inverter, the
+       two first-stage resets and the ready NOR with its driver
    * - n half
      - mirror image of the p half
      - mirror image of the p half
@@ -55,6 +57,23 @@ metal3), with full pads only at the vias, because wiring capacitance sets the de
 supply shields. A pair of comparator nets keeps an empty track between its two tracks and another
 beside them, which keeps their coupling to each other and to the next pair low.
 
+The comparator's nets take their tracks from the band outward in the order of what their wiring
+costs in decision delay (attempt record "Decision delay on the extracted bank, attempt 4"). A
+femtofarad on a first-stage output costs about 23 ps, on fireb or rdyb about 17 ps and on a latch
+output 11 ps, but on a gain-stage output only 2 ps, because the 5 um gain nfets drive it hard:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Channel
+     - Tracks from the band out
+   * - above the band
+     - vdd, tail, fire, first-stage outputs, latch outputs, gain-stage outputs, inputs, then the
+       latch stacks and the fine-trim nodes
+   * - below the band
+     - vss, tail, rdyb, first-stage outputs, fireb, one empty track, latch outputs, gain-stage
+       outputs, fire
+
 Matching
 --------
 
@@ -64,7 +83,8 @@ the middle island. The dummies carry wellp on every terminal, so LVS drops them.
 (W 4 um) is drawn as two 2 um devices under the middle island, mirrored about the axis with their
 drains next to it, and its connector reaches the tail track at the centroid of the four fingers.
 LVS merges the two halves. Their vdd well ends below the islands' wells, which one wider device
-would reach.
+would reach. Magic extracts each half as a device of its own, and the bank's extraction for
+simulation makes them one device with m = 2.
 
 Everything that belongs to one side of the comparator (gain stage, latch and fine-trim legs) is the
 mirror image of its partner about the axis. The wiring keeps that symmetry, since a few percent
@@ -80,19 +100,23 @@ millivolts at the input (failure note "Wrong decisions on the first extracted ba
 - The gain-stage and latch outputs cross the axis only below the band. Above it their tracks stay
   on their own sides, so the two nets of each pair share one track. The one gate that each of them
   drives above the band on the far side (stack pfet and latch pfet of the other half) gets a
-  connector of its own, 0.45 um toward the axis from its stub, which lands on the next track up.
+  connector of its own, which lands on the next track up. It stands as near its stub as it can
+  while keeping 2 um from every other connector, the latch outputs' first. Two connectors side by
+  side across the band couple much more than the few microns of track between them: at 0.9 um from
+  outp's own connector, outn's far connector once gave about 1.5 fF of coupling between the two.
 - The first-stage outputs and the inputs are not mirror images (the A fingers are outside, the B
-  fingers inside), so each of these pairs runs over one common span above the band. Below the
-  band firstn's track runs on 2 um (``first_balance``), which brings its wiring to 8.8 fF against
-  firstp's 9.2 fF. Without it, an earlier drawing read wrong decisions at ff_hot and 125 C, and
-  with a full balance (4 um) the extra load cost too much delay at ss_cold.
+  fingers inside), so above the band each net of these pairs covers its own span and the mirror
+  image of its partner's. Below the band firstn's track runs on 3 um (``first_balance``), which
+  brings its wiring to 8.23 fF against firstp's 8.48 fF. Without a balance, an earlier drawing
+  read wrong decisions at ff_hot and 125 C.
 - The pairs' connectors cross the band at mirrored places, those of the first-stage outputs at the
   outer ends of the islands, those of the gain-stage outputs beside their gain nfets and those of
-  the latch outputs beside their latch pfets.
+  the latch outputs beside their latch pfets. The script places them from those devices, so they
+  follow when a section of the slice moves.
 
 The fine-trim legs stay multiplied devices in the schematic (m = 1, 2, 4 and 8). Each is drawn as
 one device with that many fingers on shared diffusion. Magic extracts every finger as a device of
-its own, and LVS merges them back. The source and drain of the magnitude switches are swapped in
+its own, LVS merges them back, and so does the bank's extraction for simulation. The source and drain of the magnitude switches are swapped in
 the drawing so that the gain-stage output takes the inner contacts (four of the nine on the
 eight-finger switch), and the sign legs give their inner contacts to the fine-trim node in the
 same way. For fingers at L = 0.15 um the generator puts a gate contact on alternate ends of the
@@ -134,13 +158,58 @@ Every device size is a variable or an argument at the top of the script, and the
 wells and the tracks follow it. For example, the trim-decode and pd inverters take ``decode_l``
 (0.15 um now), and a length of up to 0.5 um only widens their slots.
 
+Extraction for simulation
+-------------------------
+
+The bank is simulated on an extraction of our own, which ``make layout`` (and so ``make all``)
+writes to ``build/pex/bank.spice``. ``signoff/bank.toml`` names it as the bank's ``extracted``
+netlist, and signoff checks that it matches the schematic and holds at least half of Magic's
+capacitance (it holds all of it). It is built in three steps:
+
+- ``layout/bank.tcl`` writes, beside the GDS, one point on each inner net of every slice
+  (``build/layout/bank_nets.txt``): the first contact of the net, named as in the bank schematic
+  (``x3_gainp`` is gainp of slice 3).
+- ``layout/extract.tcl`` reads the bank's GDS into Magic, flattens it with the bank's own labels
+  only, labels the inner nets at those points and extracts capacitance only, with the settings
+  that signoff uses for its own extraction (no threshold, every coupling kept).
+- ``layout/bank_pex.py`` writes the netlist with the schematic's port order. Parallel copies of a
+  device (same nets, width and length) become one device with ``mult`` and ``m``, as the schematic
+  writes its multiplied legs, wherever the schematic has a single device on those nets. Where it
+  has several, as for the two A and the two B fingers of the input pair, every copy stays a device
+  of its own, so that each keeps its own mismatch draw (design review, L3). The dummies, whose four
+  terminals are one net, are left out, as LVS leaves them out. A net left without a schematic name
+  stops the build.
+
+The result has the schematic's 624 devices (104 a slice) against the 906 of Magic's own
+extraction, and the same 5,177 wiring capacitors (6,345 fF). One delay run at ss_cold and -40 C,
+three at a time on the shared machine, took these CPU times (``signoff sim CONFIG delay --corner
+ss_cold --at temp=-40``, user and system time of the whole command):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist of the bank
+     - CPU minutes
+     - Slowest decision
+   * - schematic (``--schematic``)
+     - 4.0
+     - 1.06 ns
+   * - our extraction
+     - 5.0
+     - 2.19 ns
+   * - Magic's extraction
+     - 7.5
+     - 2.19 ns
+
+The two extractions agree within 0.03 ns at every trim state of that run (code zero 2.19 ns on
+both, coarse +15 2.14 ns on ours and 2.12 ns on Magic's, coarse -15 2.19 ns and 2.17 ns). The
+merged legs carry the mean source and drain areas of their fingers, so they do not match Magic's
+fingers exactly.
+
 Extracted figures
 -----------------
 
-The extraction is capacitance only. The extracted bank has 906 devices against 642 instances in the
-schematic, because Magic extracts every finger of a fine-trim leg and each half of the tail switch
-as a device of its own, and 5,207 wiring capacitors (6,231 fF in all, 1,041 fF in one slice). In
-slice 1 the dynamic nets carry this much wiring:
+In slice 1 the dynamic nets carry this much wiring (``build/pex/bank.spice``):
 
 .. list-table::
    :header-rows: 1
@@ -148,23 +217,25 @@ slice 1 the dynamic nets carry this much wiring:
    * - Net
      - Wiring
    * - tail
-     - 8.3 fF
+     - 8.0 fF
    * - firstp, firstn
-     - 9.2 fF, 8.8 fF
+     - 8.48 fF, 8.23 fF
    * - gainp, gainn
-     - 20.9 fF, 20.8 fF
+     - 28.4 fF, 28.2 fF
    * - stackp, stackn
-     - 4.6 fF each
+     - 4.5 fF each
    * - outp, outn
-     - 18.4 fF each
+     - 17.1 fF, 17.0 fF (4.0 fF of it between the two)
    * - fire, fireb
-     - 11.5 fF, 9.7 fF
+     - 15.1 fF, 8.5 fF
    * - rdyb, rdy
-     - 10.7 fF, 4.8 fF
+     - 6.2 fF, 5.0 fF
+   * - inp, inn
+     - 4.7 fF, 4.3 fF
 
 The decision delay of the slowest comparator on the extraction comes from ``signoff run
 signoff/bank.toml`` (delay bench, 8 mV differential input, worst of trim code zero and coarse +15
-and -15, two runs at a time):
+and -15, three runs at a time), and the row is met at every corner:
 
 .. list-table::
    :header-rows: 1
@@ -174,21 +245,21 @@ and -15, two runs at a time):
      - 125 C
      - Limit
    * - tt
-     - 1.14 ns
-     - 0.94 ns
+     - 1.06 ns
+     - 0.88 ns
      - 2.5 ns
    * - ss_cold
-     - 2.52 ns
-     - 1.50 ns
+     - 2.19 ns
+     - 1.38 ns
      - 2.5 ns
    * - ff_hot
-     - 0.71 ns
-     - 0.62 ns
+     - 0.66 ns
+     - 0.58 ns
      - 2.5 ns
 
-At ss_cold and -40 C the limit is missed, by 0.02 ns at coarse -15, and the row is open (2.40 ns at
-code zero, 2.42 ns at coarse +15). The six comparators take longer one after another. We take the
-rise to come from the shared top plates, which every comparator that fires kicks through its input
-pair and the wiring beside its inputs (failure note "Slow decisions on the extracted bank"). The
-sixth decides after the bench samples its outputs, so the bench's count of wrong decisions reads 1
-there for each trim state. On the schematic the same bench gives 1.06 ns.
+On the schematic the same bench gives 1.06 ns at ss_cold and -40 C. The six comparators still take
+longer one after another (1.85 ns to 2.19 ns in the first conversion at ss_cold, -40 C and code
+zero), because every comparator that fires kicks the shared top plates through its input pair and
+the wiring beside its inputs (failure note "Slow decisions on the extracted bank"). At code zero the sixth fires at
+16.9 ns and is ready at 19.1 ns, after the bench samples its outputs at 18.5 ns, so the bench's
+count of wrong decisions reads 1 there. Every other trim state and corner reads none.

@@ -380,7 +380,7 @@ span_add d firstn [expr {[dict get $connector_x firstn] - $first_balance}]
 # between the pairs cost more delay than the empty tracks.
 # The planned nets take tracks from the band out in the order given, and "-" leaves one empty.
 # The order follows what a femtofarad costs in decision delay on each net: most on the
-# first-stage outputs, then on the latch outputs, fireb and rdyb, least on the gain outputs,
+# first-stage outputs, then on fireb, rdyb and the latch outputs, least on the gain outputs,
 # whose 5 um nfets hardly notice it. The tail comes first in both channels, since its connector
 # on the axis must end short of the pairs' crossings, and one more track lies between it and the
 # first crossing pair, whose metal3 jump would otherwise come within 0.3 um of the tail's via.

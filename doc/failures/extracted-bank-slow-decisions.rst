@@ -116,3 +116,15 @@ comparator 6 took 2.66 ns. Moving the inputs next to the band put them beside th
 none to the latch outputs. Cutting that coupling further, for example by contacting the input
 gates away from the tail contacts, is the next step toward 2.0 ns for the slowest comparator.
 
+
+Tracks in the order of their cost
+---------------------------------
+
+A stage trace on the attempt 3 drawing showed that a femtofarad of wiring costs very different
+amounts on different nets: about 23 ps on a first-stage output, 17 ps on fireb or rdyb, 11 ps on a
+latch output and 2 ps on a gain-stage output. The tracks had been handed out without regard to it,
+rdyb sat fourteen tracks from the band, fireb ran out to the first-stage resets in both halves, and
+outn's far-gate connector crossed the band 0.9 um from outp's own connector. With the tracks in the
+order of that cost, the resets under the islands and the connectors kept 2 um apart, the same run
+gave 2.19 ns at ss_cold and -40 C, and the row is met at every corner (attempt record "Decision delay
+on the extracted bank, attempt 4").

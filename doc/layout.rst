@@ -59,8 +59,9 @@ beside them, which keeps their coupling to each other and to the next pair low.
 
 The comparator's nets take their tracks from the band outward in the order of what their wiring
 costs in decision delay (attempt record "Decision delay on the extracted bank, attempt 4"). A
-femtofarad on a first-stage output costs about 23 ps, on fireb or rdyb about 17 ps and on a latch
-output 11 ps, but on a gain-stage output only 2 ps, because the 5 um gain nfets drive it hard:
+femtofarad of wiring on the first-stage outputs costs about 23 ps, on fireb or rdyb about 17 ps and
+on the latch outputs 11 ps, but on the gain-stage outputs only 2 ps, because the 5 um gain nfets
+drive them hard:
 
 .. list-table::
    :header-rows: 1

@@ -86,9 +86,9 @@ segment left $decode_top $decode_bottom
 
 # comparator half: the magnitude switches and the latch pfets on top, the sign legs in a well
 # of their own below them, then the gain nfet and the latch nfets; the 5 um gain nfet stands
-# under the small pfets, clear of the latch pfets' well. Each leg weight
-# is one multi-finger device, drawn with source and drain swapped so that the gain and fine
-# nodes take the inner contacts.
+# under the small pfets, clear of the latch pfets' well. Each leg weight is one multi-finger
+# device, drawn with source and drain swapped so that the gain and fine nodes take the inner
+# contacts.
 proc half {side flip} {
     set gain gain$side
     set other [expr {$side eq "p" ? "n" : "p"}]
@@ -514,6 +514,7 @@ set net_points [dict create]
 proc mark {net x y} {
     if {![dict exists $::net_points $net]} { dict set ::net_points $net [list $x $y] }
 }
+
 # Stubs and tracks are of minimum width, with full pads only at the vias, to keep their
 # capacitance down.
 proc stub {x row net yfrom} {

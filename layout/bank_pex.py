@@ -1,11 +1,4 @@
-"""Writes the bank's extracted netlist for simulation from Magic's flat extraction.
-
-Parallel copies of one drawn device (the fingers of a fine-trim leg, the two halves of the tail
-switch) become one device with m, wherever the bank schematic has a single device on those nets.
-Where the schematic has several devices on the same nets (the input pair's fingers), every drawn
-copy stays a device of its own, so that each keeps its own mismatch draw. Devices with all four
-terminals on one net (the dummies) and capacitors of zero are left out.
-"""
+"""Bank netlist for simulation from Magic's flat extraction, parallel copies merged."""
 import collections
 import re
 import sys
@@ -103,6 +96,8 @@ def main():
                 continue
             terminals = words[1:5]
             values = parameters(words)
+
+            # dummies, all four terminals on one net
             if len(set(terminals)) == 1:
                 continue
             drain, gate, source, body = terminals
@@ -124,11 +119,13 @@ def main():
     if unnamed:
         raise SystemExit(f"{flat}: nets without a schematic name: {' '.join(unnamed[:10])}")
 
-    out = [f"* bank, capacitance-only extraction with parallel copies merged",
+    out = ["* bank, capacitance-only extraction with parallel copies merged",
            f".subckt bank {' '.join(ports)}"]
     count = 0
     for group, copies in groups.items():
         model, gate, body, drain, source, width, length = group
+        # Copies merge only where the schematic has one device on these nets. The input pair's
+        # fingers are separate schematic devices, and each must keep its own mismatch draw.
         key = (model, gate, body, (drain, source), length)
         merged = schematic_devices.get(key, 0) == 1 and len(copies) > 1
         batches = [copies] if merged else [[copy] for copy in copies]

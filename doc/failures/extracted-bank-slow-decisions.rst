@@ -121,8 +121,8 @@ Tracks in the order of their cost
 ---------------------------------
 
 A stage trace on the attempt 3 drawing showed that a femtofarad of wiring costs very different
-amounts on different nets: about 23 ps on a first-stage output, 17 ps on fireb or rdyb, 11 ps on a
-latch output and 2 ps on a gain-stage output. The tracks had been handed out without regard to it,
+amounts on different nets: about 23 ps on the first-stage outputs, 17 ps on fireb or rdyb, 11 ps
+on the latch outputs and 2 ps on the gain-stage outputs. The tracks had been handed out without regard to it,
 rdyb sat fourteen tracks from the band, fireb ran out to the first-stage resets in both halves, and
 outn's far-gate connector crossed the band 0.9 um from outp's own connector. With the tracks in the
 order of that cost, the resets under the islands and the connectors kept 2 um apart, the same run

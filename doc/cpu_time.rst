@@ -164,10 +164,33 @@ bank's own configuration joined the run.
 Extracted bank
 --------------
 
-The converter's configuration still simulates the bank's schematic. On the extraction (906 devices
-and 5,207 wiring capacitors, against 642 instances in the schematic) a residual run at tt took 20.2
-CPU minutes a sample (``signoff sim signoff/caitrimsar.toml residual --corner tt --samples 2`` with
-the bank's layout key added, in a scratch copy), against 11 to 15 for the same bench on the schematic.
-With its twelve runs the residual row alone would take about 240 CPU minutes there, the whole budget,
-so the extracted bank is listed as open for the converter's rows. The sampler switch sweep
-(``make sampler-check``) is not part of CI and took 82 CPU seconds at ss_cold.
+The converter's configuration still simulates the bank's schematic. The bank's own configuration
+now simulates the bank's own extraction (624 devices, as in the schematic, and 5,177 wiring
+capacitors; "Comparator bank layout", section "Extraction for simulation") in place of Magic's
+(906 devices). Three runs of the delay bench at ss_cold and -40 C, side by side on the shared
+machine (``signoff sim signoff/bank.toml delay --corner ss_cold --at temp=-40``, with scratch
+copies of the configuration for Magic's extraction and with ``--schematic``), took these CPU
+minutes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist of the bank
+     - This drawing
+     - The drawing of attempt 3
+   * - schematic
+     - 4.0
+     - 3.9
+   * - the bank's own extraction
+     - 5.0
+     - 4.8
+   * - Magic's extraction
+     - 7.5
+     - 6.2
+
+The 13 to 18 CPU minutes of the CI record above were taken two at a time beside a whole CI run. The residual bench at tt
+(``signoff sim signoff/caitrimsar.toml residual --corner tt --samples 2``, in a scratch copy with the
+bank's ``layout`` and ``extracted`` keys) took 13.0 CPU minutes a sample on the bank's own extraction
+and 9.3 on the schematic, run side by side. On Magic's extraction of an earlier drawing it had taken
+20.2 CPU minutes a sample, against 11 to 15 on the schematic. The sampler switch sweep (``make
+sampler-check``) is not part of CI and took 82 CPU seconds at ss_cold.

@@ -121,7 +121,9 @@ the development machine (two at a time, with the CI run beside them). CPU minute
      - 13.2 to 18.3
      - 92.2
 
-The longest runs are the convert runs at about 31 CPU minutes, against 20. The bench that grew most
+The longest runs are the convert runs at about 31 CPU minutes, against 20. The trials of bench
+drivers and time-step settings since then are in the attempt record "Convert bench CPU time,
+attempt 2"; none of them was kept, so the CI decks are as in this run. The bench that grew most
 is the delay bench, whose trip searches at three trim states took it from about 0.3 to 4 CPU minutes
 on the schematic and to 13 to 18 on the extraction.
 

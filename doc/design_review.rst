@@ -123,8 +123,11 @@ where that evidence is still to come.
      - blocks every later landing
      - The convert bench solves with KLU (35.3 CPU minutes at tt against more than 56 for the sparse
        solver under the same load, same codes and figures); trtol stays at 1 because 7 is not accurate
-       at ff_hot. CI now prints the CPU time of every simulation run. Still over the budget and listed.
-     - CPU time record; attempt record "Convert bench CPU time, attempt 1"
+       at ff_hot. CI now prints the CPU time of every simulation run. Kit inverters off the trim bits,
+       device bypass, a 0.5 ns step cap and trtol 2 to 7 were tried next; trtol moved the residual
+       bench's trip points by up to 1.25 mV and the deck without inverters stopped on a time step at
+       60 MHz, so none was kept. Still over the budget and listed.
+     - CPU time record; attempt records "Convert bench CPU time", attempts 1 and 2
    * - L2
      - With every trim bit high the slice's trim-decode pfets at L = 0.15 um leaked 10 uA at ff_hot.
      - breaks pd_current for real trim codes

@@ -1,12 +1,13 @@
-* caitrimsar margin bench: forced trim codes, levels a quarter LSB from the transitions of comparators 5 and 6
+* caitrimsar levels bench: forced trim codes, code centres and levels a quarter LSB from transitions
 
 .include $ROOT/spice/adc_core.spice
 
 * trim codes, signed coarse and fine per comparator
 .param coarse1=0 coarse2=0 coarse3=0 coarse4=0 coarse5=0 coarse6=0
 .param fine1=0 fine2=0 fine3=0 fine4=0 fine5=0 fine6=0
+* KLU by default, as in the convert bench
 .param steptol=1
-.param klu=0
+.param klu=1
 .func bit(code, weight) {floor(abs(code)/weight) - 2*floor(abs(code)/(2*weight))}
 .func negative(code) {floor((1 - sgn(code))/2)}
 

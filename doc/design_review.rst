@@ -115,8 +115,8 @@ where that evidence is still to come.
      - wake-up row passes while a real wake-up fails
      - A pd-driven discharge device on the gated rail; pd current read over the last 100 ns of the
        interval; the trim bench releases pd at the largest coarse code.
-     - convert bench pd phase; trim bench well_settle_ns; the wake-up on a mismatch sample that needs
-       large codes is still open and listed
+     - convert bench pd phase; trim bench well_settle_ns; row wakeup_trimmed, a wake-up with coarse
+       +15 and -15 forced on comparators 1 and 2 (see L6)
    * - L1
      - A whole CI run took 295 CPU minutes and 43 minutes on 8 cores, and a repeat with other
        simulations sharing the machine timed out the convert runs at 60 minutes.
@@ -156,9 +156,12 @@ where that evidence is still to come.
    * - L6
      - The wake-up row never moved a trimmed well nor woke a collapsed chain with trims that matter.
      - wake-up row passes while a real wake-up fails
-     - The margin bench forces coarse +15 and -15 onto comparators 1 and 2 and wakes the converter
-       from a collapsed rail.
-     - no figure yet (each run took over 31 CPU minutes); listed
+     - The margin bench forces coarse +15 and -15 onto comparators 1 and 2, holds pd for four cycles
+       until the gated rail has collapsed (0.40 to 0.45 mV at release) and wakes the converter at
+       the centre of code 58.
+     - row wakeup_trimmed (``signoff sim signoff/caitrimsar.toml margin --corner C --at
+       fclk=40e6``): 27.08 ns at tt, 32.79 ns at ss_cold and 24.75 ns at ff_hot, code 58 at every
+       conversion after release, 12.1 to 12.9 CPU minutes a run
    * - L7
      - The delay row was measured at trim code zero only.
      - costs delay margin unseen
@@ -187,7 +190,10 @@ where that evidence is still to come.
    * - L11
      - With trtol 7 the convert bench at ff_hot read four code-centre levels 1 LSB low.
      - dc_inputs and wakeup at ff_hot hang on a hair
-     - Forced-code runs with trtol 7 misread by up to 4 LSB, far more than one coarse step, which
-       points to integration error; trtol stays at 1 in every deck that judges a code.
-     - failure note "Loose time-step control flips comparator decisions"; the default-setting runs
-       that would settle it and the quarter-LSB margin row are listed
+     - Forced-code runs with trtol 7 misread by up to 4 LSB, far more than one coarse step. At trtol 1
+       the levels bench at ff_hot read all 32 levels exactly with comparator 1 at coarse 0 and at
+       coarse -1, with the same code for every level, so the trim moves no decision of the other
+       comparators by a quarter LSB and the misreads were integration error. trtol stays at 1 in every deck that judges a code.
+     - levels bench at ff_hot (``--at klu=1 --at coarse1=0`` and ``--at coarse1=-1``): 0 LSB at the
+       code centres and at the quarter-LSB levels; row margin_quarter_lsb: 0 LSB at tt, ss_cold and
+       ff_hot; failure note "Loose time-step control flips comparator decisions"

@@ -20,6 +20,32 @@ few tens of ps, and with trtol 7 the local truncation error allowed on those nod
 the order of the input itself.
 
 The fix is to keep trtol at 1 in every deck that judges a code, the d_cosim benches by
-ngspice's own rule and the forced-trim benches by ``option trtol=1``. The runs at trtol 1
-that separate the two causes outright (the same levels with comparator 1 at code 0 and at
--1) did not finish within their 30-minute time-out at ff_hot.
+ngspice's own rule and the forced-trim benches by ``option trtol=1``.
+
+The runs at trtol 1 settle it. The levels bench at ff_hot with comparator 1 forced to coarse
+0 and to coarse -1 read all 32 levels exactly at both codes, and the two runs gave the same
+code for every level, so a one-step trim on comparator 1 does not disturb the decisions of
+comparators 2 to 6 by even a quarter LSB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (KLU, trtol 1)
+     - Code centres
+     - Quarter-LSB levels
+     - CPU minutes
+   * - ``signoff sim signoff/caitrimsar.toml levels --corner ff_hot --at fclk=40e6 --at klu=1 --at coarse1=0``
+     - 0 LSB
+     - 0 LSB
+     - 19.7
+   * - ``signoff sim signoff/caitrimsar.toml levels --corner ff_hot --at fclk=40e6 --at klu=1 --at coarse1=-1``
+     - 0 LSB
+     - 0 LSB
+     - 18.6
+
+The margin bench, with coarse +15 and -15 on comparators 1 and 2, also read its eight
+quarter-LSB levels exactly at ff_hot, and after power-down release it gave code 58 at every
+conversion, with no toggling, from 24.75 ns on (``signoff sim signoff/caitrimsar.toml margin
+--corner ff_hot --at fclk=40e6``). The misread levels and the toggling after release seen at
+trtol 7 were therefore integration error, and at ff_hot the converter's error stays under a
+quarter LSB at every level tried. No deck that judges a code sets trtol above 1.

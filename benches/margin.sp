@@ -13,10 +13,7 @@
 .func negative(code) {floor((1 - sgn(code))/2)}
 
 * solver and time-step control, as in the convert bench
-* Every node gets a 1e15 ohm shunt, at most 2 fA. Without it KLU, which has no absolute pivot
-* tolerance, stopped on the fourth clock edge of power-down with the input at code 58
-* (timestep too small at 351 ns at tt, with either coarse code); SPARSE 1.3 passed the same point.
-.option klu rshunt=1e15
+.option klu
 .param steptol=1
 .csparam steptol={steptol}
 

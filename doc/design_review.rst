@@ -159,9 +159,9 @@ where that evidence is still to come.
      - The margin bench forces coarse +15 and -15 onto comparators 1 and 2, holds pd for four cycles
        until the gated rail has collapsed (0.40 to 0.45 mV at release) and wakes the converter at
        the centre of code 58.
-     - row wakeup_trimmed (``signoff sim signoff/caitrimsar.toml margin --corner C --at
-       fclk=40e6``): 27.08 ns at tt, 32.79 ns at ss_cold and 24.75 ns at ff_hot, code 58 at every
-       conversion after release, 12.1 to 12.9 CPU minutes a run
+     - row wakeup_trimmed (``signoff sim signoff/caitrimsar.toml margin``): 27.08 ns at tt, 32.79 ns
+       at ss_cold and 24.75 ns at ff_hot, code 58 at every conversion after release, 11.0 to 12.8
+       CPU minutes a run
    * - L7
      - The delay row was measured at trim code zero only.
      - costs delay margin unseen
@@ -194,6 +194,8 @@ where that evidence is still to come.
        the levels bench at ff_hot read all 32 levels exactly with comparator 1 at coarse 0 and at
        coarse -1, with the same code for every level, so the trim moves no decision of the other
        comparators by a quarter LSB and the misreads were integration error. trtol stays at 1 in every deck that judges a code.
-     - levels bench at ff_hot (``--at klu=1 --at coarse1=0`` and ``--at coarse1=-1``): 0 LSB at the
-       code centres and at the quarter-LSB levels; row margin_quarter_lsb: 0 LSB at tt, ss_cold and
-       ff_hot; failure note "Loose time-step control flips comparator decisions"
+     - levels bench at ff_hot (``signoff sim signoff/caitrimsar.toml levels --corner ff_hot --at
+       fclk=40e6 --at klu=1 --at coarse1=0``, and ``coarse1=-1``): 0 LSB at the code centres and at the
+       quarter-LSB levels; row margin_quarter_lsb (``signoff sim signoff/caitrimsar.toml margin``):
+       0 LSB at tt, ss_cold and ff_hot; failure note "Loose time-step control flips comparator
+       decisions"

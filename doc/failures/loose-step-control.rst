@@ -45,7 +45,7 @@ comparators 2 to 6 by even a quarter LSB:
 
 The margin bench, with coarse +15 and -15 on comparators 1 and 2, also read its eight
 quarter-LSB levels exactly at ff_hot, and after power-down release it gave code 58 at every
-conversion, with no toggling, from 24.75 ns on (``signoff sim signoff/caitrimsar.toml margin
---corner ff_hot --at fclk=40e6``). The misread levels and the toggling after release seen at
+conversion, with no toggling, from 24.75 ns on (``signoff sim signoff/caitrimsar.toml margin``,
+its ff_hot run). The misread levels and the toggling after release seen at
 trtol 7 were therefore integration error, and at ff_hot the converter's error stays under a
 quarter LSB at every level tried. No deck that judges a code sets trtol above 1.

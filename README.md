@@ -29,6 +29,8 @@ route loads between the blocks). The figures below come from the clean-clone CI 
 | code error, 16 DC levels at 40 MS/s (convert) | at most 1 LSB | 0 | 0 | 0 |
 | code error at 60 MS/s, stretch (convert) | at most 1 LSB | 0 | | |
 | first valid code after pd release (convert) | at most 200 ns | 27.1 ns | 33.0 ns | 24.7 ns |
+| code error a quarter LSB from transitions of comparators 5 and 6, coarse +-15 forced on comparators 1 and 2 (margin, `signoff sim signoff/caitrimsar.toml margin`) | 0 LSB | 0 | 0 | 0 |
+| first valid code after pd release with those codes, gated rail collapsed (margin, same run) | at most 200 ns | 27.1 ns | 32.8 ns | 24.8 ns |
 | power-down current, near-zero trim codes (convert) | at most 10 uA at ff_hot | 0.61 uA | 0.51 uA | 4.01 uA |
 | power at 40 MS/s (convert) | at most 0.8 mW at tt | 0.354 mW | 0.264 mW | 0.508 mW |
 | power-down current, every trim bit set (standby) | at most 10 uA | | | 4.06 uA |

@@ -28,8 +28,8 @@ The last column is this revision's CI run, and every bench over its allowance is
      - 123.5, over
    * - residual
      - 12
-     - 5
-     - 60
+     - 4
+     - 48
      - 147.7, over
    * - chain_residual
      - 2
@@ -61,6 +61,11 @@ The last column is this revision's CI run, and every bench over its allowance is
      - 2
      - 12
      - 92.2, over
+   * - margin (joined after this run)
+     - 3
+     - 4
+     - 12
+     - 36.2 in single runs, over
    * - model bench (not built yet)
      - 3
      - 10
@@ -120,6 +125,10 @@ the development machine (two at a time, with the CI run beside them). CPU minute
      - 3 corners, -40 C and 125 C
      - 13.2 to 18.3
      - 92.2
+
+The margin bench joined CI after this run. Its three runs, two at a time on the shared machine
+(``signoff sim signoff/caitrimsar.toml margin``), took 12.4, 12.8 and 11.0 CPU minutes at tt,
+ss_cold and ff_hot.
 
 The longest runs are the convert runs at about 31 CPU minutes, against 20. The trials of bench
 drivers and time-step settings since then are in the attempt record "Convert bench CPU time,

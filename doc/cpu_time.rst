@@ -11,7 +11,8 @@ Allowances
 
 The budget is 240 CPU minutes for the whole CI run, with the extracted bank and a model bench still
 to come, and 20 CPU minutes for the longest single run. The allowances below add up to that budget.
-The last column is this revision's CI run, and every bench over its allowance is listed as open.
+The last column is the latest CI run (section below), and every bench over its allowance is listed
+as open.
 
 .. list-table::
    :header-rows: 1
@@ -20,37 +21,37 @@ The last column is this revision's CI run, and every bench over its allowance is
      - Runs
      - Allowance a run
      - Allowance in all
-     - This revision in all
+     - Latest CI run in all
    * - convert
      - 4
      - 20
      - 80
-     - 123.5, over
+     - 124.4, over
    * - residual
      - 12
      - 4
      - 48
-     - 147.7, over
+     - 143.6, over
    * - chain_residual
      - 2
      - 8
      - 16
-     - 45.2, over
+     - 46.3, over
    * - trim
      - 3
      - 8
      - 24
-     - 76.5, over
+     - 80.3, over
    * - delay (schematic)
      - 6
      - 1
      - 6
-     - 25.7, over
+     - 26.8, over
    * - well_step
      - 3
      - 2
      - 6
-     - 4.9
+     - 5.1
    * - standby and its planted fault
      - 3
      - 2
@@ -60,12 +61,12 @@ The last column is this revision's CI run, and every bench over its allowance is
      - 6
      - 2
      - 12
-     - 92.2, over
-   * - margin (joined after this run)
+     - 36.4, over
+   * - margin
      - 3
      - 4
      - 12
-     - 36.2 in single runs, over
+     - 37.2, over
    * - model bench (not built yet)
      - 3
      - 10
@@ -75,10 +76,65 @@ The last column is this revision's CI run, and every bench over its allowance is
      -
      -
      - 240
-     - 519, over
+     - 503, over
 
-This revision's CI run
-----------------------
+Latest CI run
+-------------
+
+The clean-clone ``.ci/run`` of commit 8500865, with an empty HOME and no other simulation on the
+machine, took 75.5 minutes of wall time and 508 CPU minutes of the shell (user time), and ended with
+exit 0: ``signoff/bank.toml`` SIGNOFF PASS and ``signoff/caitrimsar.toml`` SIGNOFF OPEN. Its runs
+add up to 503 CPU minutes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes a run
+     - In all
+   * - convert
+     - tt at 40 MHz and 60 MHz, ss_cold, ff_hot
+     - 32.3, 29.7, 31.7, 30.7
+     - 124.4
+   * - residual
+     - 3 corners, 4 samples
+     - 11.4 to 12.5
+     - 143.6
+   * - chain_residual
+     - tt, 2 samples
+     - 23.0, 23.3
+     - 46.3
+   * - trim
+     - tt, ss_cold, ff_hot
+     - 27.7, 26.2, 26.4
+     - 80.3
+   * - margin
+     - tt, ss_cold, ff_hot
+     - 12.8, 12.5, 11.9
+     - 37.2
+   * - delay (schematic)
+     - 3 corners, -40 C and 125 C
+     - 4.3 to 5.0
+     - 26.8
+   * - delay on the bank's own extraction
+     - 3 corners, -40 C and 125 C
+     - 5.3 to 7.0
+     - 36.4
+   * - well_step
+     - 3 corners
+     - 1.6 to 1.8
+     - 5.1
+   * - standby
+     - ff_hot, two trim patterns
+     - 1.6, 1.7
+     - 3.3
+
+Against the allowances, convert, residual, chain_residual, trim, margin and both delay benches are
+over, and the run as a whole is more than twice the 240 CPU minutes.
+
+The CI run before
+-----------------
 
 The whole ``.ci/run`` in a clean clone took 79 minutes of wall time and 432 CPU minutes (the
 shell's user and system time, build and tests included), while about three other simulations shared
@@ -136,8 +192,8 @@ attempt 2"; none of them was kept, so the CI decks are as in this run. The bench
 is the delay bench, whose trip searches at three trim states took it from about 0.3 to 4 CPU minutes
 on the schematic and to 13 to 18 on the extraction.
 
-The run before
---------------
+The run before that
+-------------------
 
 The CI run of the previous revision, in a clean clone on the same machine, took 43 minutes of
 wall time and 295 CPU minutes (the shell's user time, build and tests included). Its runs, timed as

@@ -109,7 +109,7 @@ everything that failed is on the pending list.
 | `make crossed` | the benches at the crossed corners (`benches/crossed.toml`), outside CI |
 | `.ci/run` | what CI runs: installs the packages, builds everything, `make check`, prints the CPU time of every simulation run and `signoff/pending` |
 
-Both `make sim` and `make check` print nothing while ngspice runs. `make sim` is one convert run, about 35 CPU minutes (the KLU run at tt in the attempt record "Convert bench CPU time, attempt 1"). A whole `.ci/run`, which is mostly `make check`, took 79 minutes on 8 cores in a clean clone, with about three other simulations sharing the machine (CPU-time record).
+Both `make sim` and `make check` print nothing while ngspice runs. `make sim` is one convert run, about 35 CPU minutes (the KLU run at tt in the attempt record "Convert bench CPU time, attempt 1"). A whole `.ci/run`, which is mostly `make check`, took 75.5 minutes on 8 cores in a clean clone of 8500865 with no other simulation on the machine, and 79 minutes for the revision before it with about three other simulations sharing the machine (CPU-time record).
 
 ## Layout of the repository
 

@@ -23,12 +23,12 @@ xn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.2
 vsupply supply 0 {vdd}
 
 * top plates, set through NMOS switches, then left floating
-* The sign of the set level flips at 19 ns for the second conversion.
-vsetp setp_src 0 pwl(0 {vcmt+vhalf} 19n {vcmt+vhalf} 19.1n {vcmt-vhalf})
-vsetn setn_src 0 pwl(0 {vcmt-vhalf} 19n {vcmt-vhalf} 19.1n {vcmt+vhalf})
+* The sign of the set level flips at 22 ns for the second conversion.
+vsetp setp_src 0 pwl(0 {vcmt+vhalf} 22n {vcmt+vhalf} 22.1n {vcmt-vhalf})
+vsetn setn_src 0 pwl(0 {vcmt-vhalf} 22n {vcmt-vhalf} 22.1n {vcmt+vhalf})
 rsetp setp_src setp 50
 rsetn setn_src setn 50
-vtrack track_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 20n 0 20.1n {vdd} 22n {vdd} 22.1n 0)
+vtrack track_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 22n 0 22.1n {vdd} 27n {vdd} 27.1n 0)
 xtrack track_src track supply 0 edge_buffer
 xswp plate_p track setp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xswn plate_n track setn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -51,8 +51,9 @@ voffsetn5 plate_n inn5 {offset5/2}
 voffsetp6 inp6 plate_p {offset6/2}
 voffsetn6 plate_n inn6 {offset6/2}
 
-* conversion window, 3 ns to 19 ns and 23 ns to 39 ns
-vconv conv 0 pwl(0 0 3n 0 3.1n {vdd} 19n {vdd} 19.1n 0 23n 0 23.1n {vdd} 39n {vdd} 39.1n 0)
+* the converter's conversion phase at 40 MS/s, the low 18.75 ns of the clock: 3 ns to 21.75 ns,
+* then 6.25 ns of tracking, and 28 ns to 46.75 ns
+vconv conv 0 pwl(0 0 3n 0 3.1n {vdd} 21.75n {vdd} 21.85n 0 28n 0 28.1n {vdd} 46.75n {vdd} 46.85n 0)
 
 * firing logic: park delay to fire1, settling delay from each ready to the next fire
 .model to_digital adc_bridge(in_low=0.7 in_high=0.9 rise_delay=1p fall_delay=1p)
@@ -114,31 +115,31 @@ let slowest = 0
 
 * trim code zero, with the common mode that each comparator meets as it fires
 reset
-tran 50p 40n
+tran 50p 47n
 meas tran ready1_pos trig v(fire1) val=$half rise=1 targ v(rdy1) val=$half rise=1
 meas tran ready1_neg trig v(fire1) val=$half rise=2 targ v(rdy1) val=$half rise=2
-meas tran outp1_pos find v(outp1) at=18.5n
-meas tran outp1_neg find v(outp1) at=38.5n
+meas tran outp1_pos find v(outp1) at=21.5n
+meas tran outp1_neg find v(outp1) at=46.5n
 meas tran ready2_pos trig v(fire2) val=$half rise=1 targ v(rdy2) val=$half rise=1
 meas tran ready2_neg trig v(fire2) val=$half rise=2 targ v(rdy2) val=$half rise=2
-meas tran outp2_pos find v(outp2) at=18.5n
-meas tran outp2_neg find v(outp2) at=38.5n
+meas tran outp2_pos find v(outp2) at=21.5n
+meas tran outp2_neg find v(outp2) at=46.5n
 meas tran ready3_pos trig v(fire3) val=$half rise=1 targ v(rdy3) val=$half rise=1
 meas tran ready3_neg trig v(fire3) val=$half rise=2 targ v(rdy3) val=$half rise=2
-meas tran outp3_pos find v(outp3) at=18.5n
-meas tran outp3_neg find v(outp3) at=38.5n
+meas tran outp3_pos find v(outp3) at=21.5n
+meas tran outp3_neg find v(outp3) at=46.5n
 meas tran ready4_pos trig v(fire4) val=$half rise=1 targ v(rdy4) val=$half rise=1
 meas tran ready4_neg trig v(fire4) val=$half rise=2 targ v(rdy4) val=$half rise=2
-meas tran outp4_pos find v(outp4) at=18.5n
-meas tran outp4_neg find v(outp4) at=38.5n
+meas tran outp4_pos find v(outp4) at=21.5n
+meas tran outp4_neg find v(outp4) at=46.5n
 meas tran ready5_pos trig v(fire5) val=$half rise=1 targ v(rdy5) val=$half rise=1
 meas tran ready5_neg trig v(fire5) val=$half rise=2 targ v(rdy5) val=$half rise=2
-meas tran outp5_pos find v(outp5) at=18.5n
-meas tran outp5_neg find v(outp5) at=38.5n
+meas tran outp5_pos find v(outp5) at=21.5n
+meas tran outp5_neg find v(outp5) at=46.5n
 meas tran ready6_pos trig v(fire6) val=$half rise=1 targ v(rdy6) val=$half rise=1
 meas tran ready6_neg trig v(fire6) val=$half rise=2 targ v(rdy6) val=$half rise=2
-meas tran outp6_pos find v(outp6) at=18.5n
-meas tran outp6_neg find v(outp6) at=38.5n
+meas tran outp6_pos find v(outp6) at=21.5n
+meas tran outp6_neg find v(outp6) at=46.5n
 let worst = 0
 let wrong = 0
 let worst = (ready1_pos gt worst) * ready1_pos + (ready1_pos le worst) * worst
@@ -234,38 +235,38 @@ repeat 8
   set middle6 = "$&middle"
   alterparam offset6 = $middle6
   reset
-  tran 100p 18.6n
-  meas tran decision1 find v(outp1) at=18.5n
+  tran 100p 21.6n
+  meas tran decision1 find v(outp1) at=21.5n
   if decision1 gt $half
     set high1 = $middle1
   else
     set low1 = $middle1
   end
-  meas tran decision2 find v(outp2) at=18.5n
+  meas tran decision2 find v(outp2) at=21.5n
   if decision2 gt $half
     set high2 = $middle2
   else
     set low2 = $middle2
   end
-  meas tran decision3 find v(outp3) at=18.5n
+  meas tran decision3 find v(outp3) at=21.5n
   if decision3 gt $half
     set high3 = $middle3
   else
     set low3 = $middle3
   end
-  meas tran decision4 find v(outp4) at=18.5n
+  meas tran decision4 find v(outp4) at=21.5n
   if decision4 gt $half
     set high4 = $middle4
   else
     set low4 = $middle4
   end
-  meas tran decision5 find v(outp5) at=18.5n
+  meas tran decision5 find v(outp5) at=21.5n
   if decision5 gt $half
     set high5 = $middle5
   else
     set low5 = $middle5
   end
-  meas tran decision6 find v(outp6) at=18.5n
+  meas tran decision6 find v(outp6) at=21.5n
   if decision6 gt $half
     set high6 = $middle6
   else
@@ -316,31 +317,31 @@ let total_wrong = total_wrong + 100 * clipped
 alterparam offset6 = $trip6
 alterparam vhalf = 0.004
 reset
-tran 50p 40n
+tran 50p 47n
 meas tran ready1_pos trig v(fire1) val=$half rise=1 targ v(rdy1) val=$half rise=1
 meas tran ready1_neg trig v(fire1) val=$half rise=2 targ v(rdy1) val=$half rise=2
-meas tran outp1_pos find v(outp1) at=18.5n
-meas tran outp1_neg find v(outp1) at=38.5n
+meas tran outp1_pos find v(outp1) at=21.5n
+meas tran outp1_neg find v(outp1) at=46.5n
 meas tran ready2_pos trig v(fire2) val=$half rise=1 targ v(rdy2) val=$half rise=1
 meas tran ready2_neg trig v(fire2) val=$half rise=2 targ v(rdy2) val=$half rise=2
-meas tran outp2_pos find v(outp2) at=18.5n
-meas tran outp2_neg find v(outp2) at=38.5n
+meas tran outp2_pos find v(outp2) at=21.5n
+meas tran outp2_neg find v(outp2) at=46.5n
 meas tran ready3_pos trig v(fire3) val=$half rise=1 targ v(rdy3) val=$half rise=1
 meas tran ready3_neg trig v(fire3) val=$half rise=2 targ v(rdy3) val=$half rise=2
-meas tran outp3_pos find v(outp3) at=18.5n
-meas tran outp3_neg find v(outp3) at=38.5n
+meas tran outp3_pos find v(outp3) at=21.5n
+meas tran outp3_neg find v(outp3) at=46.5n
 meas tran ready4_pos trig v(fire4) val=$half rise=1 targ v(rdy4) val=$half rise=1
 meas tran ready4_neg trig v(fire4) val=$half rise=2 targ v(rdy4) val=$half rise=2
-meas tran outp4_pos find v(outp4) at=18.5n
-meas tran outp4_neg find v(outp4) at=38.5n
+meas tran outp4_pos find v(outp4) at=21.5n
+meas tran outp4_neg find v(outp4) at=46.5n
 meas tran ready5_pos trig v(fire5) val=$half rise=1 targ v(rdy5) val=$half rise=1
 meas tran ready5_neg trig v(fire5) val=$half rise=2 targ v(rdy5) val=$half rise=2
-meas tran outp5_pos find v(outp5) at=18.5n
-meas tran outp5_neg find v(outp5) at=38.5n
+meas tran outp5_pos find v(outp5) at=21.5n
+meas tran outp5_neg find v(outp5) at=46.5n
 meas tran ready6_pos trig v(fire6) val=$half rise=1 targ v(rdy6) val=$half rise=1
 meas tran ready6_neg trig v(fire6) val=$half rise=2 targ v(rdy6) val=$half rise=2
-meas tran outp6_pos find v(outp6) at=18.5n
-meas tran outp6_neg find v(outp6) at=38.5n
+meas tran outp6_pos find v(outp6) at=21.5n
+meas tran outp6_neg find v(outp6) at=46.5n
 let worst = 0
 let wrong = 0
 let worst = (ready1_pos gt worst) * ready1_pos + (ready1_pos le worst) * worst
@@ -402,38 +403,38 @@ repeat 8
   set middle6 = "$&middle"
   alterparam offset6 = $middle6
   reset
-  tran 100p 18.6n
-  meas tran decision1 find v(outp1) at=18.5n
+  tran 100p 21.6n
+  meas tran decision1 find v(outp1) at=21.5n
   if decision1 gt $half
     set high1 = $middle1
   else
     set low1 = $middle1
   end
-  meas tran decision2 find v(outp2) at=18.5n
+  meas tran decision2 find v(outp2) at=21.5n
   if decision2 gt $half
     set high2 = $middle2
   else
     set low2 = $middle2
   end
-  meas tran decision3 find v(outp3) at=18.5n
+  meas tran decision3 find v(outp3) at=21.5n
   if decision3 gt $half
     set high3 = $middle3
   else
     set low3 = $middle3
   end
-  meas tran decision4 find v(outp4) at=18.5n
+  meas tran decision4 find v(outp4) at=21.5n
   if decision4 gt $half
     set high4 = $middle4
   else
     set low4 = $middle4
   end
-  meas tran decision5 find v(outp5) at=18.5n
+  meas tran decision5 find v(outp5) at=21.5n
   if decision5 gt $half
     set high5 = $middle5
   else
     set low5 = $middle5
   end
-  meas tran decision6 find v(outp6) at=18.5n
+  meas tran decision6 find v(outp6) at=21.5n
   if decision6 gt $half
     set high6 = $middle6
   else
@@ -484,31 +485,31 @@ let total_wrong = total_wrong + 100 * clipped
 alterparam offset6 = $trip6
 alterparam vhalf = 0.004
 reset
-tran 50p 40n
+tran 50p 47n
 meas tran ready1_pos trig v(fire1) val=$half rise=1 targ v(rdy1) val=$half rise=1
 meas tran ready1_neg trig v(fire1) val=$half rise=2 targ v(rdy1) val=$half rise=2
-meas tran outp1_pos find v(outp1) at=18.5n
-meas tran outp1_neg find v(outp1) at=38.5n
+meas tran outp1_pos find v(outp1) at=21.5n
+meas tran outp1_neg find v(outp1) at=46.5n
 meas tran ready2_pos trig v(fire2) val=$half rise=1 targ v(rdy2) val=$half rise=1
 meas tran ready2_neg trig v(fire2) val=$half rise=2 targ v(rdy2) val=$half rise=2
-meas tran outp2_pos find v(outp2) at=18.5n
-meas tran outp2_neg find v(outp2) at=38.5n
+meas tran outp2_pos find v(outp2) at=21.5n
+meas tran outp2_neg find v(outp2) at=46.5n
 meas tran ready3_pos trig v(fire3) val=$half rise=1 targ v(rdy3) val=$half rise=1
 meas tran ready3_neg trig v(fire3) val=$half rise=2 targ v(rdy3) val=$half rise=2
-meas tran outp3_pos find v(outp3) at=18.5n
-meas tran outp3_neg find v(outp3) at=38.5n
+meas tran outp3_pos find v(outp3) at=21.5n
+meas tran outp3_neg find v(outp3) at=46.5n
 meas tran ready4_pos trig v(fire4) val=$half rise=1 targ v(rdy4) val=$half rise=1
 meas tran ready4_neg trig v(fire4) val=$half rise=2 targ v(rdy4) val=$half rise=2
-meas tran outp4_pos find v(outp4) at=18.5n
-meas tran outp4_neg find v(outp4) at=38.5n
+meas tran outp4_pos find v(outp4) at=21.5n
+meas tran outp4_neg find v(outp4) at=46.5n
 meas tran ready5_pos trig v(fire5) val=$half rise=1 targ v(rdy5) val=$half rise=1
 meas tran ready5_neg trig v(fire5) val=$half rise=2 targ v(rdy5) val=$half rise=2
-meas tran outp5_pos find v(outp5) at=18.5n
-meas tran outp5_neg find v(outp5) at=38.5n
+meas tran outp5_pos find v(outp5) at=21.5n
+meas tran outp5_neg find v(outp5) at=46.5n
 meas tran ready6_pos trig v(fire6) val=$half rise=1 targ v(rdy6) val=$half rise=1
 meas tran ready6_neg trig v(fire6) val=$half rise=2 targ v(rdy6) val=$half rise=2
-meas tran outp6_pos find v(outp6) at=18.5n
-meas tran outp6_neg find v(outp6) at=38.5n
+meas tran outp6_pos find v(outp6) at=21.5n
+meas tran outp6_neg find v(outp6) at=46.5n
 let worst = 0
 let wrong = 0
 let worst = (ready1_pos gt worst) * ready1_pos + (ready1_pos le worst) * worst

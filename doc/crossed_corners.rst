@@ -56,6 +56,12 @@ well, with the string of 15 segments of 5.73 x 2.04 um over a 0.69 x 46.4 um bot
      - 0.25 mV
      - 41.8 ns
      - 27.3
+   * - ff_hot_low_vdd
+     - 0.236 V
+     - 46.7 mV
+     - 1.15 mV
+     - 51.8 ns
+     - 20.4
    * - ff_hot_high_rc
      - 0.260 V
      - 59.2 mV
@@ -66,8 +72,8 @@ well, with the string of 15 segments of 5.73 x 2.04 um over a 0.69 x 46.4 um bot
 For comparison, the sign-off corners with the same string gave 0.263 V, 59.4 mV, 2.3 mV and 41.8 ns
 at ff_hot (30.0 CPU minutes). The forward bias at ss with low passives and -40 C is no higher than
 at ss_cold, because the wider segments leave the heads a third of the segment resistance and the
-tap fractions move little with temperature. The trim bench was not run at ff_hot_low_vdd, where the
-supply and with it the forward bias is lowest.
+tap fractions move little with temperature. At ff_hot_low_vdd the lower supply gives the lowest
+forward bias and a reach of 46.7 mV.
 
 Decision delay
 --------------
@@ -137,6 +143,15 @@ default settling cycles. The sign-off corners gave 5.52 at ss_cold and 6.97 at t
      - 5.74
      - 125 uW
      - 1.7
+
+Residual offset
+---------------
+
+The residual bench was run once, with nominal devices, at ff_hot_high_rc, where the fine step is
+largest (``signoff sim benches/crossed.toml residual --corner ff_hot_high_rc``, 8.7 CPU minutes). It
+simulated the bank's schematic with the common-mode rises that the schematic gave at ff_hot. The
+comparators start 0.6 mV apart, and cal_ctrl leaves them at 0.65 mV at the calibration common mode
+and 0.65 mV at the conversion common mode, against 3 mV.
 
 Sampler switches
 ----------------

@@ -6,8 +6,8 @@ converted at every corner on the schematic (cases L1 to L11). The first review w
 through the plan by hand (headroom, range, mode changes, budgets and CI time) and gave findings F1 to
 F12. A second reading of the plan and the specification gave cases R1 to R3. Every finding changed
 the design or its benches, and none eased a limit of the specification. The last column names the
-bench or test that shows the fix, with its figure from the schematic at the corner named, and says
-where that evidence is still to come.
+bench or test that shows the fix, with its figure from the schematic at the corner named unless it
+names the extracted bank, and says where that evidence is still to come.
 
 .. list-table::
    :header-rows: 1
@@ -145,17 +145,24 @@ where that evidence is still to come.
    * - L4
      - The slice and ready-chain schematics are grids of devices joined by labels.
      - costs review and maintenance
-     - Not done. The cells touched here were edited in place, and the ready chain was not touched.
+     - Not done in the tree. A redrawing of the ready chain, one gate a line with 447 transistors
+       instead of 639, kept the old chain's decisions, but the convert bench at tt stopped on a time
+       step with it and iterated about five times as much a time point, so it was not taken (attempt
+       record "Convert bench CPU time, attempt 3"). The slice is still a grid of devices joined by
+       labels.
      - open
    * - L5
      - Residual offset was read only at the calibration common mode, while later comparators decide
        higher.
      - costs residual margin unseen
      - The residual bench also searches each trip point at the common mode measured for that comparator
-       in a conversion (rises of up to 65 mV at tt, 35 mV at ss_cold and 97 mV at ff_hot by comparator
-       6), and a second bench reads residual offset through the ready chain in calibration mode.
-     - rows residual_offset_conversion (0.60, 0.40 and 1.65 mV on one sample at tt, ss_cold and ff_hot)
-       and residual_offset_chain (0.80 mV at tt on one sample), schematic
+       in a conversion (rises of up to 78 mV at tt, 47 mV at ss_cold and 113 mV at ff_hot by comparator
+       6 on the extracted bank), and a second bench reads residual offset through the ready chain in
+       calibration mode.
+     - rows residual_offset_conversion and residual_offset_chain. On the extracted bank at ff_hot
+       (``signoff sim signoff/caitrimsar.toml residual --corner ff_hot --samples 4``) two of four
+       samples read 4.85 and 3.30 mV, so the row is listed (failure note "Residual offset at the
+       conversion common mode on the extracted bank"); the schematic had read at most 2.6 mV
    * - L6
      - The wake-up row never moved a trimmed well nor woke a collapsed chain with trims that matter.
      - wake-up row passes while a real wake-up fails
@@ -183,8 +190,11 @@ where that evidence is still to come.
        halves of the tail switch are one device with m and the input pair's four fingers stay
        separate: 624 devices, as in the schematic, against 906 in Magic's. A delay run at ss_cold
        took 5.0 CPU minutes on it, 7.5 on Magic's and 4.0 on the schematic. The converter's rows
-       still simulate the schematic.
-     - "Comparator bank layout", section "Extraction for simulation"; listed (extracted_rows)
+       simulate it too, and a convert run at tt took 35.5 CPU minutes on it against about 31 on the
+       schematic.
+     - "Comparator bank layout", section "Extraction for simulation"; on the extraction the
+       conversions at ss_cold do not finish (failure note "Conversions at ss_cold not finished on
+       the extracted bank"), listed
    * - L10
      - Tap 15 moves with corner and temperature, and at a crossed corner the forward bias margin is
        about 10 mV.

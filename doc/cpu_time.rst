@@ -78,6 +78,40 @@ as open.
      - 240
      - 503, over
 
+Runs on the extracted bank
+--------------------------
+
+The converter's configuration now simulates the bank's own extraction. Single runs of it were made
+outside CI with ``signoff sim signoff/caitrimsar.toml BENCH --corner C`` while five to nine other
+simulations shared the machine, before the kick cancellers were added to the slice:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - CPU minutes a run
+     - On the schematic, latest CI run
+   * - convert, tt, 40 MHz
+     - 35.3
+     - 32.3
+   * - convert, ss_cold, 40 MHz
+     - 30.2 (no conversion raised done)
+     - 31.7
+   * - convert, ff_hot, 40 MHz
+     - stopped unfinished at the 60-minute time-out, 59.6 CPU minutes
+     - 30.7
+   * - residual, ff_hot, 4 samples
+     - 14.9 on average
+     - 11.4 to 12.5
+   * - margin, ss_cold
+     - 12.5 (no conversion raised done)
+     - 12.5
+   * - delay, each of tt, ss_cold and ff_hot at one temperature
+     - 4.3 to 5.5
+     - 4.3 to 5.0
+
+The convert bench's time-out is therefore 120 minutes, so that the run at ff_hot can finish.
+
 Latest CI run
 -------------
 

@@ -188,11 +188,33 @@ plain ngspice, one at a time a core, next to the sign-off corner ss_cold and one
 The sweep sees only transistors, so the passives do not move it, and ss at 125 C is the slowest
 case, still within the 0.89 ns that a 6.25 ns track phase allows for seven time constants.
 
-Not run
--------
+Conversion
+----------
 
-The residual bench (11 to 15 CPU minutes a run) was not run at the crossed corners, and the trim
-bench not at ff_hot_low_vdd. The convert bench, which exercises the sampler, the DAC and the ready
-chain, was started at all three crossings with the sparse solver (``signoff sim`` on the same
-corners) while the machine carried about ten runs on eight cores, and was stopped unfinished after
-80 minutes of wall time. It is listed as open, and ``make crossed`` now includes it.
+The convert bench, which exercises the sampler, the DAC and the ready chain with the bank, was run
+at 40 MS/s at each crossing (``signoff sim benches/crossed.toml convert --corner C --at fclk=40e6``),
+on the schematic and before the kick cancellers were added to the slice, three runs at a time with
+up to six other simulations on the machine.
+
+.. list-table:: Convert bench
+   :header-rows: 1
+
+   * - Corner
+     - Code error, 16 levels
+     - First valid code after pd release
+     - CPU minutes
+   * - ss_cold_low_rc
+     - 0 LSB
+     - 33.1 ns
+     - 31.4
+   * - ff_hot_low_vdd
+     - 0 LSB
+     - 27.0 ns
+     - 31.6
+   * - ff_hot_high_rc
+     - 0 LSB
+     - 24.7 ns
+     - 30.2
+
+Nothing failed at the crossings. The crossed runs were made on the schematic, so the extracted
+bank and its cancellers have not been run there.

@@ -36,15 +36,15 @@ abridge_trim [tq59 tq58 tq57 tq56 tq55 tq54 tq53 tq52 tq51 tq50 tq49 tq48 tq47 t
 * conversion common mode
 * In a conversion comparator k decides after the kicks of the k-1 before it on the floating top
 * plates. These rises over comparator 1's common mode come from the delay bench (trim code zero,
-* plates at vcmt) on the extracted bank at tt, ss_cold and ff_hot, and on the schematic at ff,
-* 1.62 V and 125 C for the crossed corners.
+* plates at vcmt) on the extracted bank at tt and 27 C, ss_cold and -40 C and ff_hot and 125 C,
+* and on the schematic at ff, 1.62 V and 125 C for the crossed corners.
 * The corner is told apart by temperature and supply, and the rise is applied while phase 4
 * searches (ph2 high).
-.param rise2_cold=9.94m rise2_room=16.86m rise2_hot={vdd < 1.8 ? 13.32m : 24.35m}
-.param rise3_cold=19.68m rise3_room=33.10m rise3_hot={vdd < 1.8 ? 26.19m : 47.79m}
-.param rise4_cold=29.02m rise4_room=48.75m rise4_hot={vdd < 1.8 ? 38.62m : 70.39m}
-.param rise5_cold=38.07m rise5_room=63.83m rise5_hot={vdd < 1.8 ? 50.64m : 92.17m}
-.param rise6_cold=46.80m rise6_room=78.41m rise6_hot={vdd < 1.8 ? 62.26m : 113.21m}
+.param rise2_cold=0.07m rise2_room=0.60m rise2_hot={vdd < 1.8 ? -0.57m : 0.78m}
+.param rise3_cold=0.26m rise3_room=1.25m rise3_hot={vdd < 1.8 ? -1.19m : 1.66m}
+.param rise4_cold=0.45m rise4_room=1.85m rise4_hot={vdd < 1.8 ? -1.80m : 2.44m}
+.param rise5_cold=0.65m rise5_room=2.51m rise5_hot={vdd < 1.8 ? -2.41m : 3.21m}
+.param rise6_cold=0.73m rise6_room=3.09m rise6_hot={vdd < 1.8 ? -3.03m : 3.95m}
 
 * slice inputs from the search codes, 0.05 mV a step, through 50 ohm
 bcode1 vin1 0 v=0.05m*(1*v(ca1_0) + 2*v(ca1_1) + 4*v(ca1_2) + 8*v(ca1_3) + 16*v(ca1_4) + 32*v(ca1_5) + 64*v(ca1_6) + 128*v(ca1_7) + 256*v(ca1_8) + 512*v(ca1_9) + 1024*v(ca1_10) - 2048*v(ca1_11))

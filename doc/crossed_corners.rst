@@ -106,8 +106,14 @@ trim code zero and with every comparator at coarse +15 and -15, and prints the w
      - 4.6
 
 The run at ff_hot_low_vdd also gave the rises of the plates' common mode as each comparator fires
-(comparators 2 to 6 decide 13.3, 26.2, 38.6, 50.6 and 62.3 mV above comparator 1), which the
-residual bench applies at that corner.
+(comparators 2 to 6 decide 13.3, 26.2, 38.6, 50.6 and 62.3 mV above comparator 1).
+
+The slice has since gained its kick cancellers (attempt record "Residual offset at the conversion
+common mode, attempt 1"), and every other figure on this page is of the slice before them. With
+the cancellers the delay bench at ff_hot_low_vdd (``signoff sim benches/crossed.toml delay --corner
+ff_hot_low_vdd``, 4.1 CPU minutes) reads 0.515 ns at code zero, 0.512 ns at coarse +15 and
+0.511 ns at coarse -15, and comparators 2 to 6 decide 0.57, 1.19, 1.80, 2.41 and 3.03 mV below
+comparator 1. The residual bench applies these rises at that corner.
 
 Well settling
 -------------

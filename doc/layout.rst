@@ -24,7 +24,7 @@ track in each channel, joined by one metal3 connector across the band. The gate 
 contacted beside its source, through a short poly bar on the channel side, so that the gate stub
 runs parallel to the source and drain stubs.
 
-From left to right the slice (183.5 um by 52.8 um) holds:
+From left to right the slice (187.2 um by 52.8 um) holds:
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +44,8 @@ From left to right the slice (183.5 um by 52.8 um) holds:
      - the four sign legs in a vdd well of their own, the gain nfet (under the small pfets, clear of
        the latch pfets' well), the latch nfets
    * - input pair
-     - the fingers A B B A with a dummy at each end, in three n-well islands
+     - the fingers A B B A with a dummy at each end, in three n-well islands, and outside them the
+       two kick cancellers of each input, in the vdd wells of the halves
      - under the islands: the tail switch as two halves meeting on the axis, the fire inverter, the
        two first-stage resets and the ready NOR with its driver
    * - n half
@@ -69,7 +70,7 @@ drive them hard:
    * - Channel
      - Tracks from the band out
    * - above the band
-     - vdd, tail, fire, first-stage outputs, latch outputs, gain-stage outputs, inputs, then the
+     - vdd, tail (and fireb beyond its ends), fire, first-stage outputs, latch outputs, gain-stage outputs, inputs, then the
        latch stacks and the fine-trim nodes
    * - below the band
      - vss, tail, rdyb, first-stage outputs, fireb, one empty track, latch outputs, gain-stage
@@ -86,6 +87,16 @@ drains next to it, and its connector reaches the tail track at the centroid of t
 LVS merges the two halves. Their vdd well ends below the islands' wells, which one wider device
 would reach. Magic extracts each half as a device of its own, and the bank's extraction for
 simulation makes them one device with m = 2.
+
+Each input also drives a kick canceller of two more fingers of the same size (W 2 um, L 0.3 um),
+whose source and drain are fireb and whose body is vdd. The two of inp stand left of the left A
+island and the two of inn right of the right one, mirrored about the axis, in the vdd wells at the
+inner ends of the two halves, which carry their taps. Above the band fireb reaches them on two
+short pieces of the tail's track, beyond the ends of the tail's own span, and each pair takes
+fireb from the lower channel through a connector of its own at its centre, so the two inputs see
+the same wiring of fireb (0.73 fF of coupling each in slice 1). The schematic writes each canceller
+as one device with m = 2, which LVS and the bank's extraction for simulation merge the two fingers
+into.
 
 Everything that belongs to one side of the comparator (gain stage, latch and fine-trim legs) is the
 mirror image of its partner about the axis. The wiring keeps that symmetry, since a few percent
@@ -181,8 +192,9 @@ capacitance (it holds all of it). It is built in three steps:
   terminals are one net, are left out, as LVS leaves them out. A net left without a schematic name
   stops the build.
 
-The result has the schematic's 624 devices (104 a slice) against the 906 of Magic's own
-extraction, and the same 5,177 wiring capacitors (6,345 fF). One delay run at ss_cold and -40 C,
+The result has the schematic's 636 devices (106 a slice) against the 930 of Magic's own
+extraction, and the same 5,225 wiring capacitors (6,441 fF). On the drawing before the kick
+cancellers (624 devices, 6,345 fF of wiring), one delay run at ss_cold and -40 C,
 three at a time on the shared machine, took these CPU times (``signoff sim CONFIG delay --corner
 ss_cold --at temp=-40``, user and system time of the whole command):
 
@@ -220,23 +232,24 @@ In slice 1 the dynamic nets carry this much wiring (``build/pex/bank.spice``):
    * - tail
      - 8.0 fF
    * - firstp, firstn
-     - 8.48 fF, 8.23 fF
+     - 8.72 fF, 8.48 fF
    * - gainp, gainn
-     - 28.4 fF, 28.2 fF
+     - 28.7 fF, 28.6 fF
    * - stackp, stackn
      - 4.5 fF each
    * - outp, outn
-     - 17.1 fF, 17.0 fF (4.0 fF of it between the two)
+     - 17.5 fF, 17.4 fF (4.1 fF of it between the two)
    * - fire, fireb
-     - 15.1 fF, 8.5 fF
+     - 15.7 fF, 15.8 fF
    * - rdyb, rdy
-     - 6.2 fF, 5.0 fF
+     - 6.3 fF, 5.1 fF
    * - inp, inn
-     - 4.7 fF, 4.3 fF
+     - 7.7 fF, 7.3 fF (0.73 fF of each to fireb)
 
 The decision delay of the slowest comparator on the extraction comes from ``signoff run
 signoff/bank.toml`` (delay bench, 8 mV differential input, worst of trim code zero and coarse +15
-and -15, three runs at a time), and the row is met at every corner:
+and -15, two runs at a time, 28.6 CPU minutes for the whole run), and the row is met at every
+corner:
 
 .. list-table::
    :header-rows: 1
@@ -246,21 +259,21 @@ and -15, three runs at a time), and the row is met at every corner:
      - 125 C
      - Limit
    * - tt
-     - 1.06 ns
-     - 0.88 ns
+     - 1.10 ns
+     - 0.98 ns
      - 2.5 ns
    * - ss_cold
-     - 2.19 ns
-     - 1.38 ns
+     - 2.01 ns
+     - 1.51 ns
      - 2.5 ns
    * - ff_hot
-     - 0.66 ns
-     - 0.58 ns
+     - 0.72 ns
+     - 0.67 ns
      - 2.5 ns
 
-On the schematic the same bench gives 1.06 ns at ss_cold and -40 C. The six comparators still take
-longer one after another (1.85 ns to 2.19 ns in the first conversion at ss_cold, -40 C and code
-zero), because every comparator that fires kicks the shared top plates through its input pair and
-the wiring beside its inputs (failure note "Slow decisions on the extracted bank"). At code zero the sixth fires at
-16.9 ns and is ready at 19.1 ns, after the bench samples its outputs at 18.5 ns, so the bench's
-count of wrong decisions reads 1 there. Every other trim state and corner reads none.
+With the kick cancellers the six comparators take the same time (2.00 ns to 2.01 ns in the first
+conversion at ss_cold, -40 C and code zero), where the drawing before them read 1.85 ns for the
+first and 2.19 ns for the sixth, whose input pair met the plates 47 mV higher. The cancellers'
+load on fireb costs the first comparator about 0.16 ns, and the later ones gain more than that
+back. At code zero the sixth fires at 17.1 ns and is ready at 19.1 ns. No trim state at any corner
+reads a wrong decision.

@@ -23,6 +23,7 @@ set tie_w 0.42
 set leg_w 0.42
 set input_w 2
 set input_l 0.3
+set kick_w 2
 
 # drawing pitches in um
 set track_pitch 0.6
@@ -114,18 +115,20 @@ proc half {side flip} {
 }
 half p 0
 
-# input pair A B B A with dummies outside, on top; under the islands, the tail switch in a vdd
-# well of its own, with the fire inverter, the first-stage resets and the ready NOR and its
-# driver mirrored about it. The tail switch is drawn as two halves with their drains on the
+# input pair A B B A with dummies outside and the kick cancellers beyond them, on top; under the
+# islands, the tail switch in a vdd well of its own, with the fire inverter, the first-stage
+# resets and the ready NOR and its driver mirrored about it. The tail switch is drawn as two halves with their drains on the
 # axis, so that the tail node meets the four fingers at their centroid. The resets sit here,
 # next to the fire inverter, which keeps fireb short.
-set islands [list [spacer 1.6] [top_tap wellp A] \
+set islands [list [top pfet $kick_w $input_l fireb inp fireb 0 main] \
+    [top pfet $kick_w $input_l fireb inp fireb 0 main] [spacer 1.6] [top_tap wellp A] \
     [top pfet $input_w $input_l wellp wellp wellp 0 A] \
     [top pfet $input_w $input_l firstp inp tail 0 A] [spacer 1.6] [top_tap welln B] \
     [top pfet $input_w $input_l firstn inn tail 0 B] \
     [top pfet $input_w $input_l firstn inn tail 1 B] [top_tap welln B] [spacer 1.6] \
     [top pfet $input_w $input_l firstp inp tail 1 A] \
-    [top pfet $input_w $input_l wellp wellp wellp 1 A] [top_tap wellp A] [spacer 1.6]]
+    [top pfet $input_w $input_l wellp wellp wellp 1 A] [top_tap wellp A] [spacer 1.6] \
+    [top pfet $kick_w $input_l fireb inn fireb 1 main] [top pfet $kick_w $input_l fireb inn fireb 1 main]]
 set under [list [bottom nfet 0.84 0.15 fireb fire vss] [bottom nfet 0.42 0.15 rdyb outp vss] \
     [bottom nfet 0.42 0.15 firstp fireb vss] [bottom_tap vss] [spacer 0.8] [bottom_tap vdd] \
     [bottom pfet 1.68 0.15 fireb fire vdd] [bottom pfet 0.84 0.15 stackr outp vdd] \
@@ -316,11 +319,24 @@ foreach side {p n} other {n p} inward {1 -1} {
     dict set connector_x first$side [expr {$axis - $inward * 9.5}]
 }
 
+# The kick cancellers at the two ends of the islands take fireb from the lower channel through
+# a connector each, at mirrored places, so that neither input sees more of fireb than the other.
+proc slot_mean {kind drain gate} {
+    set xs {}
+    foreach slot $::items x $::centers {
+        lassign $slot row slot_kind w l d g
+        if {$slot_kind eq $kind && $d eq $drain && $g eq $gate} { lappend xs $x }
+    }
+    return [expr {[tcl::mathfunc::max {*}$xs] / 2 + [tcl::mathfunc::min {*}$xs] / 2}]
+}
+set twin_connectors [list [list fireb [slot_mean pfet fireb inp]] [list fireb [slot_mean pfet fireb inn]]]
+set twin_nets [lsort -unique [lmap item $twin_connectors {lindex $item 0}]]
+
 # A far gate's connector stands as near its stub as it can while keeping 2 um from every
 # connector placed before it, the latch outputs' first. Two connectors side by side across the
 # band couple far more than the stretch of track that keeps them apart.
 set far_connectors {}
-set taken [dict values $connector_x]
+set taken [concat [dict values $connector_x] [lmap item $twin_connectors {lindex $item 1}]]
 foreach item [lsort -index 0 -decreasing $far_columns] {
     lassign $item net x
     set inward [expr {-[dict get $far_side $net]}]
@@ -339,12 +355,13 @@ foreach item [lsort -index 0 -decreasing $far_columns] {
 }
 set wanted {}
 dict for {net xs} [dict get $spans d] {
-    if {[dict exists $connector_x $net] || [llength [span_of u $net]] == 0} { continue }
+    if {[dict exists $connector_x $net] || $net in $twin_nets || [llength [span_of u $net]] == 0} { continue }
     set sorted [lsort -real $xs]
     lappend wanted [list [lindex $sorted [expr {[llength $sorted] / 2}]] $net]
 }
 set blocked [list $cap_zone [list [expr {$axis - 6.0}] [expr {$axis + 6.0}]] [list -1e9 0.5]]
-foreach x [concat [dict values $connector_x] [lmap item $far_connectors {lindex $item 1}]] {
+foreach x [concat [dict values $connector_x] [lmap item $far_connectors {lindex $item 1}] \
+               [lmap item $twin_connectors {lindex $item 1}]] {
     lappend blocked [list [expr {$x - 0.9}] [expr {$x + 0.9}]]
 }
 set blocked [lsort -real -index 0 $blocked]
@@ -365,6 +382,10 @@ dict for {net x} $connector_x {
 }
 foreach item $far_connectors {
     span_add d [lindex $item 0] [lindex $item 1]
+}
+foreach item $twin_connectors {
+    span_add u {*}$item
+    span_add d {*}$item
 }
 
 # The A fingers' drains lie outside and the B fingers' inside, which leaves firstp with more
@@ -479,6 +500,9 @@ proc plan {channel supply order side_pairs} {
     dict set ::track_count $channel [expr {$next + [llength $ends]}]
 }
 
+# Above the band fireb only reaches the kick cancellers, outside the tail's span, so its two
+# short pieces share the tail's track.
+assign u fireb 1
 plan u vdd {tail fire {firstp firstn} {outp outn} {gainp gainn} {inp inn}} \
     {{stackp stackn} {finep8 finen8} {finep4 finen4} {finep2 finen2} {finep1 finen1}
      {unitp8 unitn8} {unitp4 unitn4} {unitp2 unitn2}}
@@ -678,7 +702,24 @@ foreach channel {u d} {
         set list [dict get $twisted $channel]
         if {![dict exists $list $net]} {
             set yt [track_y $channel $net]
-            rect metal2 $low [expr {$yt - 0.07}] $high [expr {$yt + 0.07}]
+            # a twin net's upper track breaks into one piece for each group of its terminals
+            set pieces [list [list $low $high]]
+            if {$channel eq "u" && $net in $twin_nets} {
+                set pieces {}
+                set sorted [lsort -real $xs]
+                set start [lindex $sorted 0]
+                foreach a [lrange $sorted 0 end-1] b [lrange $sorted 1 end] {
+                    if {$b - $a > 3.0} {
+                        lappend pieces [list [expr {$start - 0.25}] [expr {$a + 0.25}]]
+                        set start $b
+                    }
+                }
+                lappend pieces [list [expr {$start - 0.25}] [expr {[lindex $sorted end] + 0.25}]]
+            }
+            foreach piece $pieces {
+                lassign $piece x1 x2
+                rect metal2 $x1 [expr {$yt - 0.07}] $x2 [expr {$yt + 0.07}]
+            }
             continue
         }
         set y_left [track_y $channel $net [expr {$twist_x - 1}]]
@@ -709,6 +750,7 @@ foreach channel {u d} {
 # connectors across the band
 set drawn_connectors {}
 dict for {net x} $connector_x { lappend drawn_connectors [list $net $x] }
+lappend drawn_connectors {*}$twin_connectors
 foreach item $far_connectors {
     lassign $item net x stub_x
     set y [track_y u $net $x]

@@ -15,6 +15,15 @@ comparators before it on the floating top plates. On the extraction the delay be
 comparator at ff_hot, 16.9 mV at tt and 9.9 mV at ss_cold, about a fifth more than on the
 schematic.
 
-Fix: not found yet. The row is listed as open (residual_offset_conversion). The fix that we expect
-to work is to cancel each comparator's own kick in the slice, so that every comparator decides near
-the calibration common mode.
+Fix: each slice now cancels its own kick. Two kick cancellers, pfets of the input fingers' kind
+with as much gate as one side of the input pair (two fingers of W 2 um and L 0.3 um on each input),
+have their gates on inp and on inn, source and drain on fireb and body at vdd. As the comparator
+fires, the tail's rise fills the channels of the input fingers while the fall of fireb empties the
+cancellers' channels, so the floating plates keep their common mode. On the extraction comparator
+6 now decides 3.1 mV above comparator 1 at tt and 27 C, 0.7 mV at ss_cold and -40 C and 4.0 mV at
+ff_hot and 125 C, against 78.4, 46.8 and 113.2 mV before (delay bench at code zero, ``signoff sim
+signoff/bank.toml delay --corner tt --at temp=27`` and ``signoff run signoff/bank.toml``). The
+decision delay at ss_cold and -40 C fell from 2.19 ns to 2.01 ns. The residual bench at ff_hot
+(``signoff sim signoff/caitrimsar.toml residual --corner ff_hot --samples 4 -j 2``) then read
+conversion offsets of 0.50, 0.55, 2.20 and 0.90 mV. The sizing and the other runs are in the
+attempt record "Residual offset at the conversion common mode, attempt 1".

@@ -200,7 +200,11 @@ calibration common mode, about one fine step. The stretch goal of 1.5 mV at the 
 common mode (residual_offset_stretch) is missed by that sample, as it was by sample 4 (2.20 mV)
 before.
 
-The bench was not run again at tt or ss_cold, where the rises fell as far.
+At tt (``signoff sim signoff/caitrimsar.toml residual --corner tt --samples 4 -j 2``, 66.1 CPU
+minutes, 34 minutes of wall time on a loaded machine) the four samples read 0.55, 0.60, 0.50 and
+0.55 mV at the conversion common mode and the same within 0.05 mV at the calibration common mode,
+after 12.5, 10.7, 6.3 and 7.3 mV before trim. The bench was not run again at ss_cold, where the
+rises fell the most.
 
 Trim and power-down
 -------------------

@@ -20,9 +20,13 @@ the macro wakes from power-down without recalibrating.
 
 ## Results
 
-The converter's rows are judged on the schematic (xschem netlists, with junction areas and estimated
-route loads between the blocks). The figures below come from the clean-clone CI run of this revision
-(`signoff run signoff/caitrimsar.toml`, every row at its corners), except where a row names another run.
+The converter's rows are judged on the bank's own extraction (capacitance only), with the sampler,
+the DAC, the ready chain and the string on their xschem netlists (junction areas and estimated route
+loads between the blocks). Every figure in the table below is still from the schematic: it comes from
+the clean-clone CI run of 8500865 (`signoff run signoff/caitrimsar.toml`, every row at its corners),
+before the switch to the extraction, except where a row names another run. On the extraction the
+conversions at ss_cold do not finish within the conversion phase (failure note "Conversions at ss_cold
+not finished on the extracted bank"), and those rows are listed in `signoff/pending`.
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -61,13 +65,15 @@ Magic's own has 906. The extracted comparator is about twice as slow as the sche
 
 | Figure (delay bench on the extracted bank, `signoff run signoff/bank.toml`) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| decision plus ready at -40 C, worst of trim code zero and coarse +-15 | at most 2.5 ns | 1.06 ns | 2.19 ns | 0.66 ns |
-| decision plus ready at 125 C, worst of trim code zero and coarse +-15 | at most 2.5 ns | 0.88 ns | 1.38 ns | 0.58 ns |
+| decision plus ready at -40 C, worst of trim code zero and coarse +-15 | at most 2.5 ns | 1.10 ns | 2.01 ns | 0.72 ns |
+| decision plus ready at 125 C, worst of trim code zero and coarse +-15 | at most 2.5 ns | 0.98 ns | 1.51 ns | 0.67 ns |
 
 ![Comparator bank layout](doc/plots/bank_layout.png)
 
-The converter's configuration does not simulate the extraction yet. Nothing of
-the real-number model exists yet. Every row of the specification that is not met or not built yet is
+Each slice cancels its own common-mode kick on the top plates with two pfets of the input fingers'
+kind, so that every comparator decides near the common mode at which it was calibrated (attempt
+record "Residual offset at the conversion common mode, attempt 1"). Nothing of the real-number model
+exists yet. Every row of the specification that is not met or not built yet is
 listed, with its reason, in `signoff/pending`, which CI prints at the end of every run.
 
 ## Changes to the plan

@@ -188,7 +188,7 @@ names the extracted bank, and says where that evidence is still to come.
      - breaks the CPU allowance
      - The bank is simulated on its own extraction, where the fingers of each fine-trim leg and the
        halves of the tail switch are one device with m and the input pair's four fingers stay
-       separate: 624 devices, as in the schematic, against 906 in Magic's. A delay run at ss_cold
+       separate: 636 devices with the kick cancellers, as in the schematic, against 930 in Magic's. A delay run at ss_cold
        took 5.0 CPU minutes on it, 7.5 on Magic's and 4.0 on the schematic. The converter's rows
        simulate it too, and a convert run at tt took 35.5 CPU minutes on it against about 31 on the
        schematic.

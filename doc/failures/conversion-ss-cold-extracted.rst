@@ -15,6 +15,10 @@ for decision and ready at 8 mV there, against 1.0 ns on the schematic, and the r
 settling delay and switch drive to every step, so six steps no longer fit in the 18.75 ns of the
 conversion phase.
 
+The kick cancellers that were added to the slice afterwards make it slower still. With them the
+same run (33.3 CPU minutes) again converted no level with done high, and the bits follow each other
+3.2 to 3.4 ns apart, because the cancellers load fireb.
+
 Fix: not found yet. The rows of the convert and margin benches at ss_cold are listed as open. The
 step from one comparator's ready to the next one's fire is the part that can shrink without
 touching the drawn bank.

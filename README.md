@@ -59,8 +59,8 @@ The sampler switch sweep at ss_cold (`make sampler-check`) gives a worst samplin
 The comparator bank is drawn (see "Comparator bank layout" in `doc/`) and judged by
 `signoff/bank.toml` on its own: DRC, LVS and extraction of the slice and the bank, the planted
 layout fault, and the decision delay on the extracted bank. The bank is simulated on an
-extraction of our own (`make pex`, part of `make layout`), with the schematic's 624 devices, where
-Magic's own has 906. The extracted comparator is about twice as slow as the schematic at ss_cold and
+extraction of our own (`make pex`, part of `make layout`), with the schematic's 636 devices, where
+Magic's own has 930. The extracted comparator is about twice as slow as the schematic at ss_cold and
 -40 C and meets 2.5 ns at every corner.
 
 | Figure (delay bench on the extracted bank, `signoff run signoff/bank.toml`) | Limit | tt | ss_cold | ff_hot |

@@ -238,3 +238,13 @@ The trim bench also prints a well settling of 51 ns after pd and 12 fine steps t
 devices). Neither is a row, and the trim bench had not been run on the extraction before the
 cancellers, so we cannot say whether the backward steps are new. The bench was not run at tt or
 ss_cold.
+
+Converter
+---------
+
+The convert bench at tt (``signoff sim signoff/caitrimsar.toml convert --corner tt --at
+fclk=40e6``) did not finish. It was stopped at its 60-minute limit after 59.6 CPU minutes, so it
+gave no figure, where the same bench on the bank before the cancellers took 35.5 CPU minutes. Its
+operating point also failed gmin and source stepping and was found by ngspice's transient method,
+which the earlier run did not need. Why the cancellers slow the converter's simulation, and
+whether the convert rows still hold, is open. No other corner of the convert bench was run.

@@ -2,10 +2,12 @@ Design review
 =============
 
 The plan was reviewed twice before transistor work started, and the first circuit once after it
-converted at every corner on the schematic (cases L1 to L11). The first review worked concrete cases
+converted at every corner on the schematic (cases L1 to L11), and again once the converter's rows
+simulated the drawn bank's extraction (cases L12 to L14). The first review worked concrete cases
 through the plan by hand (headroom, range, mode changes, budgets and CI time) and gave findings F1 to
 F12. A second reading of the plan and the specification gave cases R1 to R3. Every finding changed
-the design or its benches, and none eased a limit of the specification. The last column names the
+the design or its benches except L4, L13 and L14, which are open, and none eased a limit of the
+specification. The last column names the
 bench or test that shows the fix, with its figure from the schematic at the corner named unless it
 names the extracted bank, and says where that evidence is still to come.
 
@@ -126,8 +128,11 @@ names the extracted bank, and says where that evidence is still to come.
        at ff_hot. CI now prints the CPU time of every simulation run. Kit inverters off the trim bits,
        device bypass, a 0.5 ns step cap and trtol 2 to 7 were tried next; trtol moved the residual
        bench's trip points by up to 1.25 mV and the deck without inverters stopped on a time step at
-       60 MHz, so none was kept. Still over the budget and listed.
-     - CPU time record; attempt records "Convert bench CPU time", attempts 1 and 2
+       60 MHz, so none was kept. A ready chain redrawn with 447 transistors instead of 639 stopped
+       the convert bench on a time step and iterated five times as much, so it was not kept either.
+       The extracted bank adds to every converter run. Still over the budget after three attempts,
+       and listed.
+     - CPU time record; attempt records "Convert bench CPU time", attempts 1 to 3
    * - L2
      - With every trim bit high the slice's trim-decode pfets at L = 0.15 um leaked 10 uA at ff_hot.
      - breaks pd_current for real trim codes
@@ -214,3 +219,26 @@ names the extracted bank, and says where that evidence is still to come.
        quarter-LSB levels; row margin_quarter_lsb (``signoff sim signoff/caitrimsar.toml margin``):
        0 LSB at tt, ss_cold and ff_hot; failure note "Loose time-step control flips comparator
        decisions"
+   * - L12
+     - On the extracted bank the conversion common mode rose by up to 113 mV at ff_hot, and a trimmed
+       trip point moved by up to 4.95 mV with it.
+     - breaks residual_offset_conversion at ff_hot
+     - Two kick cancellers a slice, pfets of the input fingers' kind with source and drain on fireb,
+       take back each comparator's own kick (attempt record "Residual offset at the conversion common
+       mode, attempt 1").
+     - residual bench on the extracted bank (``signoff sim signoff/caitrimsar.toml residual --corner
+       ff_hot --samples 4``): 0.50, 0.55, 2.20 and 0.90 mV; tt 0.55 to 0.60 mV
+   * - L13
+     - On the extracted bank the six decisions of a conversion at ss_cold no longer fit in the 18.75 ns
+       of the conversion phase (3.2 to 3.4 ns a bit), and the convert bench at tt took more than 60 CPU
+       minutes with the kick cancellers.
+     - breaks dc_inputs and wakeup at ss_cold
+     - Not found yet. The step from one comparator's ready to the next one's fire and the fireb load
+       of the cancellers are the parts to look at.
+     - open, listed (failure note "Conversions at ss_cold not finished on the extracted bank")
+   * - L14
+     - The trim bench at ff_hot on the extracted bank prints 12 fine steps that run backwards (0 to +1
+       and +7 to +8 on every comparator, by 0.30 mV and 0.40 mV, nominal devices).
+     - costs residual margin
+     - Not looked into. No trim run on the extraction before the cancellers exists to compare with.
+     - open, trim bench at ff_hot (``signoff sim signoff/caitrimsar.toml trim --corner ff_hot``)

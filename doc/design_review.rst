@@ -3,10 +3,10 @@ Design review
 
 The plan was reviewed twice before transistor work started, and the first circuit once after it
 converted at every corner on the schematic (cases L1 to L11), and again once the converter's rows
-simulated the drawn bank's extraction (cases L12 to L14). The first review worked concrete cases
+simulated the drawn bank's extraction (cases L12 to L15). The first review worked concrete cases
 through the plan by hand (headroom, range, mode changes, budgets and CI time) and gave findings F1 to
 F12. A second reading of the plan and the specification gave cases R1 to R3. Every finding changed
-the design or its benches except L4, L13 and L14, which are open, and none eased a limit of the
+the design or its benches except L4 and L13 to L15, which are open, and none eased a limit of the
 specification. The last column names the
 bench or test that shows the fix, with its figure from the schematic at the corner named unless it
 names the extracted bank, and says where that evidence is still to come.
@@ -242,3 +242,9 @@ names the extracted bank, and says where that evidence is still to come.
      - costs residual margin
      - Not looked into. No trim run on the extraction before the cancellers exists to compare with.
      - open, trim bench at ff_hot (``signoff sim signoff/caitrimsar.toml trim --corner ff_hot``)
+   * - L15
+     - On the extracted bank six wells stepped to tap 12 reach 4.43 time constants at ss_cold in the
+       two default settling cycles, against 5.52 on the schematic.
+     - breaks well_settling at ss_cold
+     - Not found yet: a lower string and tap resistance, or three settling cycles by default.
+     - open, listed (failure note "Well settling short of five time constants on the extracted bank")

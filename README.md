@@ -26,7 +26,9 @@ loads between the blocks). Every figure in the table below is still from the sch
 the clean-clone CI run of 8500865 (`signoff run signoff/caitrimsar.toml`, every row at its corners),
 before the switch to the extraction, except where a row names another run. On the extraction the
 conversions at ss_cold do not finish within the conversion phase (failure note "Conversions at ss_cold
-not finished on the extracted bank"), and those rows are listed in `signoff/pending`.
+not finished on the extracted bank"), and six wells stepped together settle to 4.43 time constants
+in the two default settling cycles at ss_cold, against 5 (failure note "Well settling short of five
+time constants on the extracted bank"). Those rows are listed in `signoff/pending`.
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

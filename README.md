@@ -28,7 +28,9 @@ before the switch to the extraction, except where a row names another run. On th
 conversions at ss_cold do not finish within the conversion phase (failure note "Conversions at ss_cold
 not finished on the extracted bank"), and six wells stepped together settle to 4.43 time constants
 in the two default settling cycles at ss_cold, against 5 (failure note "Well settling short of five
-time constants on the extracted bank"). Those rows are listed in `signoff/pending`.
+time constants on the extracted bank"). The trim bench at ss_cold flags a decision that missed its
+cycle, and the convert bench at tt takes more than 84 CPU minutes on the extraction. Those rows are
+listed in `signoff/pending`.
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

@@ -112,6 +112,33 @@ simulations shared the machine, before the kick cancellers were added to the sli
 
 The convert bench's time-out is therefore 120 minutes, so that the run at ff_hot can finish.
 
+CI run on the extracted bank, unfinished
+----------------------------------------
+
+The clean-clone ``.ci/run`` of fd68f65, with an empty HOME and ``../shared`` beside it, started at
+15:33 and had not finished 105 minutes later, so its CPU logger had not yet written its table. The
+figures below are ngspice's own analysis time of the runs that print it, read from their logs at
+that point. The two convert runs at tt were still running, and the margin run at ff_hot too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU minutes
+   * - convert, ff_hot, 40 MHz
+     - 39.5
+   * - convert, ss_cold, 40 MHz
+     - 36.1 (no conversion raised done)
+   * - convert, tt, 40 MHz and 60 MHz
+     - more than 93 each, unfinished
+   * - margin, tt and ss_cold
+     - 13.5 and 10.9
+
+The four convert runs alone come to more than 260 CPU minutes, more than the 240 CPU minutes that
+the plan's budget gives the whole CI run, and each of them is at least twice the 20 CPU minutes
+allowed for the longest run. With the tt runs still going after 93 minutes the whole run cannot end
+within CI's hard stop of 120 minutes, so it is listed as open (ci_time) and not counted as green.
+
 Latest CI run
 -------------
 

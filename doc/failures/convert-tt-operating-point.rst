@@ -10,10 +10,15 @@ CPU minutes at tt on the extraction before the cancellers. A single run at tt ou
 60-minute time-out that the bench had then. At ss_cold and ff_hot the operating point converged at
 once, and the runs took 36.1 and 39.5 CPU minutes.
 
-The cause is not found. The cancellers are the only change, and they add at tt a channel between
-fireb and each floating top plate, which the operating point has to resolve at every slice. Nothing
-was run to separate that from the rest of the circuit.
+The operating point alone was then run from a copy of that run's deck, with its ``.spiceinit`` and
+its ``tran`` replaced by ``op``. With the cancellers it failed all three stepping methods again
+and was still in the transient operating point when it was stopped after 5 CPU minutes. The same
+deck with the twelve canceller devices taken out of the bank's extraction converged at once, in 8
+CPU seconds, with both top plates at 0.102 V. The cancellers are therefore what stops the
+operating point at tt. At t = 0 the clock is low, so the top plates float and meet DC only through
+gmin, and each plate now also carries the gates of two cancellers whose channels join fireb.
 
 Fix: not found yet. The rows convert_typical and power are listed as open, and ci_time with them.
-The first step is the operating point alone (the deck's ``tran`` replaced by ``op``), with and
-without the cancellers, which takes seconds.
+The next step is to give the bench a defined start for the plates (the clock high at t = 0, so
+that the top-plate switches hold them at vcmt, or a nodeset at vcmt) and to check the operating
+point alone at every corner, which takes seconds.

@@ -18,7 +18,11 @@ CPU seconds, with both top plates at 0.102 V. The cancellers are therefore what 
 operating point at tt. At t = 0 the clock is low, so the top plates float and meet DC only through
 gmin, and each plate now also carries the gates of two cancellers whose channels join fireb.
 
-Fix: not found yet. The rows convert_typical and power are listed as open, and ci_time with them.
-The next step is to give the bench a defined start for the plates (the clock high at t = 0, so
-that the top-plate switches hold them at vcmt, or a nodeset at vcmt) and to check the operating
-point alone at every corner, which takes seconds.
+Two starts were tried on the operating point alone. A nodeset of both top plates at vcmt did not
+help (gmin stepping still failing after 2 CPU minutes). With the clock source inverted at t = 0, so
+that the clock is high and the top-plate switches hold the plates at vcmt, it converged at once (8
+CPU seconds, both plates at 0.350 V).
+
+Fix: not made yet. The convert bench should start in the track phase, with the clock high at
+t = 0, and the whole bench must then be run again at every corner to show the same codes and first
+valid code. Until then the rows convert_typical and power are listed as open, and ci_time with them.

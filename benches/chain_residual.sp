@@ -2,7 +2,7 @@
 
 * 40 MHz decisions, comparators fire while clk is low
 .param tper=25n
-.param ncycles=37
+.param ncycles=43
 .param tstop={ncycles*tper+2n}
 .csparam tstop={tstop}
 

@@ -5,7 +5,7 @@
 * timeline in clock cycles
 .param tper={1/fclk}
 .param tedge=1n
-.param ncal=30
+.param ncal=34
 .param nlevels=16
 .param npd={ceil(300n*fclk)}
 .param nwake=10

@@ -2,7 +2,7 @@
 
 * 40 MHz decisions, comparators fire while clk is low
 .param tper=25n
-.param ncycles=59
+.param ncycles=65
 .param tstop={ncycles*tper+2n}
 .csparam tstop={tstop}
 

@@ -1,7 +1,8 @@
 * caitrimsar well step bench: six wells stepped together from vdd to tap 12 while the comparators fire
 
 * 40 MHz decisions; the code changes on a rising clock edge as cal_ctrl changes it, and the
-* wells are read on later rising edges, 19 ns after the last decision kick
+* wells are read on later rising edges, 19 ns after the last decision kick. The early read is at
+* the end of the three default settling cycles.
 .param tper=25n
 .param tstep={4*tper+1n}
 .param tstop={tstep+12*tper+1n}
@@ -59,7 +60,7 @@ xloadr6 rdy6 0 0 vdig vdig ncr6 sky130_fd_sc_hd__inv_1
 save v(tap12) i(vstring) v(xdut.x1.wellp) v(xdut.x2.wellp) v(xdut.x3.wellp) v(xdut.x4.wellp) v(xdut.x5.wellp) v(xdut.x6.wellp)
 tran 100p $&tstop
 let settled_at = tstep + 11 * tper - 100p
-let early_at = tstep + 2 * tper - 100p
+let early_at = tstep + 3 * tper - 100p
 let worst = 0
 let fewest = 100
 meas tran start1 find v(xdut.x1.wellp) at=$&tstep
@@ -107,7 +108,7 @@ let fewest = (count6 lt fewest) * count6 + (count6 ge fewest) * fewest
 let step_mv = abs(start1 - final1) * 1e3
 let worst_mv = worst * 1e3
 echo "well_step_mv = $&step_mv"
-echo "well_error_50ns_mv = $&worst_mv"
+echo "well_error_75ns_mv = $&worst_mv"
 echo "well_time_constants = $&fewest"
 meas tran string_current avg i(vstring) from=$&settled_at to=$&tstop
 let string_uw = -string_current * supply_level * 1e6

@@ -119,36 +119,40 @@ Well settling
 -------------
 
 The well step bench steps all six coarse codes from 0 to +12 together while the comparators fire,
-and counts the time constants that the slowest well has settled 50 ns later, at the end of the two
-default settling cycles. The sign-off corners gave 5.52 at ss_cold and 6.97 at tt.
+and counts the time constants that the slowest well has settled 75 ns later, at the end of the
+three default settling cycles (``signoff sim benches/crossed.toml well_step --corner CORNER``, on the
+bank's schematic). The sign-off corners on the extraction gave 6.64 at ss_cold and 8.36 at tt.
 
 .. list-table:: Well step bench
    :header-rows: 1
 
    * - Corner
      - Step
-     - Error at 50 ns
+     - Error at 75 ns
      - Time constants
      - String power
      - CPU minutes
    * - ss_cold_low_rc
      - 145.4 mV
-     - 0.05 mV
-     - 8.06
+     - 0.001 mV
+     - 11.89
      - 124 uW
-     - 1.9
+     - 0.4
    * - ff_hot_low_vdd
-     - 136.9 mV
-     - 0.17 mV
-     - 6.70
+     - 136.8 mV
+     - 0.007 mV
+     - 9.88
      - 94 uW
-     - 1.8
+     - 0.4
    * - ff_hot_high_rc
      - 167.5 mV
-     - 0.54 mV
-     - 5.74
+     - 0.035 mV
+     - 8.47
      - 125 uW
-     - 1.7
+     - 0.4
+
+With the two settling cycles of the earlier default, the same corners gave 8.06, 6.70 and 5.74 time
+constants at 50 ns.
 
 Residual offset
 ---------------

@@ -10,7 +10,7 @@
 `timescale 1ns / 1ps
 
 module cal_cosim #(
-    parameter logic [3:0] SETTLE_CYCLES = 4'd2,
+    parameter logic [3:0] SETTLE_CYCLES = 4'd3,
     parameter logic [2:0] MAJORITY = 3'd1
 ) (
     input  wire [11:0] inputs,

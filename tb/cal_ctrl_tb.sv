@@ -11,7 +11,7 @@ module cal_ctrl_tb;
   logic        start = 1'b0;
   logic [5:0]  d = 6'd0;
   logic        done = 1'b0;
-  logic [3:0]  settle_cycles = 4'd2;
+  logic [3:0]  settle_cycles = 4'd3;
   logic [2:0]  majority = 3'd1;
   logic        cal;
   logic [59:0] trim;
@@ -182,7 +182,7 @@ module cal_ctrl_tb;
 
     // Normal calibration, default settling and one decision a step
     calibrate();
-    check(busy_cycles == 22, $sformatf("default calibration takes 22 cycles (%0d)", busy_cycles));
+    check(busy_cycles == 28, $sformatf("default calibration takes 28 cycles (%0d)", busy_cycles));
     check(!fail && !cal, "default calibration ends clean");
     check_codes("set A");
     codes_a = trim;
@@ -226,7 +226,7 @@ module cal_ctrl_tb;
 
     // Reset in the fine search keeps the last complete codes
     request();
-    repeat (18) @(negedge clk);
+    repeat (24) @(negedge clk);
     check(busy && cal, "fine search running");
     rst_n = 1'b0;
     @(negedge clk);
@@ -236,30 +236,30 @@ module cal_ctrl_tb;
 
     // A fresh calibration after the aborts
     calibrate();
-    check(busy_cycles == 22 && !fail, "calibration after aborts");
+    check(busy_cycles == 28 && !fail, "calibration after aborts");
     check_codes("set B");
     codes_b = trim;
 
     // Missed decisions are repeated: two in a coarse step, three in a fine step
     set_offsets(12.3, -7.9, 31.4, -22.6, 0.4, -41.0);
-    miss_from = 5;
-    miss_to = 7;
-    late_miss_from = 21;
-    late_miss_to = 24;
+    miss_from = 7;
+    miss_to = 9;
+    late_miss_from = 27;
+    late_miss_to = 30;
     calibrate();
     late_miss_from = -1;
     late_miss_to = -1;
-    check(busy_cycles == 27 && !fail, $sformatf("five repeated steps add five cycles (%0d)", busy_cycles));
+    check(busy_cycles == 33 && !fail, $sformatf("five repeated steps add five cycles (%0d)", busy_cycles));
     check_codes("repeats");
     check(trim == codes_a, "repeats reach the same codes");
 
     // A step that never completes aborts with fail and keeps the codes
     set_offsets(-18.8, 25.1, -3.3, 9.7, -35.5, 16.2);
-    miss_from = 8;
+    miss_from = 11;
     miss_to = 1000;
     calibrate();
     check(fail && !cal && trim == codes_a, "stuck step aborts with fail, codes kept");
-    check(busy_cycles == 12, $sformatf("abort after the third repeat (%0d cycles)", busy_cycles));
+    check(busy_cycles == 15, $sformatf("abort after the third repeat (%0d cycles)", busy_cycles));
     miss_from = -1;
     miss_to = -1;
     calibrate();
@@ -270,7 +270,7 @@ module cal_ctrl_tb;
     majority = 3'd3;
     noisy = 2;
     calibrate();
-    check(busy_cycles == 42 && !fail, $sformatf("majority of three takes 42 cycles (%0d)", busy_cycles));
+    check(busy_cycles == 48 && !fail, $sformatf("majority of three takes 48 cycles (%0d)", busy_cycles));
     check(trim == codes_a, "majority vote rejects the wrong decisions");
     majority = 3'd1;
     noisy = -1;

@@ -14,7 +14,7 @@ module search_seq #(
     parameter int WINDOW_BITS = 10,
     parameter int LEAD_CYCLES = 2,
     parameter int PD_CYCLES = 12,
-    parameter logic [3:0] CAL_SETTLE_CYCLES = 4'd2,
+    parameter logic [3:0] CAL_SETTLE_CYCLES = 4'd3,
     parameter logic [2:0] CAL_MAJORITY = 3'd1
 ) (
     input  logic             clk,

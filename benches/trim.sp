@@ -1,9 +1,11 @@
 * caitrimsar trim bench: trip points against trim codes, and well settling after a pd release
 
 * 100 MHz decisions, comparators fire while clk is low; the fine searches need no 40 MHz pacing
-* because a shunt switches at once, and every coarse change gets its own settling cycles
+* because a shunt switches at once, and every coarse change gets its own settling cycles. A slow
+* decision gets a second cycle (decision window below).
 .param tper=10n
-.param ncycles=240
+* The sequence takes about 216 cycles, and each extended decision adds one.
+.param ncycles=270
 .param tstop={ncycles*tper+2n}
 .csparam tstop={tstop}
 
@@ -12,22 +14,42 @@
 vsupply supply 0 {vdd}
 vdigital vdig 0 {vdd}
 
-* clock and firing through a kit inverter
+* clock and firing through a kit NAND gate
 * The sequencer samples the decisions half a nanosecond before the comparators reset, because
 * on the reset edge itself a fast corner clears outp before the bridged clock edge arrives.
 vclock clk 0 pulse(0 {vdd} 1n 100p 100p {0.25*tper-100p} {tper})
 vsample sample 0 pulse(0 {vdd} 0.5n 100p 100p {0.25*tper-100p} {tper})
-xfire clk 0 0 vdig vdig fire sky130_fd_sc_hd__inv_2
+* The NAND2 must be of drive 4 to pull fire down as fast as the inverter of drive 2 did. With drive 2
+* the reset edge came about 0.15 ns later, so at tt the coarse step from -15 to 0 lowered welln while
+* the tail was still up, and the forward bias read 0.250 V instead of 0.213 V.
+xfire clk holdb 0 0 vdig vdig fire sky130_fd_sc_hd__nand2_4
+
+* decision window
+* A decision still open at the sample edge keeps every comparator firing through the next cycle,
+* once, so that it gets about 16.5 ns, within the 18.75 ns low phase that calibration gives it at
+* 40 MHz. The sequencer takes that cycle as a repeated step at the same code, and allows the
+* extension only there (extendq). The flop is built from XSPICE gates, because the sequencer's
+* outputs follow the sample edge by the d_cosim delay of 1 ns, after clk has risen. The ready
+* signals are read at a single threshold, the same for the flop and the sequencer, because an
+* unknown state from a ready edge caught at the sample edge would hold fire at half supply.
+.model to_ready adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model ready_nand d_nand(rise_delay=10p fall_delay=10p input_load=1e-15)
+.model hold_once d_and(rise_delay=10p fall_delay=10p input_load=1e-15)
+.model hold_flop d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p ic=0)
+abridge_ready [rdy1 rdy2 rdy3 rdy4 rdy5 rdy6] [rdyh1 rdyh2 rdyh3 rdyh4 rdyh5 rdyh6] to_ready
+aopen [rdyh1 rdyh2 rdyh3 rdyh4 rdyh5 rdyh6] open ready_nand
+aonce [open extendq holdqb] holdnext hold_once
+ahold holdnext clkq null null holdq holdqb hold_flop
+abridge_hold [holdq] [holdb] to_inverter
 
 * sequencer in d_cosim
 .model cosim_seq d_cosim simulation="$ROOT/build/cosim/trim_seq.so"
 .model to_digital adc_bridge(in_low=0.7 in_high=0.9 rise_delay=10p fall_delay=10p)
 .model to_level dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise=50p t_fall=50p)
 .model to_inverter dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2} input_load=1e-15 t_rise=100p t_fall=100p)
-abridge_in [sample rdy1 rdy2 rdy3 rdy4 rdy5 rdy6 outp1 outp2 outp3 outp4 outp5 outp6]
-+ [clkq rdyq1 rdyq2 rdyq3 rdyq4 rdyq5 rdyq6 decq1 decq2 decq3 decq4 decq5 decq6] to_digital
-asequencer [clkq rdyq1 rdyq2 rdyq3 rdyq4 rdyq5 rdyq6 decq1 decq2 decq3 decq4 decq5 decq6]
-+ [phase5 phase4 phase3 phase2 phase1 phase0 pdq calq failq missq clipq c1_11 c1_10 c1_9 c1_8 c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 c2_11 c2_10 c2_9 c2_8 c2_7 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 c3_11 c3_10 c3_9 c3_8 c3_7 c3_6 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0 c4_11 c4_10 c4_9 c4_8 c4_7 c4_6 c4_5 c4_4 c4_3 c4_2 c4_1 c4_0 c5_11 c5_10 c5_9 c5_8 c5_7 c5_6 c5_5 c5_4 c5_3 c5_2 c5_1 c5_0 c6_11 c6_10 c6_9 c6_8 c6_7 c6_6 c6_5 c6_4 c6_3 c6_2 c6_1 c6_0 tq59 tq58 tq57 tq56 tq55 tq54 tq53 tq52 tq51 tq50 tq49 tq48 tq47 tq46 tq45 tq44 tq43 tq42 tq41 tq40 tq39 tq38 tq37 tq36 tq35 tq34 tq33 tq32 tq31 tq30 tq29 tq28 tq27 tq26 tq25 tq24 tq23 tq22 tq21 tq20 tq19 tq18 tq17 tq16 tq15 tq14 tq13 tq12 tq11 tq10 tq9 tq8 tq7 tq6 tq5 tq4 tq3 tq2 tq1 tq0] cosim_seq
+abridge_in [sample outp1 outp2 outp3 outp4 outp5 outp6] [clkq decq1 decq2 decq3 decq4 decq5 decq6] to_digital
+asequencer [clkq rdyh1 rdyh2 rdyh3 rdyh4 rdyh5 rdyh6 decq1 decq2 decq3 decq4 decq5 decq6]
++ [phase5 phase4 phase3 phase2 phase1 phase0 pdq calq failq missq clipq extendq c1_11 c1_10 c1_9 c1_8 c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 c2_11 c2_10 c2_9 c2_8 c2_7 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 c3_11 c3_10 c3_9 c3_8 c3_7 c3_6 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0 c4_11 c4_10 c4_9 c4_8 c4_7 c4_6 c4_5 c4_4 c4_3 c4_2 c4_1 c4_0 c5_11 c5_10 c5_9 c5_8 c5_7 c5_6 c5_5 c5_4 c5_3 c5_2 c5_1 c5_0 c6_11 c6_10 c6_9 c6_8 c6_7 c6_6 c6_5 c6_4 c6_3 c6_2 c6_1 c6_0 tq59 tq58 tq57 tq56 tq55 tq54 tq53 tq52 tq51 tq50 tq49 tq48 tq47 tq46 tq45 tq44 tq43 tq42 tq41 tq40 tq39 tq38 tq37 tq36 tq35 tq34 tq33 tq32 tq31 tq30 tq29 tq28 tq27 tq26 tq25 tq24 tq23 tq22 tq21 tq20 tq19 tq18 tq17 tq16 tq15 tq14 tq13 tq12 tq11 tq10 tq9 tq8 tq7 tq6 tq5 tq4 tq3 tq2 tq1 tq0] cosim_seq
 abridge_status [phase5 phase4 phase3 phase2 phase1 phase0 clipq missq] [ph5 ph4 ph3 ph2 ph1 ph0 clip miss] to_level
 abridge_codes [c1_11 c1_10 c1_9 c1_8 c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 c2_11 c2_10 c2_9 c2_8 c2_7 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 c3_11 c3_10 c3_9 c3_8 c3_7 c3_6 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0 c4_11 c4_10 c4_9 c4_8 c4_7 c4_6 c4_5 c4_4 c4_3 c4_2 c4_1 c4_0 c5_11 c5_10 c5_9 c5_8 c5_7 c5_6 c5_5 c5_4 c5_3 c5_2 c5_1 c5_0 c6_11 c6_10 c6_9 c6_8 c6_7 c6_6 c6_5 c6_4 c6_3 c6_2 c6_1 c6_0]
 + [ca1_11 ca1_10 ca1_9 ca1_8 ca1_7 ca1_6 ca1_5 ca1_4 ca1_3 ca1_2 ca1_1 ca1_0 ca2_11 ca2_10 ca2_9 ca2_8 ca2_7 ca2_6 ca2_5 ca2_4 ca2_3 ca2_2 ca2_1 ca2_0 ca3_11 ca3_10 ca3_9 ca3_8 ca3_7 ca3_6 ca3_5 ca3_4 ca3_3 ca3_2 ca3_1 ca3_0 ca4_11 ca4_10 ca4_9 ca4_8 ca4_7 ca4_6 ca4_5 ca4_4 ca4_3 ca4_2 ca4_1 ca4_0 ca5_11 ca5_10 ca5_9 ca5_8 ca5_7 ca5_6 ca5_5 ca5_4 ca5_3 ca5_2 ca5_1 ca5_0 ca6_11 ca6_10 ca6_9 ca6_8 ca6_7 ca6_6 ca6_5 ca6_4 ca6_3 ca6_2 ca6_1 ca6_0] to_level

@@ -47,7 +47,8 @@ module chain_seq (
       .cal(cal),
       .fail(fail),
       .miss(miss),
-      .clip(clip)
+      .clip(clip),
+      .extend()
   );
 
   assign status = {phase, pd, cal, fail, miss, clip};

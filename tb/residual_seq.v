@@ -45,7 +45,8 @@ module residual_seq (
       .cal(cal),
       .fail(fail),
       .miss(miss),
-      .clip(clip)
+      .clip(clip),
+      .extend()
   );
 
   assign status = {phase, pd, cal, fail, miss, clip};

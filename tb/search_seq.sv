@@ -27,7 +27,8 @@ module search_seq #(
     output logic             cal,
     output logic             fail,
     output logic             miss,
-    output logic             clip
+    output logic             clip,
+    output logic             extend
 );
 
   localparam logic [1:0] HOLD = 2'd0;
@@ -171,6 +172,10 @@ module search_seq #(
   assign miss = missed;
   assign clip = clipped;
   assign pd = (now.kind == POWER_DOWN);
+
+  // A deck may keep the comparators firing through the next cycle when a decision is still open
+  // at the clock edge. That is safe only where the same input code is taken again.
+  assign extend = (now.kind == SEARCH) && (stage == DECIDING) && (misses != 2'd3);
 
   // Input codes
   function automatic logic [3:0] width(input logic wide, input logic windowed);

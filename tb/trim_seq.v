@@ -2,7 +2,7 @@
 //
 // The d_cosim instance lists every bit from the most significant down:
 //   [clk rdy5 ... rdy0 dec5 ... dec0]
-//   [phase5 ... phase0 pd cal fail miss clip
+//   [phase5 ... phase0 pd cal fail miss clip extend
 //    code1_11 ... code1_0 code2_11 ... code2_0 ... code6_11 ... code6_0
 //    trim59 ... trim0]
 // rdy5, dec5 and code1 belong to comparator 1. Each code is a 12-bit two's complement
@@ -14,7 +14,7 @@
 
 module trim_seq (
     input  wire [12:0] inputs,
-    output wire [10:0] status,
+    output wire [11:0] status,
     output wire [23:0] code_12,
     output wire [23:0] code_34,
     output wire [23:0] code_56,
@@ -30,6 +30,7 @@ module trim_seq (
   wire             fail;
   wire             miss;
   wire             clip;
+  wire             extend;
 
   // The trim bench clocks at 100 MHz, so eight cycles give the wells 80 ns after a coarse change.
   search_seq #(
@@ -46,10 +47,11 @@ module trim_seq (
       .cal(cal),
       .fail(fail),
       .miss(miss),
-      .clip(clip)
+      .clip(clip),
+      .extend(extend)
   );
 
-  assign status = {phase, pd, cal, fail, miss, clip};
+  assign status = {phase, pd, cal, fail, miss, clip, extend};
   assign code_12 = {code[0], code[1]};
   assign code_34 = {code[2], code[3]};
   assign code_56 = {code[4], code[5]};

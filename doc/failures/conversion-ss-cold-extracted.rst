@@ -21,17 +21,17 @@ same run (33.3 CPU minutes) again converted no level with done high, and the bit
 
 Fix: the step from one comparator's ready to the next comparator's fire is shorter, and the bank is
 unchanged. A probe of the chain at ss_cold showed that this step took 1.27 ns to 1.42 ns, that the
-always-on fire driver alone took a third of a nanosecond to lift the extracted fire net, and that the
-DAC was within 1/2 LSB at least 450 ps before each fire, so the two settling inverters were more
+always-on fire driver alone took a third of a nanosecond to lift the extracted fire net, and that
+the DAC was within 1/2 LSB at least 450 ps before each fire, so the two settling inverters were more
 delay than the plates need. They were removed, and the fire drivers, the reference gate path, the
 park drivers and the done path were widened. fire1 still waits for the clear delay, whose inverters
 went from L = 0.3 um to L = 0.2 um (attempt records "Conversions at ss_cold on the extracted bank",
 attempts 1 and 2). On a scratch copy of the bench the step now takes 0.69 ns to 0.81 ns. In
-``signoff sim signoff/caitrimsar.toml convert --corner ss_cold --at fclk=40e6``, at the level +0.477 V d5 settles 2.10 ns
-after the clock's fall, d4 at 4.87 ns, d3 at 7.32 ns, d2 at 9.86 ns and d1 at 12.53 ns, and done
-rises 17.79 ns to 18.42 ns after the fall over the 16 levels, so the latest conversion ends 0.37 ns
-before the clock's rise. The same run reads 0 LSB of code error and a first valid code 35.6 ns
-after release.
+``signoff sim signoff/caitrimsar.toml convert --corner ss_cold --at fclk=40e6``, at the level +0.477
+V d5 settles 2.10 ns after the clock's fall, d4 at 4.87 ns, d3 at 7.32 ns, d2 at 9.86 ns and d1 at
+12.53 ns, and done rises 17.79 ns to 18.42 ns after the fall over the 16 levels, so the latest
+conversion ends 0.37 ns before the clock's rise. The same run reads 0 LSB of code error and a first
+valid code 35.6 ns after release.
 
 The margin is small. The clear delay is the next place to look: on the scratch bench fire1 still
 rises more than 800 ps after the plates have parked to 1/2 LSB.

@@ -25,6 +25,10 @@
 * ngspice lowers trtol to 1 for the whole circuit because of the d_cosim and bridge
 * devices, and steptol above 1 sets it back.
 .option klu
+* Every node gets 1 TOhm to ground. Without it KLU stalls at tt on the nearly floating nets of
+* the converter (about 35 Newton iterations a time point with the clock still high, and a run past
+* 120 CPU minutes); the leak is 1 pA a volt, far below the junction leakage of any net.
+.option rshunt=1e12
 .param steptol=1
 .csparam steptol={steptol}
 

@@ -184,6 +184,8 @@ save v(clk) v(done) v(vin) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 option trtol=$&steptol
 if $&klu > 0
   option klu
+  * 1 TOhm from every node to ground, as in the convert bench, where KLU stalled without it
+  option rshunt=1e12
 end
 tran 100p $&tstop
 rusage all

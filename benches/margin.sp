@@ -14,6 +14,8 @@
 
 * solver and time-step control, as in the convert bench
 .option klu
+* 1 TOhm from every node to ground, as in the convert bench, where KLU stalled without it
+.option rshunt=1e12
 .param steptol=1
 .csparam steptol={steptol}
 

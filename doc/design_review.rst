@@ -93,10 +93,10 @@ names the extracted bank, and says where that evidence is still to come.
    * - F12
      - One settling cycle a coarse step left 26% of the step unsettled at the decision.
      - breaks residual offset
-     - Programmable settling cycles, default 2.
-     - residual bench with the default settling; well_step bench, six wells stepped to tap 12 reach
-       5.52 time constants in the two settling cycles at ss_cold with the string at 0.75 of its old
-       resistance (4.44 before)
+     - Programmable settling cycles, default 3 (2 until the bank was drawn, see L15).
+     - residual bench with the default settling; well_step bench on the extracted bank, six wells
+       stepped to tap 12 reach 6.64 time constants in the three settling cycles at ss_cold (4.43 in
+       two)
    * - R1
      - The settling budget covered one well, but six wells share a tap; with all six on tap 12 and no
        wait before the fine search, the first fine decision saw most of the last coarse step.
@@ -246,5 +246,19 @@ names the extracted bank, and says where that evidence is still to come.
      - On the extracted bank six wells stepped to tap 12 reach 4.43 time constants at ss_cold in the
        two default settling cycles, against 5.52 on the schematic.
      - breaks well_settling at ss_cold
-     - Not found yet: a lower string and tap resistance, or three settling cycles by default.
-     - open, listed (failure note "Well settling short of five time constants on the extracted bank")
+     - The calibration defaults to three coarse settling cycles, so a calibration takes 28 cycles
+       instead of 22. The string already sets about 80% of the time constant, and five time
+       constants in two cycles would need about a fifth less string resistance (about 158 uW at tt
+       against the 120 uW share).
+     - well_step bench on the extracted bank (``signoff sim signoff/caitrimsar.toml well_step
+       --corner ss_cold``): 6.64 time constants at 75 ns, tt 8.36, ff_hot 9.96 (attempt record
+       "Well settling on the extracted bank, attempt 1")
+   * - L16
+     - The trim bench read the extracted comparators 6.1 ns after fire, and near the trip point at
+       ss_cold they take up to 9.3 ns, so all six missed the same search step.
+     - breaks trim_range, fine_step and forward_bias at ss_cold
+     - A decision still open at the read runs through one more cycle (about 16.5 ns, within the
+       18.75 ns that calibration gives it); the check that every decision was made is unchanged.
+     - trim bench on the extracted bank (``signoff sim signoff/caitrimsar.toml trim --corner
+       ss_cold``): 42.65 mV, 0.60 mV, 0.233 V; tt 45.6 mV, 1.20 mV, 0.215 V; ff_hot 51.4 mV, 2.50 mV,
+       0.217 V (attempt record "Trim bench at ss_cold on the extracted bank, attempt 3")

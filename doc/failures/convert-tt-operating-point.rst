@@ -23,6 +23,52 @@ help (gmin stepping still failing after 2 CPU minutes). With the clock source in
 that the clock is high and the top-plate switches hold the plates at vcmt, it converged at once (8
 CPU seconds, both plates at 0.350 V).
 
-Fix: not made yet. The convert bench should start in the track phase, with the clock high at
-t = 0, and the whole bench must then be run again at every corner to show the same codes and first
-valid code. Until then the rows convert_typical and power are listed as open, and ci_time with them.
+The bench now starts in track, with the clock high from t = 0, and its operating point at tt
+converges at once. The run was still slow: the convert run at tt with that start
+(``signoff sim signoff/caitrimsar.toml convert --corner tt --at fclk=40e6``) stopped at the
+120-minute time-out. So the operating point was not the whole story.
+
+The first 10 ns of that run's deck, cut out with its ``.spiceinit``, show where the time goes. The
+clock is still high there and nothing in the converter switches, yet ngspice needed 35 Newton
+iterations a time point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - First 10 ns at tt
+     - Newton iterations
+     - Time points (rejected)
+     - CPU seconds
+   * - KLU, as the bench was
+     - 46,443
+     - 1,331 (326)
+     - 277
+   * - KLU, the twelve cancellers taken out
+     - 46,403
+     - 1,334 (329)
+     - 252
+   * - Sparse 1.3, the simulator's default
+     - 700
+     - 205 (36)
+     - 7.6
+   * - Sparse 1.3 with ``.option rshunt=1e12``
+     - 710
+     - 208 (38)
+     - 9.0
+   * - KLU with ``.option rshunt=1e12``
+     - 760
+     - 207 (39)
+     - 5.3
+
+The same cut at ff_hot with KLU took 20,910 iterations for 665 time points. The stall therefore
+comes from KLU on this netlist, not from the cancellers, and it is worst at tt. We expect that
+the nets that only gate oxide and reverse junctions hold (latch and gate-driver nets behind open
+switches, and the top plates in conversion) leave the matrix close to singular, so that KLU's
+solution does not settle within Newton's tolerances; the cut runs do not show which nets. The
+cancellers only changed the netlist enough to tip tt over.
+
+Fix: the convert bench keeps KLU and gives every node 1 TOhm to ground (``.option rshunt=1e12``).
+That leak is 1 pA a volt, so it moves a floating top plate by about 20 nV over a conversion phase,
+and it adds a few nA to the supply currents, far below the junction leakage that the power-down
+rows read. The attempt record "Convert bench CPU time, attempt 4" holds the convert runs before and
+after the change at every corner.

@@ -26,47 +26,47 @@ as open.
      - 4
      - 20
      - 80
-     - 124.4, over
+     - 64.5
    * - residual
      - 12
      - 4
      - 48
-     - 143.6, over
+     - 70.6, over
    * - chain_residual
      - 2
      - 8
      - 16
-     - 46.3, over
+     - 26.1, over
    * - trim
      - 3
      - 8
      - 24
-     - 80.3, over
-   * - delay (schematic)
+     - 35.1, over
+   * - delay on the schematic (now the converter's configuration, on the extracted bank)
      - 6
      - 1
      - 6
-     - 26.8, over
+     - 11.3, over
    * - well_step
      - 3
      - 2
      - 6
-     - 5.1
+     - 2.6
    * - standby and its planted fault
      - 3
      - 2
      - 6
-     - 3.3 (the fault's run is not logged)
-   * - delay on the extracted bank
+     - 1.4 (the fault's run is not logged)
+   * - delay on the extracted bank (the bank's configuration)
      - 6
      - 2
      - 12
-     - 36.4, over
+     - 10.8
    * - margin
      - 3
      - 4
      - 12
-     - 37.2, over
+     - 17.5, over
    * - model bench (not built yet)
      - 3
      - 10
@@ -76,7 +76,68 @@ as open.
      -
      -
      - 240
-     - 503, over
+     - 239.8, with no model bench yet
+
+Latest CI run
+-------------
+
+The clean-clone ``.ci/run`` of commit 7836ebc, with an empty HOME, ``../shared`` beside it and no
+other simulation on the machine, took 37.0 minutes of wall time and 242 CPU minutes of the shell
+(user time), and ended with exit 0: ``signoff/bank.toml`` SIGNOFF PASS and
+``signoff/caitrimsar.toml`` SIGNOFF OPEN with only the rows of ``signoff/pending`` failing. Its 41
+logged runs add up to 239.8 CPU minutes, and the longest took 16.55:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes a run
+     - In all
+   * - convert
+     - tt at 40 MHz and 60 MHz, ss_cold, ff_hot
+     - 16.55, 15.62, 15.93, 16.35
+     - 64.5
+   * - residual
+     - 3 corners, 4 samples
+     - 5.27 to 6.44
+     - 70.6
+   * - chain_residual
+     - tt, 2 samples
+     - 12.69, 13.36
+     - 26.1
+   * - trim
+     - tt, ss_cold, ff_hot
+     - 12.43, 10.74, 11.93
+     - 35.1
+   * - margin
+     - tt, ss_cold, ff_hot
+     - 5.85, 6.25, 5.36
+     - 17.5
+   * - delay, converter's configuration
+     - 3 corners, -40 C and 125 C
+     - 1.61 to 2.37
+     - 11.3
+   * - delay, bank's configuration
+     - 3 corners, -40 C and 125 C
+     - 1.57 to 2.10
+     - 10.8
+   * - well_step
+     - 3 corners
+     - 0.79 to 0.93
+     - 2.6
+   * - standby
+     - ff_hot, two trim patterns
+     - 0.66, 0.72
+     - 1.4
+
+The convert runs came down from more than 120 CPU minutes at tt once every node of the convert and
+margin benches got 1 TOhm to ground (attempt record "Convert bench CPU time, attempt 4"). The
+residual runs took 5.3 to 6.4 CPU minutes, against 11.4 to 12.5 in the CI run of 8500865, although
+their deck is now longer (65 cycles against 59); the cause of that difference was not looked into.
+The sum sits at the budget with no model bench yet, the residual,
+chain_residual, trim and margin benches are over their allowances, and the wall time is over the
+30-minute aim, so the row ci_time stays open.
 
 Runs on the extracted bank
 --------------------------
@@ -139,8 +200,8 @@ the plan's budget gives the whole CI run, and each of them is at least twice the
 allowed for the longest run. With the tt runs still going after 93 minutes the whole run cannot end
 within CI's hard stop of 120 minutes, so it is listed as open (ci_time) and not counted as green.
 
-Latest CI run
--------------
+CI run of 8500865
+-----------------
 
 The clean-clone ``.ci/run`` of commit 8500865, with an empty HOME and no other simulation on the
 machine, took 75.5 minutes of wall time and 508 CPU minutes of the shell (user time), and ended with

@@ -3,10 +3,10 @@ Design review
 
 The plan was reviewed twice before transistor work started, and the first circuit once after it
 converted at every corner on the schematic (cases L1 to L11), and again once the converter's rows
-simulated the drawn bank's extraction (cases L12 to L15). The first review worked concrete cases
+simulated the drawn bank's extraction (cases L12 to L18). The first review worked concrete cases
 through the plan by hand (headroom, range, mode changes, budgets and CI time) and gave findings F1 to
 F12. A second reading of the plan and the specification gave cases R1 to R3. Every finding changed
-the design or its benches except L4 and L13 to L15, which are open, and none eased a limit of the
+the design or its benches except L4, L14 and L18, which are open, and none eased a limit of the
 specification. The last column names the
 bench or test that shows the fix, with its figure from the schematic at the corner named unless it
 names the extracted bank, and says where that evidence is still to come.
@@ -130,9 +130,12 @@ names the extracted bank, and says where that evidence is still to come.
        bench's trip points by up to 1.25 mV and the deck without inverters stopped on a time step at
        60 MHz, so none was kept. A ready chain redrawn with 447 transistors instead of 639 stopped
        the convert bench on a time step and iterated five times as much, so it was not kept either.
-       The extracted bank adds to every converter run. Still over the budget after three attempts,
-       and listed.
-     - CPU time record; attempt records "Convert bench CPU time", attempts 1 to 3
+       With the extracted bank, KLU stalled at tt until every node got 1 TOhm to ground (L17). The
+       clean-clone CI run of 7836ebc then took 37.0 minutes on 8 cores and 239.8 CPU minutes in its
+       simulations, with the longest run at 16.55. That is at the budget with no model bench yet
+       and over the 30-minute aim, so it stays listed after four attempts.
+     - CPU time record, section "Latest CI run"; attempt records "Convert bench CPU time", attempts
+       1 to 4
    * - L2
      - With every trim bit high the slice's trim-decode pfets at L = 0.15 um leaked 10 uA at ff_hot.
      - breaks pd_current for real trim codes
@@ -197,9 +200,8 @@ names the extracted bank, and says where that evidence is still to come.
        took 5.0 CPU minutes on it, 7.5 on Magic's and 4.0 on the schematic. The converter's rows
        simulate it too, and a convert run at tt took 35.5 CPU minutes on it against about 31 on the
        schematic.
-     - "Comparator bank layout", section "Extraction for simulation"; on the extraction the
-       conversions at ss_cold do not finish (failure note "Conversions at ss_cold not finished on
-       the extracted bank"), listed
+     - "Comparator bank layout", section "Extraction for simulation"; the conversions at ss_cold
+       on the extraction needed a faster ready chain (L13) and the convert bench a shunt (L17)
    * - L10
      - Tap 15 moves with corner and temperature, and at a crossed corner the forward bias margin is
        about 10 mV.
@@ -230,18 +232,24 @@ names the extracted bank, and says where that evidence is still to come.
        ff_hot --samples 4``): 0.50, 0.55, 2.20 and 0.90 mV; tt 0.55 to 0.60 mV
    * - L13
      - On the extracted bank the six decisions of a conversion at ss_cold no longer fit in the 18.75 ns
-       of the conversion phase (3.2 to 3.4 ns a bit), and the convert bench at tt took more than 60 CPU
-       minutes with the kick cancellers.
+       of the conversion phase (3.2 to 3.4 ns a bit).
      - breaks dc_inputs and wakeup at ss_cold
-     - Not found yet. The step from one comparator's ready to the next one's fire and the fireb load
-       of the cancellers are the parts to look at.
-     - open, listed (failure note "Conversions at ss_cold not finished on the extracted bank")
+     - The step from a comparator's ready to the next fire went from 1.27 to 1.42 ns down to 0.69 to
+       0.81 ns at ss_cold. The two settling inverters of each bit are gone, because the DAC was
+       within half an LSB at least 450 ps before each fire, and the fire, reference-gate, park and
+       done drivers are wider, with the clear delay at L = 0.2 um.
+     - convert bench on the extracted bank (``signoff sim signoff/caitrimsar.toml convert --corner
+       ss_cold --at fclk=40e6``): 0 LSB, done at most 18.42 ns after the clock's fall (0.37 ns to
+       spare), first valid 35.58 ns; margin bench at ss_cold 0 LSB (attempt record "Conversions at
+       ss_cold on the extracted bank, attempt 2")
    * - L14
      - The trim bench at ff_hot on the extracted bank prints 12 fine steps that run backwards (0 to +1
        and +7 to +8 on every comparator, by 0.30 mV and 0.40 mV, nominal devices).
      - costs residual margin
      - Not looked into. No trim run on the extraction before the cancellers exists to compare with.
-     - open, trim bench at ff_hot (``signoff sim signoff/caitrimsar.toml trim --corner ff_hot``)
+     - open, trim bench (``signoff sim signoff/caitrimsar.toml trim``): 12 backward steps at tt and
+       ff_hot and 18 at ss_cold in the runs of the attempt record "Trim bench at ss_cold on the
+       extracted bank, attempt 3"
    * - L15
      - On the extracted bank six wells stepped to tap 12 reach 4.43 time constants at ss_cold in the
        two default settling cycles, against 5.52 on the schematic.
@@ -262,3 +270,21 @@ names the extracted bank, and says where that evidence is still to come.
      - trim bench on the extracted bank (``signoff sim signoff/caitrimsar.toml trim --corner
        ss_cold``): 42.65 mV, 0.60 mV, 0.233 V; tt 45.6 mV, 1.20 mV, 0.215 V; ff_hot 51.4 mV, 2.50 mV,
        0.217 V (attempt record "Trim bench at ss_cold on the extracted bank, attempt 3")
+   * - L17
+     - With the extracted bank the convert bench at tt did not finish within 120 CPU minutes. KLU took
+       35 Newton iterations a time point while nothing switched, and the margin bench stalled the same
+       way at tt and ff_hot on the new ready chain.
+     - breaks every convert row at tt and CI's hard stop
+     - The convert, margin and levels benches put 1 TOhm from every node to ground (``.option
+       rshunt=1e12``), which leaks 1 pA a volt.
+     - convert runs before and after at tt, ss_cold and ff_hot with the same codes and power within
+       0.6% (attempt record "Convert bench CPU time, attempt 4"); 17.1 to 18.6 CPU minutes a convert
+       run and 6.2 to 6.9 a margin run
+   * - L18
+     - At ff_hot with the new ready chain the first conversion after the power-down release reads
+       code 35 for a level at the centre of code 34. The next one reads 34.
+     - costs wake-up margin (first valid 49.93 ns against 26.84 ns with the old chain)
+     - Not looked into. The row wakeup is met (200 ns). The forced-code margin bench at ff_hot wakes
+       at 24.89 ns.
+     - open, convert bench at ff_hot (``signoff sim signoff/caitrimsar.toml convert --corner ff_hot
+       --at fclk=40e6``)

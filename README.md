@@ -22,36 +22,36 @@ the macro wakes from power-down without recalibrating.
 
 The converter's rows are judged on the bank's own extraction (capacitance only), with the sampler,
 the DAC, the ready chain and the string on their xschem netlists (junction areas and estimated route
-loads between the blocks). Every figure in the table below is still from the schematic: it comes from
-the clean-clone CI run of 8500865 (`signoff run signoff/caitrimsar.toml`, every row at its corners),
-before the switch to the extraction, except where a row names another run. On the extraction the
-conversions at ss_cold do not finish within the conversion phase (failure note "Conversions at ss_cold
-not finished on the extracted bank"), and six wells stepped together settle to 4.43 time constants
-in the two default settling cycles at ss_cold, against 5 (failure note "Well settling short of five
-time constants on the extracted bank"). The trim bench at ss_cold flags a decision that missed its
-cycle, and the convert bench at tt takes more than 84 CPU minutes on the extraction. Those rows are
-listed in `signoff/pending`.
+loads between the blocks). Every figure in the table below comes from the clean-clone CI run of
+7836ebc (`signoff run signoff/caitrimsar.toml`, every row at its corners), on the extracted bank,
+except where a row names another run.
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | code error, 16 DC levels at 40 MS/s (convert) | at most 1 LSB | 0 | 0 | 0 |
 | code error at 60 MS/s, stretch (convert) | at most 1 LSB | 0 | | |
-| first valid code after pd release (convert) | at most 200 ns | 27.1 ns | 33.0 ns | 24.7 ns |
-| code error a quarter LSB from transitions of comparators 5 and 6, coarse +-15 forced on comparators 1 and 2 (margin, `signoff sim signoff/caitrimsar.toml margin`) | 0 LSB | 0 | 0 | 0 |
-| first valid code after pd release with those codes, gated rail collapsed (margin, same run) | at most 200 ns | 27.1 ns | 32.8 ns | 24.8 ns |
-| power-down current, near-zero trim codes (convert) | at most 10 uA at ff_hot | 0.61 uA | 0.51 uA | 4.01 uA |
-| power at 40 MS/s (convert) | at most 0.8 mW at tt | 0.354 mW | 0.264 mW | 0.508 mW |
+| first valid code after pd release (convert) | at most 200 ns | 27.94 ns | 35.58 ns | 49.93 ns |
+| code error a quarter LSB from transitions of comparators 5 and 6, coarse +-15 forced on comparators 1 and 2 (margin) | 0 LSB | 0 | 0 | 0 |
+| first valid code after pd release with those codes, gated rail collapsed (margin) | at most 200 ns | 27.91 ns | 35.08 ns | 24.89 ns |
+| power-down current, near-zero trim codes (convert) | at most 10 uA at ff_hot | 0.64 uA | 0.53 uA | 4.24 uA |
+| power at 40 MS/s (convert) | at most 0.8 mW at tt | 0.537 mW | 0.403 mW | 0.762 mW |
 | power-down current, every trim bit set (standby) | at most 10 uA | | | 4.06 uA |
 | power-down current, alternating trim bits (standby) | at most 10 uA | | | 4.02 uA |
-| residual offset after trim, 4 samples (residual) | at most 3 mV | 0.80 mV | 0.55 mV | 1.5 mV |
-| residual offset at the conversion common mode, 4 samples (residual) | at most 3 mV | 0.90 mV | 0.85 mV | 2.6 mV |
-| largest offset before trim, 4 samples (residual) | reported | 13.4 mV | 12.9 mV | 14.9 mV |
+| residual offset after trim, 4 samples (residual) | at most 3 mV | 0.55 mV | 1.9 mV | 2.1 mV |
+| residual offset at the conversion common mode, 4 samples (residual) | at most 3 mV | 0.55 mV | 1.9 mV | 2.2 mV |
+| largest offset before trim, 4 samples (residual) | reported | 12.5 mV | 12.1 mV | 19.15 mV |
 | residual offset through the ready chain, 2 samples (chain_residual) | at most 3 mV | 0.6 mV | | |
-| decision plus ready at 8 mV, worst of -40 C and 125 C and of trim code zero and coarse +-15 (delay) | at most 2.5 ns | 0.51 ns | 1.06 ns | 0.33 ns |
-| coarse plus fine reach (trim) | at least 40 mV | 48.9 mV | 43.9 mV | 57.2 mV |
-| largest fine step (trim) | under 3 mV | 1.05 mV | 0.2 mV | 2.0 mV |
-| source-to-well forward bias (trim) | at most 0.3 V | 0.269 V | 0.240 V | 0.279 V |
-| well time constants in two settling cycles, six wells on tap 12 (well_step) | at least 5 | 6.97 | 5.52 | 8.51 |
+| decision plus ready at 8 mV, worst of -40 C and 125 C and of trim code zero and coarse +-15 (delay) | at most 2.5 ns | 1.10 ns | 2.01 ns | 0.72 ns |
+| coarse plus fine reach (trim) | at least 40 mV | 45.6 mV | 42.65 mV | 51.4 mV |
+| largest fine step (trim) | under 3 mV | 1.2 mV | 0.6 mV | 2.5 mV |
+| source-to-well forward bias (trim) | at most 0.3 V | 0.215 V | 0.233 V | 0.217 V |
+| well time constants in three settling cycles, six wells on tap 12 (well_step) | at least 5 | 8.36 | 6.64 | 9.96 |
+
+The stretch row of residual offset (1.5 mV) is missed at ss_cold (1.7 to 1.9 mV) and at ff_hot
+(2.1 mV on one sample). At ff_hot the first conversion after the release reads one code high and the
+next one is right, which sets the 49.93 ns there (review case L18, open). The trim bench prints 12
+fine steps that run backwards at tt and ff_hot and 18 at ss_cold, by at most 0.4 mV (review case
+L14, open).
 
 The convert bench has no mismatch, so it calibrates near code zero, and the standby bench holds the
 trim codes that the convert bench never reaches. The residual benches carry the mismatch samples.
@@ -67,7 +67,7 @@ extraction of our own (`make pex`, part of `make layout`), with the schematic's 
 Magic's own has 930. The extracted comparator is about twice as slow as the schematic at ss_cold and
 -40 C and meets 2.5 ns at every corner.
 
-| Figure (delay bench on the extracted bank, `signoff run signoff/bank.toml`) | Limit | tt | ss_cold | ff_hot |
+| Figure (delay bench on the extracted bank, `signoff run signoff/bank.toml` in the CI run of 7836ebc) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | decision plus ready at -40 C, worst of trim code zero and coarse +-15 | at most 2.5 ns | 1.10 ns | 2.01 ns | 0.72 ns |
 | decision plus ready at 125 C, worst of trim code zero and coarse +-15 | at most 2.5 ns | 0.98 ns | 1.51 ns | 0.67 ns |
@@ -86,10 +86,23 @@ The plan's levels (vcm 0.30 V, vrefp 0.55 V, vrefn 0.05 V, vcmt 0.35 V, 25% cloc
 Three sizes moved after simulation. The trim string spans 11% of vdd, not 14%, because the input pair's
 common source rises about 55 mV above vdd when its tail switch opens, and 14% left the forward bias at
 0.308 V (failure note "Forward bias above 0.3 V from the tail kick"). The string is far below the plan's 162 kOhm
-so that six wells on one tap settle within the two coarse settling cycles. Its resistances were later
-scaled to three quarters, because six wells on tap 12 reached only 4.4 time constants in those cycles
+so that six wells on one tap settle within the coarse settling cycles. Its resistances were later
+scaled to three quarters, because six wells on tap 12 reached only 4.4 time constants in two cycles
 at ss_cold (failure note "Well settling short of five time constants at ss_cold"), so it now draws about 126 uW at tt against the
-120 uW of the power budget. The reference and park switches are low-Vt NMOS alone, since the window
+120 uW of the power budget. On the extracted bank the wells reached only 4.43 time constants in two
+cycles at ss_cold, so the calibration now defaults to three settling cycles a coarse step (28 cycles
+a calibration instead of 22) rather than spending more string current (failure note "Well settling
+short of five time constants on the extracted bank").
+
+The ready chain has no settling delay of its own between a bit's reference switches and the next
+fire. On the extracted bank at ss_cold the plates were within half an LSB at least 450 ps before each
+fire, and the two settling inverters of each bit cost the conversion its finish within the 18.75 ns
+phase (failure note "Conversions at ss_cold not finished on the extracted bank").
+
+The convert, margin and levels benches solve with KLU and put 1 TOhm from every node to ground.
+Without that shunt KLU needed about 35 Newton iterations a time point at tt on the extracted bank,
+and a convert run did not finish in 120 CPU minutes (attempt record "Convert bench CPU time,
+attempt 4"). The reference and park switches are low-Vt NMOS alone, since the window
 of 0.05 V to 0.55 V never needs the PMOS half.
 
 Every slice pfet that sits across the supply in power-down (the trim-decode and pd inverters, the
@@ -119,7 +132,7 @@ everything that failed is on the pending list.
 | `make crossed` | the benches at the crossed corners (`benches/crossed.toml`), outside CI |
 | `.ci/run` | what CI runs: installs the packages, builds everything, `make check`, prints the CPU time of every simulation run and `signoff/pending` |
 
-Both `make sim` and `make check` print nothing while ngspice runs. `make sim` is one convert run, about 35 CPU minutes (the KLU run at tt in the attempt record "Convert bench CPU time, attempt 1"). A whole `.ci/run`, which is mostly `make check`, took 75.5 minutes on 8 cores in a clean clone of 8500865 with no other simulation on the machine, and 79 minutes for the revision before it with about three other simulations sharing the machine (CPU-time record).
+Both `make sim` and `make check` print nothing while ngspice runs. `make sim` is one convert run, about 17 CPU minutes at tt (16.55 in the CI run of 7836ebc). A whole `.ci/run`, which is mostly `make check`, took 37 minutes on 8 cores in a clean clone of 7836ebc, with 41 simulation runs adding up to 239.8 CPU minutes (CPU-time record).
 
 ## Layout of the repository
 

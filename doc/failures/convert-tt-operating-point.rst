@@ -70,5 +70,7 @@ cancellers only changed the netlist enough to tip tt over.
 Fix: the convert bench keeps KLU and gives every node 1 TOhm to ground (``.option rshunt=1e12``).
 That leak is 1 pA a volt, so it moves a floating top plate by about 20 nV over a conversion phase,
 and it adds a few nA to the supply currents, far below the junction leakage that the power-down
-rows read. The attempt record "Convert bench CPU time, attempt 4" holds the convert runs before and
-after the change at every corner.
+rows read. The margin bench stalled the same way at tt and ff_hot once the ready chain lost its
+settling inverters (both runs past 30 CPU minutes, against 6.9 and 6.2 with the shunt), so the
+margin and levels benches carry the same shunt. The attempt record "Convert bench CPU time, attempt
+4" holds the convert runs before and after the change at every corner.

@@ -287,4 +287,4 @@ names the extracted bank, and says where that evidence is still to come.
      - Not looked into. The row wakeup is met (200 ns). The forced-code margin bench at ff_hot wakes
        at 24.89 ns.
      - open, convert bench at ff_hot (``signoff sim signoff/caitrimsar.toml convert --corner ff_hot
-       --at fclk=40e6``)
+       --at fclk=40e6``; failure note "First code after power-down one high at ff_hot")

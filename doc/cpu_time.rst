@@ -26,47 +26,47 @@ as open.
      - 4
      - 20
      - 80
-     - 64.5
+     - 60.6
    * - residual
      - 12
      - 4
      - 48
-     - 70.6, over
+     - 66.2, over
    * - chain_residual
      - 2
      - 8
      - 16
-     - 26.1, over
+     - 25.7, over
    * - trim
      - 3
      - 8
      - 24
-     - 35.1, over
+     - 34.6, over
    * - delay on the schematic (now the converter's configuration, on the extracted bank)
      - 6
      - 1
      - 6
-     - 11.3, over
+     - 12.4, over
    * - well_step
      - 3
      - 2
      - 6
-     - 2.6
+     - 2.1
    * - standby and its planted fault
      - 3
      - 2
      - 6
-     - 1.4 (the fault's run is not logged)
+     - 1.2 (the fault's run is not logged)
    * - delay on the extracted bank (the bank's configuration)
      - 6
      - 2
      - 12
-     - 10.8
+     - 10.6
    * - margin
      - 3
      - 4
      - 12
-     - 17.5, over
+     - 16.7, over
    * - model bench (not built yet)
      - 3
      - 10
@@ -76,16 +76,16 @@ as open.
      -
      -
      - 240
-     - 239.8, with no model bench yet
+     - 230.3, with no model bench yet
 
 Latest CI run
 -------------
 
-The clean-clone ``.ci/run`` of commit 7836ebc, with an empty HOME, ``../shared`` beside it and no
-other simulation on the machine, took 37.0 minutes of wall time and 242 CPU minutes of the shell
+The clean-clone ``.ci/run`` of commit 2d4ade7, with an empty HOME, ``../shared`` beside it and no
+other simulation on the machine, took 34.8 minutes of wall time and 233 CPU minutes of the shell
 (user time), and ended with exit 0: ``signoff/bank.toml`` SIGNOFF PASS and
 ``signoff/caitrimsar.toml`` SIGNOFF OPEN with only the rows of ``signoff/pending`` failing. Its 41
-logged runs add up to 239.8 CPU minutes, and the longest took 16.55:
+logged runs add up to 230.3 CPU minutes, and the longest took 16.40:
 
 .. list-table::
    :header-rows: 1
@@ -96,48 +96,53 @@ logged runs add up to 239.8 CPU minutes, and the longest took 16.55:
      - In all
    * - convert
      - tt at 40 MHz and 60 MHz, ss_cold, ff_hot
-     - 16.55, 15.62, 15.93, 16.35
-     - 64.5
+     - 16.40, 14.18, 14.90, 15.11
+     - 60.6
    * - residual
      - 3 corners, 4 samples
-     - 5.27 to 6.44
-     - 70.6
+     - 4.71 to 6.27
+     - 66.2
    * - chain_residual
      - tt, 2 samples
-     - 12.69, 13.36
-     - 26.1
+     - 13.06, 12.67
+     - 25.7
    * - trim
      - tt, ss_cold, ff_hot
-     - 12.43, 10.74, 11.93
-     - 35.1
+     - 12.27, 10.17, 12.20
+     - 34.6
    * - margin
      - tt, ss_cold, ff_hot
-     - 5.85, 6.25, 5.36
-     - 17.5
+     - 5.60, 5.38, 5.76
+     - 16.7
    * - delay, converter's configuration
      - 3 corners, -40 C and 125 C
-     - 1.61 to 2.37
-     - 11.3
+     - 1.75 to 2.43
+     - 12.4
    * - delay, bank's configuration
      - 3 corners, -40 C and 125 C
-     - 1.57 to 2.10
-     - 10.8
+     - 1.63 to 1.99
+     - 10.6
    * - well_step
      - 3 corners
-     - 0.79 to 0.93
-     - 2.6
+     - 0.65 to 0.78
+     - 2.1
    * - standby
      - ff_hot, two trim patterns
-     - 0.66, 0.72
-     - 1.4
+     - 0.55, 0.62
+     - 1.2
+
+The plan's budget is 240 CPU minutes and 30 minutes of wall time on 8 cores for the whole CI run with
+the extracted bank and the model bench, and 20 CPU minutes for the longest run. This run holds the
+longest run (16.40) and the sum (230.3), but leaves only 9.7 CPU minutes for the model bench,
+whose allowance is 30, and its 34.8 minutes of wall time are over the 30-minute aim (CI's hard stop
+is 120). The residual, chain_residual, trim and margin benches are over their allowances, so the
+row ci_time stays open. Every figure of this run equals that of the clean-clone run of 7836ebc (the
+same circuits and benches), which took 37.0 minutes and 239.8 CPU minutes in its simulations.
 
 The convert runs came down from more than 120 CPU minutes at tt once every node of the convert and
 margin benches got 1 TOhm to ground (attempt record "Convert bench CPU time, attempt 4"). The
-residual runs took 5.3 to 6.4 CPU minutes, against 11.4 to 12.5 in the CI run of 8500865, although
+residual runs took 4.7 to 6.3 CPU minutes, against 11.4 to 12.5 in the CI run of 8500865, although
 their deck is now longer (65 cycles against 59); the cause of that difference was not looked into.
-The sum sits at the budget with no model bench yet, the residual,
-chain_residual, trim and margin benches are over their allowances, and the wall time is over the
-30-minute aim, so the row ci_time stays open.
 
 Runs on the extracted bank
 --------------------------

@@ -131,8 +131,8 @@ names the extracted bank, and says where that evidence is still to come.
        60 MHz, so none was kept. A ready chain redrawn with 447 transistors instead of 639 stopped
        the convert bench on a time step and iterated five times as much, so it was not kept either.
        With the extracted bank, KLU stalled at tt until every node got 1 TOhm to ground (L17). The
-       clean-clone CI run of 7836ebc then took 37.0 minutes on 8 cores and 239.8 CPU minutes in its
-       simulations, with the longest run at 16.55. That is at the budget with no model bench yet
+       clean-clone CI run of 2d4ade7 then took 34.8 minutes on 8 cores and 230.3 CPU minutes in its
+       simulations, with the longest run at 16.40. That leaves 9.7 CPU minutes for a model bench
        and over the 30-minute aim, so it stays listed after four attempts.
      - CPU time record, section "Latest CI run"; attempt records "Convert bench CPU time", attempts
        1 to 4

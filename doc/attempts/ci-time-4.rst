@@ -91,6 +91,6 @@ Result
 
 Every convert run now takes under 20 CPU minutes, the allowance for the longest run. In the
 clean-clone CI run of 7836ebc they took 15.6 to 16.6 CPU minutes, and the whole run took 239.8 CPU
-minutes in its simulations and 37.0 minutes of wall time on 8 cores. That leaves nothing of the 240
-CPU minutes for the model bench, and the wall time is over the 30-minute aim, so the row ci_time
+minutes in its simulations and 37.0 minutes of wall time on 8 cores; the run of 2d4ade7 took 14.2 to
+16.4, 230.3 and 34.8. That leaves 9.7 of the 240 CPU minutes for the model bench's 30, and the wall time is over the 30-minute aim, so the row ci_time
 stays open (CPU-time record, section "Latest CI run").

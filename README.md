@@ -24,7 +24,8 @@ The converter's rows are judged on the bank's own extraction (capacitance only),
 the DAC, the ready chain and the string on their xschem netlists (junction areas and estimated route
 loads between the blocks). Every figure in the table below comes from the clean-clone CI run of
 7836ebc (`signoff run signoff/caitrimsar.toml`, every row at its corners), on the extracted bank,
-except where a row names another run.
+except where a row names another run. The run of 2d4ade7, with the same circuits and benches, gave
+the same figures.
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -132,7 +133,7 @@ everything that failed is on the pending list.
 | `make crossed` | the benches at the crossed corners (`benches/crossed.toml`), outside CI |
 | `.ci/run` | what CI runs: installs the packages, builds everything, `make check`, prints the CPU time of every simulation run and `signoff/pending` |
 
-Both `make sim` and `make check` print nothing while ngspice runs. `make sim` is one convert run, about 17 CPU minutes at tt (16.55 in the CI run of 7836ebc). A whole `.ci/run`, which is mostly `make check`, took 37 minutes on 8 cores in a clean clone of 7836ebc, with 41 simulation runs adding up to 239.8 CPU minutes (CPU-time record).
+Both `make sim` and `make check` print nothing while ngspice runs. `make sim` is one convert run, about 17 CPU minutes at tt (16.55 in the CI run of 7836ebc). A whole `.ci/run`, which is mostly `make check`, took 34.8 minutes on 8 cores in a clean clone of 2d4ade7, with 41 simulation runs adding up to 230.3 CPU minutes (CPU-time record).
 
 ## Layout of the repository
 

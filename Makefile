@@ -8,7 +8,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG := signoff/caitrimsar.toml
 
-CELLS := sampler cdac slice bank ready_chain trim_string
+CELLS := sampler cdac slice bank ready_bit ready_chain trim_string
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists logic sim check sampler-check crossed clean
@@ -25,8 +25,9 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) | build/xschem build
 	  -o $(CURDIR)/build/xschem $(notdir $<)
 	test -s $@
 
-# the bank's netlist carries the slice
+# the bank's netlist carries the slice, the chain's its bits and gates
 build/xschem/bank.spice: xschem/slice.sch
+build/xschem/ready_bit.spice build/xschem/ready_chain.spice: $(wildcard xschem/chain_*.sch) xschem/ready_bit.sch
 
 build/xschem build/home/.xschem:
 	mkdir -p $@

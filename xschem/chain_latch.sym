@@ -30,6 +30,9 @@ T {qn} 56 -48 0 1 0.15 0.15 {}
 B 5 77.5 -2.5 82.5 2.5 {name=qpb dir=out}
 L 4 60 0 80 0 {}
 T {qpb} 56 -8 0 1 0.15 0.15 {}
+B 5 77.5 37.5 82.5 42.5 {name=qnb dir=out}
+L 4 60 40 80 40 {}
+T {qnb} 56 32 0 1 0.15 0.15 {}
 B 5 -42.5 117.5 -37.5 122.5 {name=vddg dir=inout}
 L 7 -40 100 -40 120 {}
 T {vddg} -46 96 3 0 0.12 0.12 {}

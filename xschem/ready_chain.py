@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Writes the ready chain's schematics: its gate cells, one bit, the switch of each DAC weight and
-the chain. Run from the project's root: python3 xschem/ready_chain.py"""
+the chain, into xschem/ or the folder given."""
 
 import os
 import sys
@@ -291,12 +291,15 @@ gate("chain_park_nand", "nand", [("a", "0.84", "0.2"), ("b", "0.84", "0.2"), ("c
      notes=["always on, parks the dummy plates"])
 
 # bit logic
-gate("chain_set_nand", "nand", [("a", "0.84", "0.15"), ("b", "0.84", "0.15"), ("c", "0.84", "0.15")],
-     [("a", "0.84", "0.15"), ("b", "0.84", "0.15"), ("c", "0.84", "0.15")], notes=["nand3, stacked nmos widened"])
+gate("chain_set_nand", "nand", [("a", "0.84", "0.15"), ("b", "0.84", "0.15"), ("c", "0.84", "0.15"), ("d", "0.84", "0.15")],
+     [("a", "0.84", "0.15"), ("b", "0.84", "0.15"), ("c", "0.84", "0.15"), ("d", "0.84", "0.15")],
+     notes=["nand4, d is the other half's set gate, so the two halves arbitrate"])
 gate("chain_latch_nand", "nand", [("a", "1.68", "0.15"), ("b", "0.84", "0.15")], [("a", "0.64", "0.15"), ("b", "0.64", "0.15")],
      notes=["set pmos widened for the latch fanout"])
-gate("chain_drive_nand", "nand", [("a", "0.84", "0.15"), ("b", "0.84", "0.15"), ("c", "0.84", "0.15")],
-     [("a", "1.68", "0.15"), ("b", "1.68", "0.15"), ("c", "1.68", "0.15")], notes=["nand3, stacked nmos widened"])
+gate("chain_drive_nand", "nand", [("a", "0.84", "0.15"), ("b", "0.84", "0.15"), ("c", "0.84", "0.15"), ("d", "0.84", "0.15")],
+     [("a", "1.68", "0.15"), ("b", "1.68", "0.15"), ("c", "1.68", "0.15"), ("d", "1.68", "0.15")],
+     notes=["nand4, stacked nmos widened; d is the other half's latch, so a bit with both halves set",
+            "drives neither reference"])
 gate("chain_decision_nor", "nor", [("a", "1.26", "0.15"), ("b", "1.26", "0.15")], [("a", "0.84", "0.15"), ("b", "0.84", "0.15")],
      notes=["nmos widened, drives the done tree and the code"])
 gate("chain_fire_nand", "nand", [("a", "0.84", "0.15"), ("b", "0.84", "0.15")], [("a", "1.26", "0.15"), ("b", "1.26", "0.15")],
@@ -372,12 +375,14 @@ park_gate("chain_park_gate", False, ["always on, drives the park switches of wei
 
 def draw_latch(cell):
     sheet = Sheet(cell.name)
-    sheet.text("the set gates latch the comparator's first output, the clear pulse resets both halves", 0, -120, 0.18)
+    sheet.text("the set gates latch the comparator's first output, the clear pulse resets both halves", 0, -420, 0.18)
+    set_gates = {}
     for half, sign, y0 in (("p", 1, -200), ("n", -1, 200)):
         out = "out" + half
+        other = "sbn" if half == "p" else "sbp"
         set_pins = sheet.instance(GATES["chain_set_nand"], "xset" + half, 0, y0,
-                                  {"a": "rdy", "b": out, "c": "cv", "y": "sb" + half, "vddg": "vddg", "vdd": "vdd",
-                                   "vss": "vss"}, wired=("y", "b"))
+                                  {"a": "rdy", "b": out, "c": "cv", "d": other, "y": "sb" + half, "vddg": "vddg",
+                                   "vdd": "vdd", "vss": "vss"}, wired=("y", "b", "d"))
         latch_pins = sheet.instance(GATES["chain_latch_nand"], "xq" + half, 300, y0,
                                     {"a": "sb" + half, "b": "q%sb" % half, "y": "q" + half, "vddg": "vddg", "vdd": "vdd",
                                      "vss": "vss"}, wired=("a", "b", "y"))
@@ -396,13 +401,18 @@ def draw_latch(cell):
         below = y0 + 110
         sheet.wire([clear_pins["y"], (700, clear_pins["y"][1]), (700, below), (200, below), (200, latch_pins["b"][1]),
                     latch_pins["b"]], qb)
-        if half == "p":
-            sheet.wire([(700, clear_pins["y"][1]), (860, clear_pins["y"][1])], qb)
-            sheet.port("out", 860, clear_pins["y"][1], qb)
+        sheet.wire([(700, clear_pins["y"][1]), (860, clear_pins["y"][1])], qb)
+        sheet.port("out", 860, clear_pins["y"][1], qb)
+        set_gates[half] = set_pins
+
+    # Each set gate is blocked by the other, so a decision that leaves both comparator outputs
+    # near their metastable level sets one half, never both.
+    sheet.wire([set_gates["p"]["y"], (70, 0), (-120, 0), (-120, set_gates["n"]["d"][1]), set_gates["n"]["d"]], "sbp")
+    sheet.wire([set_gates["n"]["y"], (70, 40), (-150, 40), (-150, set_gates["p"]["d"][1]), set_gates["p"]["d"]], "sbn")
     return sheet
 
 
-LATCH = Cell("chain_latch", ["rdy", "outp", "outn", "cv", "clrb"], ["qp", "qn", "qpb"], ["vddg", "vdd", "vss"],
+LATCH = Cell("chain_latch", ["rdy", "outp", "outn", "cv", "clrb"], ["qp", "qn", "qpb", "qnb"], ["vddg", "vdd", "vss"],
              label="bit latch", width=120)
 LATCH.draw = lambda: draw_latch(LATCH)
 GATES["chain_latch"] = LATCH
@@ -423,7 +433,7 @@ def draw_bit(cell):
     power = {"vddg": "vddg", "vdd": "vdd", "vss": "vss"}
     latch = sheet.instance(LATCH, "xlatch", 0, 0,
                            dict(rdy="rdy", outp="outp", outn="outn", cv="cv", clrb="clrb", qp="qp", qn="qn",
-                                qpb="qpb", **power), wired=("outp", "outn", "qp", "qn", "qpb"))
+                                qpb="qpb", qnb="qnb", **power), wired=("outp", "outn", "qp", "qn", "qpb"))
     for net in ("outp", "outn"):
         sheet.wire([(-300, latch[net][1]), latch[net]], net)
         sheet.port("in", -300, latch[net][1], net)
@@ -431,9 +441,9 @@ def draw_bit(cell):
                               dict(a="qp", b="qn", y="decb", **power), wired=("a", "b", "y"))
     dec = sheet.instance(GATES["chain_inv"], "xdec", 650, 80, dict(a="decb", y="dec", **power), wired=("a", "y"))
     drive_p = sheet.instance(GATES["chain_drive_nand"], "xdrivep", 400, -300,
-                             dict(a="qp", b="cvs", c="calb", y="xp", **power), wired=("a", "y"))
+                             dict(a="qp", b="cvs", c="calb", d="qnb", y="xp", **power), wired=("a", "y"))
     drive_n = sheet.instance(GATES["chain_drive_nand"], "xdriven", 400, 300,
-                             dict(a="qn", b="cvs", c="calb", y="xn", **power), wired=("a", "y"))
+                             dict(a="qn", b="cvs", c="calb", d="qpb", y="xn", **power), wired=("a", "y"))
     sheet.connect("qp", latch["qp"], [decision["a"], drive_p["a"]], 200)
     sheet.connect("qn", latch["qn"], [decision["b"], drive_n["a"]], 240)
     sheet.wire([latch["qpb"], (120, latch["qpb"][1]), (120, 520), (1700, 520)], "qpb")
@@ -640,7 +650,7 @@ def draw_chain():
     y = 1000 + 700 * 5
     sheet.text("bit 6, decides the LSB and moves no plate", 0, y - 250, 0.3)
     sheet.instance(LATCH, "xlatch6", 200, y, dict(rdy="rdy6", outp="outp6", outn="outn6", cv="cv", clrb="clrb",
-                                                  qp="qp6", qn="qn6", qpb="qpb6", **gated))
+                                                  qp="qp6", qn="qn6", qpb="qpb6", qnb="qnb6", **gated))
     sheet.instance(GATES["chain_decision_nor"], "xdecision6", 600, y, dict(a="qp6", b="qn6", y="decb6", **gated))
 
     # code and done
@@ -671,19 +681,15 @@ def draw_chain():
     return sheet
 
 
-def write_symbol(cell):
-    with open(os.path.join(HERE, cell.name + ".sym"), "w") as stream:
-        stream.write(cell.symbol())
-
-
-def main():
+def main(folder=HERE):
     for cell in GATES.values():
         sheet = cell.draw()
         cell.ports(sheet)
-        sheet.save(os.path.join(HERE, cell.name + ".sch"))
-        write_symbol(cell)
-    draw_chain().save(os.path.join(HERE, "ready_chain.sch"))
+        sheet.save(os.path.join(folder, cell.name + ".sch"))
+        with open(os.path.join(folder, cell.name + ".sym"), "w") as stream:
+            stream.write(cell.symbol())
+    draw_chain().save(os.path.join(folder, "ready_chain.sch"))
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(*sys.argv[1:]))

@@ -67,12 +67,12 @@ Cells
        the next comparator (onb, t, yf, fire)
    * - ``chain_latch``
      - in every bit, and alone for bit 6
-     - the set gates sbp/sbn = NAND3(rdy, outp or outn, cv) and two NAND set/reset latches qp and qn,
-       cleared by clrb
+     - the set gates sbp = NAND4(rdy, outp, cv, sbn) and sbn = NAND4(rdy, outn, cv, sbp), and two NAND
+       set/reset latches qp and qn, cleared by clrb
    * - ``chain_switch16`` .. ``chain_switch1``
      - beside bits 1 to 5
-     - the always-on drivers gp, gn = NOR(pd, xp or xn), the park driver, and the six low-Vt switches of
-       that weight
+     - the always-on drivers gp, gn = NOR(hold, xp or xn), the park driver, and the six low-Vt switches
+       of that weight
    * - ``chain_code``
      - bits 2 to 6
      - the code output with the undecided-bit rule (w, v, u and the always-on driver d)
@@ -95,8 +95,14 @@ cvs fires comparator 1 through the shared first fire stage.
 
 When comparator k decides, rdy k rises with one output high. The set gate of that half pulls sb low, and
 the latch sets qp (a 1) or qn (a 0). decb k falls, which marks the bit decided for done and the code.
-With cvs high and calb high, xp (or xn) falls, so the always-on NOR raises gp (or gn), which closes bp
-to vrefp and bn to vrefn for a 1, or the reverse for a 0. The same set half releases the park driver,
+With cvs high and calb high, xp = NAND4(qp, qnb, cvs, calb) falls (or xn with qn and qpb), so the
+always-on NOR raises gp (or gn), which closes bp to vrefp and bn to vrefn for a 1, or the reverse for a 0.
+
+The two halves are exclusive. A slow decision can raise rdy while both comparator outputs still sit
+near their metastable level (about 1.1 V at ff_hot), so each set gate takes the other's output as a
+fourth input: the pair forms a cross-coupled latch that sets one half only. A reference is also driven
+only when its own half is set and the other is not, so a bit that ends with both halves set drives
+neither switch and fires nothing (failure note "Both halves of a bit set by a slow decision"). The same set half releases the park driver,
 so the plates leave vcm. gp or gn also pulls onb low, t rises and yf falls, and the always-on fire
 NOR raises fire k+1. The next comparator therefore fires from the switch gate itself, one NOR, one
 NAND and one NAND after it.
@@ -109,8 +115,11 @@ one reads 0 (w k = NAND(decb k, dec k−1), v k = NAND(qpb k, w k)), so an unfin
 by at most 1 LSB.
 
 In power-down the header opens and a small nfet discharges vddg. Every gate that drives a switch, a fire
-or an output sits on vdd and is forced by pd or asleep, so the switches stay open and the comparators
-idle while vddg is down. The wake latch keeps asleep high until the first conversion after release.
+or an output sits on vdd and is forced by hold or asleep, so the switches stay open and the comparators
+idle while vddg is down. hold = NAND(vddg, pdb), buffered, is high in power-down and stays high after
+pd falls until vddg is well above half the supply, because the gates on vddg that feed the switch and
+fire drivers read low until their rail is up (failure note "Switches and fires at power-down
+release"). The wake latch keeps asleep high until the first conversion after release.
 
 Comparison with the flat chain
 ------------------------------

@@ -18,9 +18,9 @@ T {qp} -66 -88 0 0 0.15 0.15 {}
 B 5 -92.5 -42.5 -87.5 -37.5 {name=qn dir=in}
 L 4 -90 -40 -70 -40 {}
 T {qn} -66 -48 0 0 0.15 0.15 {}
-B 5 -92.5 -2.5 -87.5 2.5 {name=pd dir=in}
+B 5 -92.5 -2.5 -87.5 2.5 {name=hold dir=in}
 L 4 -90 0 -70 0 {}
-T {pd} -66 -8 0 0 0.15 0.15 {}
+T {hold} -66 -8 0 0 0.15 0.15 {}
 B 5 -92.5 37.5 -87.5 42.5 {name=pdb dir=in}
 L 4 -90 40 -70 40 {}
 T {pdb} -66 32 0 0 0.15 0.15 {}

@@ -27,9 +27,9 @@ T {clrb} -66 12 0 0 0.15 0.15 {}
 B 5 -92.5 57.5 -87.5 62.5 {name=calb dir=in}
 L 4 -90 60 -70 60 {}
 T {calb} -66 52 0 0 0.15 0.15 {}
-B 5 -92.5 97.5 -87.5 102.5 {name=pd dir=in}
+B 5 -92.5 97.5 -87.5 102.5 {name=hold dir=in}
 L 4 -90 100 -70 100 {}
-T {pd} -66 92 0 0 0.15 0.15 {}
+T {hold} -66 92 0 0 0.15 0.15 {}
 B 5 -92.5 137.5 -87.5 142.5 {name=gp dir=in}
 L 4 -90 140 -70 140 {}
 T {gp} -66 132 0 0 0.15 0.15 {}

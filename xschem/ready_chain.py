@@ -286,6 +286,12 @@ gate("chain_code_nor", "nor", [("a", "1.26", "0.2"), ("b", "1.26", "0.2")], [("a
      gated=False, notes=["always on, forces the code low while asleep"])
 gate("chain_done_nor", "nor", [("a", "2.52", "0.2"), ("b", "2.52", "0.15")], [("a", "0.42", "0.15"), ("b", "0.42", "0.15")],
      gated=False, notes=["always on, forces done low while asleep"])
+# hold is high in power-down and after it until vddg is up, so that no switch or fire moves while
+# the gates on vddg are unpowered. The rail input's nfet is long and its pfet wide, so hold falls
+# only once vddg is well above half the supply.
+gate("chain_rail_nand", "nand", [("a", "0.84", "0.2"), ("b", "0.84", "0.2")], [("a", "0.42", "1"), ("b", "0.42", "0.15")],
+     gated=False, notes=["always on, senses the gated rail: low once vddg is up and pd is low"])
+inverter("chain_hold_inv", "2.52", "1.26", lp="0.2", gated=False, notes=["always on, drives the 22 hold inputs of the switch and fire drivers"])
 gate("chain_park_nand", "nand", [("a", "0.84", "0.2"), ("b", "0.84", "0.2"), ("c", "0.84", "0.2")],
      [("a", "0.84", "0.15"), ("b", "0.84", "0.15"), ("c", "0.84", "0.15")], gated=False,
      notes=["always on, parks the dummy plates"])
@@ -305,7 +311,7 @@ gate("chain_decision_nor", "nor", [("a", "1.26", "0.15"), ("b", "1.26", "0.15")]
 gate("chain_fire_nand", "nand", [("a", "0.84", "0.15"), ("b", "0.84", "0.15")], [("a", "1.26", "0.15"), ("b", "1.26", "0.15")],
      notes=["stacked nmos widened"])
 gate("chain_fire_nor", "nor", [("a", "5.04", "0.2"), ("b", "5.04", "0.15")], [("a", "0.84", "0.15"), ("b", "0.84", "0.15")],
-     gated=False, notes=["always on, drives a comparator's fire input"])
+     gated=False, notes=["always on, drives a comparator's fire input, forced low by hold"])
 gate("chain_switch_nor_wide", "nor", [("a", "5.04", "0.2"), ("b", "5.04", "0.15")], [("a", "1.26", "0.15"), ("b", "1.26", "0.15")],
      gated=False, notes=["always on, drives four 6 um or 3 um switches"])
 gate("chain_switch_nor", "nor", [("a", "2.52", "0.2"), ("b", "2.52", "0.15")], [("a", "0.42", "0.15"), ("b", "0.42", "0.15")],
@@ -417,7 +423,7 @@ LATCH = Cell("chain_latch", ["rdy", "outp", "outn", "cv", "clrb"], ["qp", "qn", 
 LATCH.draw = lambda: draw_latch(LATCH)
 GATES["chain_latch"] = LATCH
 
-BIT = Cell("ready_bit", ["rdy", "outp", "outn", "cv", "cvs", "clrb", "calb", "pd", "gp", "gn"],
+BIT = Cell("ready_bit", ["rdy", "outp", "outn", "cv", "cvs", "clrb", "calb", "hold", "gp", "gn"],
            ["qp", "qn", "qpb", "decb", "dec", "xp", "xn", "fire"], ["vddg", "vdd", "vss"], label="ready bit", width=140)
 
 
@@ -474,7 +480,7 @@ def draw_bit(cell):
     fire_nand = sheet.instance(GATES["chain_fire_nand"], "xfiredelay", 1400, 740, dict(a="t", b="cvs", y="yf", **power),
                                wired=("a", "y"))
     sheet.connect("t", t["y"], [fire_nand["a"]], 1310)
-    fire = sheet.instance(GATES["chain_fire_nor"], "xfire", 1600, 740, dict(a="pd", b="yf", y="fire", vdd="vdd", vss="vss"),
+    fire = sheet.instance(GATES["chain_fire_nor"], "xfire", 1600, 740, dict(a="hold", b="yf", y="fire", vdd="vdd", vss="vss"),
                           wired=("b", "y"))
     sheet.connect("yf", fire_nand["y"], [fire["b"]], 1510)
     sheet.wire([fire["y"], (1760, fire["y"][1])], "fire")
@@ -491,7 +497,7 @@ WEIGHTS = {16: ("6", 3, True), 8: ("3", 2, True), 4: ("1.5", 1, False), 2: ("0.8
 
 def switch_cell(weight):
     width, fingers, wide = WEIGHTS[weight]
-    cell = Cell("chain_switch%d" % weight, ["xp", "xn", "qp", "qn", "pd", "pdb", "calb", "cvb", "cvs"],
+    cell = Cell("chain_switch%d" % weight, ["xp", "xn", "qp", "qn", "hold", "pdb", "calb", "cvb", "cvs"],
                 ["gp", "gn", "bp", "bn"], ["vrefp", "vrefn", "vcm", "vdd", "vss"],
                 label="switches, weight %d" % weight, width=140)
 
@@ -501,9 +507,9 @@ def switch_cell(weight):
                    0, -130, 0.18)
         sheet.text("gp closes bp to vrefp and bn to vrefn, gn the reverse, park closes both to vcm", 0, -110, 0.18)
         driver = "chain_switch_nor_wide" if wide else "chain_switch_nor"
-        gp = sheet.instance(GATES[driver], "xgp", 0, -300, dict(a="pd", b="xp", y="gp", vdd="vdd", vss="vss"),
+        gp = sheet.instance(GATES[driver], "xgp", 0, -300, dict(a="hold", b="xp", y="gp", vdd="vdd", vss="vss"),
                             wired=("b", "y"))
-        gn = sheet.instance(GATES[driver], "xgn", 0, -100, dict(a="pd", b="xn", y="gn", vdd="vdd", vss="vss"),
+        gn = sheet.instance(GATES[driver], "xgn", 0, -100, dict(a="hold", b="xn", y="gn", vdd="vdd", vss="vss"),
                             wired=("b", "y"))
         for net, pins in (("xp", gp), ("xn", gn)):
             sheet.wire([(-200, pins["b"][1]), pins["b"]], net)
@@ -628,7 +634,10 @@ def draw_chain():
         ("chain_clear_nand", "xclear", dict(a="cvq", b="cvp4", y="clrb", **gated)),
         ("chain_conv_nor", "xconvs", dict(a="cvb", b="cvp4", y="cvs", **gated)),
         ("chain_fire_inv", "xfiredelay1", dict(a="cvs", y="yf1", **gated)),
-        ("chain_fire_nor", "xfire1", dict(a="pd", b="yf1", y="fire1", **on)),
+        ("chain_fire_nor", "xfire1", dict(a="hold", b="yf1", y="fire1", **on)),
+        ("chain_rail_nand", "xrail", dict(a="vddg", b="pdb", y="railb", **on)),
+        ("chain_inv_aon", "xrailgood", dict(a="railb", y="railgood", **on)),
+        ("chain_hold_inv", "xhold", dict(a="railgood", y="hold", **on)),
     ]
     for index, (cell, name, nets) in enumerate(shared):
         sheet.instance(GATES[cell], name, 1000 + 300 * (index % 8), 250 + 250 * (index // 8), nets)
@@ -640,11 +649,11 @@ def draw_chain():
         sheet.text("bit %d, plate weight %d" % (k, weight), 0, y - 250, 0.3)
         sheet.instance(BIT, "xbit%d" % k, 200, y,
                        dict(rdy="rdy%d" % k, outp="outp%d" % k, outn="outn%d" % k, cv="cv", cvs="cvs", clrb="clrb",
-                            calb="calb", pd="pd", gp="gp%d" % k, gn="gn%d" % k, qp="qp%d" % k, qn="qn%d" % k,
+                            calb="calb", hold="hold", gp="gp%d" % k, gn="gn%d" % k, qp="qp%d" % k, qn="qn%d" % k,
                             qpb="qpb%d" % k, decb="decb%d" % k, dec="dec%d" % k, xp="xp%d" % k, xn="xn%d" % k,
                             fire="fire%d" % (k + 1), **gated))
         sheet.instance(GATES["chain_switch%d" % weight], "xswitch%d" % k, 900, y,
-                       dict(xp="xp%d" % k, xn="xn%d" % k, qp="qp%d" % k, qn="qn%d" % k, pd="pd", pdb="pdb",
+                       dict(xp="xp%d" % k, xn="xn%d" % k, qp="qp%d" % k, qn="qn%d" % k, hold="hold", pdb="pdb",
                             calb="calb", cvb="cvb", cvs="cvs", gp="gp%d" % k, gn="gn%d" % k, bp="bp%d" % weight,
                             bn="bn%d" % weight, vrefp="vrefp", vrefn="vrefn", vcm="vcm", **on))
     y = 1000 + 700 * 5

@@ -95,20 +95,23 @@ cvs fires comparator 1 through the shared first fire stage.
 
 When comparator k decides, rdy k rises with one output high. The set gate of that half pulls sb low, and
 the latch sets qp (a 1) or qn (a 0). decb k falls, which marks the bit decided for done and the code.
-With cvs high and calb high, xp = NAND4(qp, qnb, cvs, calb) falls (or xn with qn and qpb), so the
-always-on NOR raises gp (or gn), which closes bp to vrefp and bn to vrefn for a 1, or the reverse for a 0.
+drive (NOR3(cvb, cvp4, cal), that is cvs outside calibration) is high, so xp = NAND3(qp, drive, qnb)
+falls (or xn with qn and qpb), and the always-on NOR in the switch cell raises gp (or gn). That closes
+bp to vrefp and bn to vrefn for a 1, or the reverse for a 0, and the same set half releases the park
+driver, so the plates leave vcm. gp or gn also pulls onb low, t rises and yf falls, and the always-on
+fire NOR raises fire k+1. The next comparator therefore fires from the switch gate itself, one NOR and
+two NANDs after it.
 
 The two halves are exclusive. A slow decision can raise rdy while both comparator outputs still sit
-near their metastable level (about 1.1 V at ff_hot), so each set gate takes the other's output as a
-fourth input: the pair forms a cross-coupled latch that sets one half only. A reference is also driven
-only when its own half is set and the other is not, so a bit that ends with both halves set drives
-neither switch and fires nothing (failure note "Both halves of a bit set by a slow decision"). The same set half releases the park driver,
-so the plates leave vcm. gp or gn also pulls onb low, t rises and yf falls, and the always-on fire
-NOR raises fire k+1. The next comparator therefore fires from the switch gate itself, one NOR, one
-NAND and one NAND after it.
+near their metastable level (about 1.15 V at ff_hot), so each set gate takes the other's output as a
+fourth input and the pair forms a cross-coupled latch that sets one half only. A reference is also
+driven only when its own half is set and the other is clear, so a bit that still ends with both halves
+set drives neither switch and fires nothing (failure note "Both halves of a bit set by a slow
+decision").
 
-In calibration calb is low: xp and xn stay high, the plates stay parked, t stays low, and yf follows
-cvs alone, so every comparator fires together and decides on its own offset.
+In calibration cal is high and calb low. drive stays low, so xp and xn stay high and the plates stay
+parked, and t stays low, so yf follows cvs alone and every comparator fires together and decides on its
+own offset.
 
 If the clock rises before every bit has decided, d of the first undecided bit reads 1 and every later
 one reads 0 (w k = NAND(decb k, dec k−1), v k = NAND(qpb k, w k)), so an unfinished conversion is off

@@ -302,10 +302,13 @@ gate("chain_set_nand", "nand", [("a", "0.84", "0.15"), ("b", "0.84", "0.15"), ("
      notes=["nand4, d is the other half's set gate, so the two halves arbitrate"])
 gate("chain_latch_nand", "nand", [("a", "1.68", "0.15"), ("b", "0.84", "0.15")], [("a", "0.64", "0.15"), ("b", "0.64", "0.15")],
      notes=["set pmos widened for the latch fanout"])
-gate("chain_drive_nand", "nand", [("a", "0.84", "0.15"), ("b", "0.84", "0.15"), ("c", "0.84", "0.15"), ("d", "0.84", "0.15")],
-     [("a", "1.68", "0.15"), ("b", "1.68", "0.15"), ("c", "1.68", "0.15"), ("d", "1.68", "0.15")],
-     notes=["nand4, stacked nmos widened; d is the other half's latch, so a bit with both halves set",
+gate("chain_drive_nand", "nand", [("a", "0.84", "0.15"), ("b", "0.84", "0.15"), ("c", "0.84", "0.15")],
+     [("a", "1.68", "0.15"), ("b", "1.68", "0.15"), ("c", "1.68", "0.15")],
+     notes=["nand3, stacked nmos widened; c is the other half's latch, so a bit with both halves set",
             "drives neither reference"])
+gate("chain_drive_nor", "nor", [("a", "5.04", "0.15"), ("b", "5.04", "0.15"), ("c", "5.04", "0.15")],
+     [("a", "1.26", "0.15"), ("b", "1.26", "0.15"), ("c", "1.26", "0.15")],
+     notes=["conv after the clear and not cal, drives 10 gates"])
 gate("chain_decision_nor", "nor", [("a", "1.26", "0.15"), ("b", "1.26", "0.15")], [("a", "0.84", "0.15"), ("b", "0.84", "0.15")],
      notes=["nmos widened, drives the done tree and the code"])
 gate("chain_fire_nand", "nand", [("a", "0.84", "0.15"), ("b", "0.84", "0.15")], [("a", "1.26", "0.15"), ("b", "1.26", "0.15")],
@@ -423,17 +426,17 @@ LATCH = Cell("chain_latch", ["rdy", "outp", "outn", "cv", "clrb"], ["qp", "qn", 
 LATCH.draw = lambda: draw_latch(LATCH)
 GATES["chain_latch"] = LATCH
 
-BIT = Cell("ready_bit", ["rdy", "outp", "outn", "cv", "cvs", "clrb", "calb", "hold", "gp", "gn"],
+BIT = Cell("ready_bit", ["rdy", "outp", "outn", "cv", "cvs", "drive", "clrb", "calb", "hold", "gp", "gn"],
            ["qp", "qn", "qpb", "decb", "dec", "xp", "xn", "fire"], ["vddg", "vdd", "vss"], label="ready bit", width=140)
 
 
 def draw_bit(cell):
     sheet = Sheet("ready_bit: one bit of the ready chain")
-    notes = ["The comparator's first output sets one half of the latch (qp for a 1, qn for a 0).",
-             "While cvs is high the set half pulls its reference switch driver (xp or xn, then gp or gn",
-             "in the switch cell) and releases the park switches. Once either switch gate is up, onb",
-             "falls, t rises and the next comparator fires. In calibration (calb low) t stays low,",
-             "so every comparator is fired by cvs at once. decb is low once the bit has decided."]
+    notes = ["The comparator's first output sets one half of the latch (qp for a 1, qn for a 0), and the",
+             "set gates block each other, so only one half can set. While drive is high (cvs and not cal)",
+             "the set half, with the other clear, pulls its switch driver xp or xn, and the switch cell",
+             "raises gp or gn. Once either switch gate is up, onb falls, t rises and the next comparator",
+             "fires. In calibration (calb low) t stays low, so cvs fires every comparator at once."]
     for index, note in enumerate(notes):
         sheet.text(note, -600, -640 + 20 * index, 0.18)
     power = {"vddg": "vddg", "vdd": "vdd", "vss": "vss"}
@@ -447,9 +450,9 @@ def draw_bit(cell):
                               dict(a="qp", b="qn", y="decb", **power), wired=("a", "b", "y"))
     dec = sheet.instance(GATES["chain_inv"], "xdec", 650, 80, dict(a="decb", y="dec", **power), wired=("a", "y"))
     drive_p = sheet.instance(GATES["chain_drive_nand"], "xdrivep", 400, -300,
-                             dict(a="qp", b="cvs", c="calb", d="qnb", y="xp", **power), wired=("a", "y"))
+                             dict(a="qp", b="drive", c="qnb", y="xp", **power), wired=("a", "y"))
     drive_n = sheet.instance(GATES["chain_drive_nand"], "xdriven", 400, 300,
-                             dict(a="qn", b="cvs", c="calb", d="qpb", y="xn", **power), wired=("a", "y"))
+                             dict(a="qn", b="drive", c="qpb", y="xn", **power), wired=("a", "y"))
     sheet.connect("qp", latch["qp"], [decision["a"], drive_p["a"]], 200)
     sheet.connect("qn", latch["qn"], [decision["b"], drive_n["a"]], 240)
     sheet.wire([latch["qpb"], (120, latch["qpb"][1]), (120, 520), (1700, 520)], "qpb")
@@ -633,6 +636,7 @@ def draw_chain():
         ("chain_delay_inv", "xdelay4", dict(a="cvp3", y="cvp4", **gated)),
         ("chain_clear_nand", "xclear", dict(a="cvq", b="cvp4", y="clrb", **gated)),
         ("chain_conv_nor", "xconvs", dict(a="cvb", b="cvp4", y="cvs", **gated)),
+        ("chain_drive_nor", "xdrive", dict(a="cvb", b="cvp4", c="cal", y="drive", **gated)),
         ("chain_fire_inv", "xfiredelay1", dict(a="cvs", y="yf1", **gated)),
         ("chain_fire_nor", "xfire1", dict(a="hold", b="yf1", y="fire1", **on)),
         ("chain_rail_nand", "xrail", dict(a="vddg", b="pdb", y="railb", **on)),
@@ -648,7 +652,7 @@ def draw_chain():
         y = 1000 + 700 * (k - 1)
         sheet.text("bit %d, plate weight %d" % (k, weight), 0, y - 250, 0.3)
         sheet.instance(BIT, "xbit%d" % k, 200, y,
-                       dict(rdy="rdy%d" % k, outp="outp%d" % k, outn="outn%d" % k, cv="cv", cvs="cvs", clrb="clrb",
+                       dict(rdy="rdy%d" % k, outp="outp%d" % k, outn="outn%d" % k, cv="cv", cvs="cvs", drive="drive", clrb="clrb",
                             calb="calb", hold="hold", gp="gp%d" % k, gn="gn%d" % k, qp="qp%d" % k, qn="qn%d" % k,
                             qpb="qpb%d" % k, decb="decb%d" % k, dec="dec%d" % k, xp="xp%d" % k, xn="xn%d" % k,
                             fire="fire%d" % (k + 1), **gated))

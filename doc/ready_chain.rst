@@ -110,7 +110,7 @@ set drives neither switch and fires nothing (failure note "Both halves of a bit 
 decision").
 
 In calibration cal is high and calb low. drive stays low, so xp and xn stay high and the plates stay
-parked, and t stays low, so yf follows cvs alone and every comparator fires together and decides on its
+parked, and t stays high, so yf follows cvs alone and every comparator fires together and decides on its
 own offset.
 
 If the clock rises before every bit has decided, d of the first undecided bit reads 1 and every later

@@ -298,8 +298,9 @@ gate("chain_park_nand", "nand", [("a", "0.84", "0.2"), ("b", "0.84", "0.2"), ("c
 
 # bit logic
 gate("chain_set_nand", "nand", [("a", "0.84", "0.15"), ("b", "0.84", "0.15"), ("c", "0.84", "0.15"), ("d", "0.84", "0.15")],
-     [("a", "0.84", "0.15"), ("b", "0.84", "0.15"), ("c", "0.84", "0.15"), ("d", "0.84", "0.15")],
-     notes=["nand4, d is the other half's set gate, so the two halves arbitrate"])
+     [("a", "1.26", "0.15"), ("b", "1.26", "0.15"), ("c", "1.26", "0.15"), ("d", "1.26", "0.15")],
+     notes=["nand4, d is the other half's set gate, so the two halves arbitrate;",
+            "stacked nmos widened to keep the set as fast as the nand3 it replaced"])
 gate("chain_latch_nand", "nand", [("a", "1.68", "0.15"), ("b", "0.84", "0.15")], [("a", "0.64", "0.15"), ("b", "0.64", "0.15")],
      notes=["set pmos widened for the latch fanout"])
 gate("chain_drive_nand", "nand", [("a", "0.84", "0.15"), ("b", "0.84", "0.15"), ("c", "0.84", "0.15")],
@@ -436,7 +437,7 @@ def draw_bit(cell):
              "set gates block each other, so only one half can set. While drive is high (cvs and not cal)",
              "the set half, with the other clear, pulls its switch driver xp or xn, and the switch cell",
              "raises gp or gn. Once either switch gate is up, onb falls, t rises and the next comparator",
-             "fires. In calibration (calb low) t stays low, so cvs fires every comparator at once."]
+             "fires. In calibration (calb low) t stays high, so cvs fires every comparator at once."]
     for index, note in enumerate(notes):
         sheet.text(note, -600, -640 + 20 * index, 0.18)
     power = {"vddg": "vddg", "vdd": "vdd", "vss": "vss"}

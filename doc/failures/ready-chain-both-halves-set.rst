@@ -47,3 +47,36 @@ the chain and takes the place of the cvs and calb inputs of those gates, so thei
 high. The next comparator is still fired from the switch gates gp and gn, one NOR and two NANDs after
 the switch moves, as before. The chain grows by 30 devices for this (24 in the set gates and 6 in
 the drive gate), from 619 to 649.
+
+The fix costs some delay on the normal fire path, since the set gates have one more nfet in their
+stack and one more gate on their outputs. With set gates of 0.84 um nmos, the median time from rdy k to
+fire k+1 at ff_hot grew by 17 to 38 ps a bit (379, 355, 350 and 373 ps for bits 1 to 4 before, 417,
+388, 376 and 390 ps after, runs ``build/signoff/fineA_ff`` and ``build/signoff/vA_ff``), and the
+margin bench at ss_cold on that circuit left its level at 38.75 LSB unfinished when the clock rose, so
+it read 39. The set gates' nmos are now 1.26 um. A scratch copy of the margin bench's first eleven
+conversions at ss_cold (``build/signoff/mss_wide``) then finishes every conversion with the right code,
+the slowest (38.75 LSB) raising done 18.59 ns after the clock falls, 0.2 ns before the phase ends, and
+the level at 39.25 LSB at 18.52 ns where it took 18.69 ns with the narrower gates.
+
+With the fix and the release fix, every level read within 1 LSB at ff_hot. These runs had the set
+gates at 0.84 um; the logic is the same with the wider gates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Run
+     - Levels (LSB) and codes
+     - Worst error (LSB)
+   * - ff_hot
+     - ``build/signoff/vA_ff``
+     - after 2.62 each: 60.05 60, 60.10 60, 60.17 60, 56.10 56, 56.17 56, 48.17 48, 44.17 44,
+       60.005 60, 56.005 56, 44.01 43
+     - 1
+   * - ff_hot
+     - ``build/signoff/vB1_ff``
+     - 60.03 60, 59.97 60, 60.10 60, 59.90 59, 60.25 60, 59.75 59, 56.03 56, 55.97 56, 56.10 56,
+       55.90 55, 56.25 56, 55.75 55
+     - 1
+
+The offsets around 48 and 44 LSB at ff_hot, and the whole set at tt and ss_cold, are not run yet.

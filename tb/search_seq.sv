@@ -13,6 +13,7 @@ module search_seq #(
     parameter int SETTLE_CYCLES = 3,
     parameter int WINDOW_BITS = 10,
     parameter int CHAIN_BITS = 8,
+    parameter int STEP_BITS = 7,
     parameter int LEAD_CYCLES = 2,
     parameter int PD_CYCLES = 12,
     parameter logic [3:0] CAL_SETTLE_CYCLES = 4'd3,
@@ -56,6 +57,7 @@ module search_seq #(
     logic              wide;
     logic              windowed;
     logic              chained;
+    logic              narrow;
     logic              keep_centre;
     logic [1:0]        spread;
     logic [2:0]        round;
@@ -111,8 +113,8 @@ module search_seq #(
       segment.kind = SEARCH;
       segment.keep_centre = 1'b1;
     end else if (!part) begin
-      // Part 1: full trim both ways, then every fine code at coarse 0, each searched in a narrow
-      // window around the code before it
+      // Part 1: full trim both ways, then every fine code at coarse 0, each searched in a window
+      // around the code before it, two steps wide where the sign changes and one elsewhere
       if (index == 6'd2 || index == 6'd3) begin
         // The trip point at full trim lies beyond 51 mV, so these two search 12 bits.
         segment.kind = SEARCH;
@@ -128,6 +130,7 @@ module search_seq #(
           segment.wide = 1'b1;
         end else begin
           segment.chained = 1'b1;
+          segment.narrow = (index != 6'd19);
         end
       end else begin
         segment.endless = 1'b1;
@@ -199,7 +202,7 @@ module search_seq #(
   // Input codes
   function automatic logic [3:0] width(input segment_t step);
     if (step.wide) width = 4'(RANGE_BITS);
-    else if (step.chained) width = 4'(CHAIN_BITS);
+    else if (step.chained) width = step.narrow ? 4'(STEP_BITS) : 4'(CHAIN_BITS);
     else if (step.windowed) width = 4'(WINDOW_BITS);
     else width = 4'(FULL_BITS);
   endfunction

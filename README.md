@@ -4,7 +4,8 @@ caitrimsar is a 6-bit, 40 MS/s loop-unrolled asynchronous SAR ADC hard macro for
 Each of its six bits has its own dynamic comparator, and each comparator fires as soon as the one
 before it has decided, so the converter needs no fast internal clock. Comparator offset is removed by
 coarse-fine calibration: the coarse trim lowers the n-well of one input device along a resistor string,
-and the fine trim switches binary-weighted capacitive shunts onto a gain-stage output. Calibration
+and the fine trim moves binary-weighted MOS-capacitor shunts from one gain-stage output to the
+other, so that the two outputs always carry the same load between them. Calibration
 logic finds all twelve codes with the input disconnected and keeps them in always-on registers, so
 the macro wakes from power-down without recalibrating.
 
@@ -64,8 +65,8 @@ The sampler switch sweep at ss_cold (`make sampler-check`) gives a worst samplin
 The comparator bank is drawn (see "Comparator bank layout" in `doc/`) and judged by
 `signoff/bank.toml` on its own: DRC, LVS and extraction of the slice and the bank, the planted
 layout fault, and the decision delay on the extracted bank. The bank is simulated on an
-extraction of our own (`make pex`, part of `make layout`), with the schematic's 636 devices, where
-Magic's own has 930. The extracted comparator is about twice as slow as the schematic at ss_cold and
+extraction of our own (`make pex`, part of `make layout`), with the schematic's 876 devices, where
+Magic's own has 1,170. The extracted comparator is about twice as slow as the schematic at ss_cold and
 -40 C and meets 2.5 ns at every corner.
 
 | Figure (delay bench on the extracted bank, `signoff run signoff/bank.toml` in the CI run of 7836ebc) | Limit | tt | ss_cold | ff_hot |

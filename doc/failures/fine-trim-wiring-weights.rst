@@ -39,3 +39,55 @@ level at ss_cold, where a standard nfet with its threshold near 0.7 V leaves inv
 one slice on its schematic (one fixed input step of 0.2 mV a cycle) moved the trip point over
 4.4 mV at ss_cold with standard nfets and about 5.3 mV with low-Vt ones, and over about 51 mV at
 ff_hot with standard nfets.
+
+Figures on the extracted bank
+-----------------------------
+
+Part 2 of the trim bench (``signoff sim signoff/caitrimsar.toml trim --corner CORNER --at part=2``
+wrote the decks; each ran to its end with ngspice on its own, because on the shared machine a run
+took 51 to 55 CPU minutes and the bench's 45-minute time-out stopped the first one at tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+   * - fine shift at code -15 and +15
+     - -1.50 mV, +1.25 mV
+     - -13.65 mV, +14.25 mV
+   * - coarse shift at code -15 and +15
+     - -42.30 mV, +43.35 mV
+     - -43.55 mV, +45.50 mV
+   * - largest coarse step
+     - 3.10 mV
+     - 3.25 mV
+   * - largest gap of the combined map over +-40 mV
+     - 0.35 mV
+     - 0.65 mV
+   * - well settling after the pd release
+     - 70.78 ns
+     - 51.06 ns
+   * - forward bias
+     - 0.211 V
+     - 0.225 V
+
+The fine span at ss_cold (2.75 mV) is short of 1.3 coarse steps (4.0 mV), although the map has no
+gap wider than 0.35 mV there, because the span comes within 0.35 mV of every coarse step. The
+extraction puts 36.8 fF of wiring on each gain node, against 28.7 fF on the drawing before, which
+halves the probe's sensitivity. At ff_hot a fine code moves the trip point by about 0.95 mV, and
+the ratio of the two corners is about 10. A fine unit large enough for 1.3 coarse steps at ss_cold
+would give ff_hot steps near 1.4 mV, but at ss_cold the unit of 0.09 mV lies below the scatter of a
+single search (about 0.1 mV), so part 1 is likely to count backward steps there.
+
+Both runs show one thing not yet explained. On every slice the trip point at each even fine code
+repeats that of the odd code searched just before it (for example +1 and +2 read 0.90 mV and
+0.85 mV at ff_hot, +7 and +8 read 6.90 mV and 6.85 mV), while the odd codes lie on a straight line
+of about 0.95 mV a code. The sequencer, run in Icarus with a model of the trip points, sets the
+expected trim code in every round, so the cause lies either in the Verilator build that the deck
+uses or in the circuit, for example a shunt that does not turn off when its level rises. Until it
+is found, the map gap above is not a measurement of the design.
+
+The standby bench at ff_hot reads 4.15 uA with every trim bit set and 4.11 uA with alternating bits
+(``signoff sim signoff/caitrimsar.toml standby --corner ff_hot``), against 4.06 uA and 4.02 uA on
+the drawing before.

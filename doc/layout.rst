@@ -309,6 +309,11 @@ corner:
      - 0.67 ns
      - 2.5 ns
 
+The table comes from the drawing before the balanced fine shunts. With them, each gain node
+carries 8 fF more wiring and 15 fingers of shunt, and the slowest decision at ss_cold and -40 C
+reads 2.06 ns (``signoff sim signoff/bank.toml delay --corner ss_cold --at temp=-40``). The other
+corners have not been rerun on this drawing.
+
 With the kick cancellers the six comparators take the same time (2.00 ns to 2.01 ns in the first
 conversion at ss_cold, -40 C and code zero), where the drawing before them read 1.85 ns for the
 first and 2.19 ns for the sixth, whose input pair met the plates 47 mV higher. The cancellers'

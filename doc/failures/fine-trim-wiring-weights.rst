@@ -91,3 +91,6 @@ is found, the map gap above is not a measurement of the design.
 The standby bench at ff_hot reads 4.15 uA with every trim bit set and 4.11 uA with alternating bits
 (``signoff sim signoff/caitrimsar.toml standby --corner ff_hot``), against 4.06 uA and 4.02 uA on
 the drawing before.
+The slowest decision plus ready at ss_cold and -40 C is 2.06 ns against 2.01 ns before
+(``signoff sim signoff/bank.toml delay --corner ss_cold --at temp=-40``, worst of trim code zero
+and coarse +15 and -15).

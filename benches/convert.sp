@@ -254,6 +254,12 @@ echo "pd_chain_ua = $&block_current"
 let block_current = abs(pd_string_a)*1e6
 echo "pd_string_ua = $&block_current"
 
+* charge drawn from vrefp in the 3 ns after the power-down release
+let release_to = trelease + 3n
+meas tran release_vrefp_c integ i(vrefp_source) from=$&trelease to=$&release_to
+let release_charge = -release_vrefp_c*1e12
+echo "release_vrefp_pc = $&release_charge"
+
 * waveforms for convert_post.py
 let busy = v(busy_a)
 linearize v(clk) v(pd) v(cal) busy v(done) v(vin) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)

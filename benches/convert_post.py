@@ -73,8 +73,10 @@ def figures(waves, vdd):
     return {
         "records": records,
         "levels": levels,
+        "after": after,
         "code_error_lsb": max(code_error(record) for record in levels),
         "first_valid_ns": first_valid_ns(after, levels[-1]["code"], release),
+        "first_code_error_lsb": code_error(after[0]),
         "wake_conversions": len(after),
     }
 
@@ -104,8 +106,10 @@ def main():
         return 1
     for record in found["levels"]:
         print(f"level vin {record['vin']:+.4f} V  code {record['code']:2d}  ideal {ideal_code(record['vin']):2d}")
+    print("codes after release " + " ".join(str(record["code"]) for record in found["after"]))
     print(f"code_error_lsb = {found['code_error_lsb']}")
     print(f"first_valid_ns = {found['first_valid_ns']:.2f}")
+    print(f"first_code_error_lsb = {found['first_code_error_lsb']}")
     return 0
 
 

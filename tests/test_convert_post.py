@@ -123,6 +123,17 @@ def test_code_must_equal_the_one_before_power_down(tmp_path):
     assert found["first_valid_ns"] == pytest.approx(expected * 1e9, abs=0.05)
 
 
+@pytest.mark.parametrize("first, error", [(34, 0), (35, 1), (33, 1), (36, 2)])
+def test_first_code_error_after_release(tmp_path, first, error):
+    found = figures(typical(wake=(first, 34, 34, 34, 34, 34)), tmp_path)
+    assert found["first_code_error_lsb"] == error
+
+
+def test_first_code_error_reads_the_first_conversion_alone(tmp_path):
+    found = figures(typical(wake=(34, 36, 34, 34, 34, 34)), tmp_path)
+    assert found["first_code_error_lsb"] == 0
+
+
 def test_no_valid_run_fails(tmp_path):
     with pytest.raises(convert_post.BenchError):
         figures(typical(wake=(34, 34, 34, 34, 34, 20)), tmp_path)
@@ -181,3 +192,4 @@ def test_script_prints_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "code_error_lsb = 0" in result.stdout
     assert "first_valid_ns = " in result.stdout
+    assert "first_code_error_lsb = 0" in result.stdout

@@ -179,6 +179,7 @@ xcal calb 0 0 vdig vdig cal sky130_fd_sc_hd__inv_1
 .control
 save v(clk) v(pd) v(cal) v(busy_a) v(done) v(vin) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + i(vsampler_supply) i(vbank_supply) i(vchain_supply) i(vstring_supply) i(vrefp_source) i(vrefn_source) i(vcm_source) i(vcmt_source)
++ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19) v(trim20) v(trim21) v(trim22) v(trim23) v(trim24) v(trim25) v(trim26) v(trim27) v(trim28) v(trim29) v(trim30) v(trim31) v(trim32) v(trim33) v(trim34) v(trim35) v(trim36) v(trim37) v(trim38) v(trim39) v(trim40) v(trim41) v(trim42) v(trim43) v(trim44) v(trim45) v(trim46) v(trim47) v(trim48) v(trim49) v(trim50) v(trim51) v(trim52) v(trim53) v(trim54) v(trim55) v(trim56) v(trim57) v(trim58) v(trim59)
 if $&steptol > 1
   set xtrtol=$&steptol
 end
@@ -259,6 +260,13 @@ let release_to = trelease + 3n
 meas tran release_vrefp_c integ i(vrefp_source) from=$&trelease to=$&release_to
 let release_charge = -release_vrefp_c*1e12
 echo "release_vrefp_pc = $&release_charge"
+
+* trim pins after calibration, for the coarse and fine codes
+echo "pin level" > convert_trim.txt
+foreach pin 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59
+  meas tran trim_level find v(trim$pin) at=$&tlevels
+  echo "$pin $&trim_level" >> convert_trim.txt
+end
 
 * waveforms for convert_post.py
 let busy = v(busy_a)

@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+import trim_codes
 from waves import BenchError, edges, level_at, read_waves
 
 LSB_V = 1.0 / 64
@@ -101,9 +102,11 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
         found = figures(read_waves(os.path.join(folder, "convert_waves.txt"), COLUMNS), vdd)
+        codes = trim_codes.decode(trim_codes.read_levels(os.path.join(folder, "convert_trim.txt")), vdd)
     except BenchError as error:
         print(f"convert_post: {error}", file=sys.stderr)
         return 1
+    print("\n".join(trim_codes.lines(codes)))
     for record in found["levels"]:
         print(f"level vin {record['vin']:+.4f} V  code {record['code']:2d}  ideal {ideal_code(record['vin']):2d}")
     print("codes after release " + " ".join(str(record["code"]) for record in found["after"]))

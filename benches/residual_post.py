@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+import trim_codes
 from waves import BenchError, edges, level_at, phase_end, phases, read_waves
 
 PHASE_BITS = ("ph5", "ph4", "ph3", "ph2", "ph1", "ph0")
@@ -70,11 +71,14 @@ def figures(waves, calibration_period=CALIBRATION_PERIOD):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
         found = figures(read_waves(os.path.join(folder, "residual_waves.txt"), COLUMNS))
+        codes = trim_codes.decode(trim_codes.read_levels(os.path.join(folder, "residual_trim.txt")), vdd)
     except BenchError as error:
         print(f"residual_post: {error}", file=sys.stderr)
         return 1
+    print("\n".join(trim_codes.lines(codes)))
     rows = zip(found["before"], found["after"], found["converting"])
     for index, (before, after, converting) in enumerate(rows, 1):
         print(f"comparator {index}: trip {before:+.2f} mV before trim, {after:+.2f} mV after,"

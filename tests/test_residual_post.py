@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import residual_post  # noqa: E402
+from test_trim_codes import pins, write_table  # noqa: E402
 from waves import BenchError, read_waves  # noqa: E402
 
 STEP = 0.5e-9
@@ -132,12 +133,22 @@ def test_garbled_table_fails(tmp_path):
 
 def test_script(tmp_path):
     write(sequence(BEFORE, AFTER), tmp_path / "residual_waves.txt")
+    write_table(pins([(-1, 3)] * 6), tmp_path / "residual_trim.txt")
     result = subprocess.run([sys.executable, str(ROOT / "benches/residual_post.py")], env={"SIGNOFF_DIR": str(tmp_path)},
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "offset_mv = 1.200" in result.stdout
     assert "pretrim_mv = 31.500" in result.stdout
     assert "conversion_offset_mv = 2.350" in result.stdout
+    assert "cal_codes comparator 6 coarse -1 fine +3" in result.stdout
+
+
+def test_script_without_trim_table_fails(tmp_path):
+    write(sequence(BEFORE, AFTER), tmp_path / "residual_waves.txt")
+    result = subprocess.run([sys.executable, str(ROOT / "benches/residual_post.py")], env={"SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "offset_mv" not in result.stdout
 
 
 def test_script_without_table_fails(tmp_path):

@@ -11,7 +11,7 @@ CONFIG := signoff/caitrimsar.toml
 CELLS := sampler cdac slice bank ready_chain trim_string
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic sim check sampler-check crossed clean
+.PHONY: all netlists logic sim check sampler-check crossed mismatch clean
 
 all: netlists logic layout
 
@@ -81,6 +81,10 @@ sampler-check: build/xschem/sampler.spice build/xschem/ready_chain.spice
 # benches at the crossed corners, outside CI
 crossed: all
 	signoff run benches/crossed.toml
+
+# the whole converter on two mismatch samples at each corner, every code printed, outside CI
+mismatch: all
+	signoff sim benches/mismatch.toml mismatch --samples 2 -j 2 --out build/signoff/mismatch
 
 # checks
 # Every configuration in signoff/ is run, and a failed one fails the check after the rest have run.

@@ -9,10 +9,10 @@ only after 95% of the 18.75 ns conversion phase. Four raised it after the clock 
 104.8%), and four never raised it within the period: 47.90, 15.90, 7.97 and 55.90 LSB. Eight codes
 were wrong, by at most 3 LSB (47.90 read 44 and 15.90 read 12).
 
-The levels at code centres of the convert bench leave about 2% of the phase at ss_cold, and a small
-residue at any comparator takes that and more (review case M11). With comparator 2 undecided at the
-clock's rise, its bit and every later one stay as the chain left them, so the error grows past the
-1 LSB that a slow last comparator would cost.
+Even 0.25 LSB from a transition leaves less than 5% of the phase, and a smaller residue at any of
+the first three comparators takes the rest of it (review case M11). The code is then read before
+the later comparators have decided, and it can be off by more than the 1 LSB that a slow last
+comparator would cost.
 
 Fix: none yet. The conversion needs time in hand at ss_cold, from a faster slowest step or a longer
 conversion phase, and a comparator still undecided after its share of the phase must be forced so

@@ -37,7 +37,8 @@ build/xschem build/home/.xschem:
 # d_cosim vectors in the order of Verilator's header, which is checked against the
 # order that the wrappers document.
 COSIM := build/cosim
-COSIM_LIBS := $(COSIM)/cal_cosim.so $(COSIM)/residual_seq.so $(COSIM)/trim_seq.so $(COSIM)/chain_seq.so
+COSIM_LIBS := $(COSIM)/cal_cosim.so $(COSIM)/residual_seq.so $(COSIM)/trim_seq.so $(COSIM)/chain_seq.so \
+  $(COSIM)/trip_cosim.so
 HELPER_SOURCES := tb/search_seq.sv rtl/cal_ctrl.sv
 HELPER_PORTS := status code_12 code_34 code_56 trim_high trim_low
 
@@ -51,6 +52,8 @@ $(COSIM)/trim_seq.so: tb/trim_seq.v $(HELPER_SOURCES)
 $(COSIM)/trim_seq.so: PORTS := $(HELPER_PORTS)
 $(COSIM)/chain_seq.so: tb/chain_seq.v $(HELPER_SOURCES)
 $(COSIM)/chain_seq.so: PORTS := $(HELPER_PORTS)
+$(COSIM)/trip_cosim.so: tb/trip_cosim.v tb/trip_seq.sv rtl/cal_ctrl.sv
+$(COSIM)/trip_cosim.so: PORTS := status trim_high trim_low
 
 $(COSIM_LIBS): | $(COSIM)
 	rm -rf $@ $(@:.so=_obj_dir)

@@ -8,10 +8,10 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG := signoff/caitrimsar.toml
 
-CELLS := sampler cdac slice bank ready_chain trim_string
+CELLS := sampler cdac slice bank ready_bit ready_chain trim_string
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic sim check sampler-check crossed clean
+.PHONY: all netlists logic sim check sampler-check crossed mismatch clean
 
 all: netlists logic layout
 
@@ -25,8 +25,9 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) | build/xschem build
 	  -o $(CURDIR)/build/xschem $(notdir $<)
 	test -s $@
 
-# the bank's netlist carries the slice
+# the bank's netlist carries the slice, the chain's its bits and gates
 build/xschem/bank.spice: xschem/slice.sch
+build/xschem/ready_bit.spice build/xschem/ready_chain.spice: $(wildcard xschem/chain_*.sch) xschem/ready_bit.sch
 
 build/xschem build/home/.xschem:
 	mkdir -p $@
@@ -37,7 +38,8 @@ build/xschem build/home/.xschem:
 # d_cosim vectors in the order of Verilator's header, which is checked against the
 # order that the wrappers document.
 COSIM := build/cosim
-COSIM_LIBS := $(COSIM)/cal_cosim.so $(COSIM)/residual_seq.so $(COSIM)/trim_seq.so $(COSIM)/chain_seq.so
+COSIM_LIBS := $(COSIM)/cal_cosim.so $(COSIM)/residual_seq.so $(COSIM)/trim_seq.so $(COSIM)/chain_seq.so \
+  $(COSIM)/trip_cosim.so
 HELPER_SOURCES := tb/search_seq.sv rtl/cal_ctrl.sv
 HELPER_PORTS := status code_12 code_34 code_56 trim_high trim_low
 
@@ -51,6 +53,8 @@ $(COSIM)/trim_seq.so: tb/trim_seq.v $(HELPER_SOURCES)
 $(COSIM)/trim_seq.so: PORTS := $(HELPER_PORTS)
 $(COSIM)/chain_seq.so: tb/chain_seq.v $(HELPER_SOURCES)
 $(COSIM)/chain_seq.so: PORTS := $(HELPER_PORTS)
+$(COSIM)/trip_cosim.so: tb/trip_cosim.v tb/trip_seq.sv rtl/cal_ctrl.sv
+$(COSIM)/trip_cosim.so: PORTS := status trim_high trim_low
 
 $(COSIM_LIBS): | $(COSIM)
 	rm -rf $@ $(@:.so=_obj_dir)
@@ -81,6 +85,10 @@ sampler-check: build/xschem/sampler.spice build/xschem/ready_chain.spice
 # benches at the crossed corners, outside CI
 crossed: all
 	signoff run benches/crossed.toml
+
+# the whole converter on two mismatch samples at each corner, every code printed, outside CI
+mismatch: all
+	signoff sim benches/mismatch.toml mismatch --samples 2 -j 2 --out build/signoff/mismatch
 
 # checks
 # Every configuration in signoff/ is run, and a failed one fails the check after the rest have run.

@@ -5,6 +5,7 @@
 .param ncycles=43
 .param tstop={ncycles*tper+2n}
 .csparam tstop={tstop}
+.csparam tcodes={tstop-tper}
 
 * The supply net is not called vdd, because ngspice substitutes .param vdd into a node name
 * past the 100th node of a subcircuit call, which the bank's supply is.
@@ -161,7 +162,16 @@ xloaddone done 0 0 vdig vdig ncdone sky130_fd_sc_hd__inv_1
 
 .control
 save v(ph5) v(ph4) v(ph3) v(ph2) v(ph1) v(ph0) v(clip) v(miss) v(clk) v(vin1) v(vin2) v(vin3) v(vin4) v(vin5) v(vin6)
++ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19) v(trim20) v(trim21) v(trim22) v(trim23) v(trim24) v(trim25) v(trim26) v(trim27) v(trim28) v(trim29) v(trim30) v(trim31) v(trim32) v(trim33) v(trim34) v(trim35) v(trim36) v(trim37) v(trim38) v(trim39) v(trim40) v(trim41) v(trim42) v(trim43) v(trim44) v(trim45) v(trim46) v(trim47) v(trim48) v(trim49) v(trim50) v(trim51) v(trim52) v(trim53) v(trim54) v(trim55) v(trim56) v(trim57) v(trim58) v(trim59)
 tran 100p $&tstop
+
+* trim pins after calibration, for the coarse and fine codes
+echo "pin level" > chain_trim.txt
+foreach pin 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59
+  meas tran trim_level find v(trim$pin) at=$&tcodes
+  echo "$pin $&trim_level" >> chain_trim.txt
+end
+
 linearize v(clk) v(ph5) v(ph4) v(ph3) v(ph2) v(ph1) v(ph0) v(clip) v(miss) v(vin1) v(vin2) v(vin3) v(vin4) v(vin5) v(vin6)
 set wr_singlescale
 set wr_vecnames

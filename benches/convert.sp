@@ -33,9 +33,13 @@
 .csparam steptol={steptol}
 
 * supplies, references and common modes through 50 ohm
-* The supply net is not called vdd, because ngspice substitutes .param vdd into a node name
-* past the 100th node of a subcircuit call, which the bank's supply is.
-vsupply supply 0 {vdd}
+* one supply a block, each at vdd
+* No supply net is called vdd, because ngspice substitutes .param vdd into a node name past
+* the 100th node of a subcircuit call, which the bank's supply is.
+vsampler_supply sampler_supply 0 {vdd}
+vbank_supply bank_supply 0 {vdd}
+vchain_supply chain_supply 0 {vdd}
+vstring_supply string_supply 0 {vdd}
 vdigital vdig 0 {vdd}
 vrefp_source refp_s 0 0.55
 vrefn_source refn_s 0 0.05
@@ -86,7 +90,7 @@ vstart start 0 pwl(0 0 {2.5*tper} 0 {2.5*tper+100p} {vdd} {3.5*tper} {vdd} {3.5*
 * the converter
 xdut vinp vinn vrefp vrefn vcm vcmt clk pd cal
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31 trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39 trim40 trim41 trim42 trim43 trim44 trim45 trim46 trim47 trim48 trim49 trim50 trim51 trim52 trim53 trim54 trim55 trim56 trim57 trim58 trim59
-+ d5 d4 d3 d2 d1 d0 done supply 0 adc_core
++ d5 d4 d3 d2 d1 d0 done sampler_supply bank_supply chain_supply string_supply 0 adc_core
 
 * outputs load kit inverters
 xload5 d5 0 0 vdig vdig nc5 sky130_fd_sc_hd__inv_1
@@ -174,7 +178,8 @@ xcal calb 0 0 vdig vdig cal sky130_fd_sc_hd__inv_1
 
 .control
 save v(clk) v(pd) v(cal) v(busy_a) v(done) v(vin) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-+ i(vsupply) i(vrefp_source) i(vrefn_source) i(vcm_source) i(vcmt_source)
++ i(vsampler_supply) i(vbank_supply) i(vchain_supply) i(vstring_supply) i(vrefp_source) i(vrefn_source) i(vcm_source) i(vcmt_source)
++ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19) v(trim20) v(trim21) v(trim22) v(trim23) v(trim24) v(trim25) v(trim26) v(trim27) v(trim28) v(trim29) v(trim30) v(trim31) v(trim32) v(trim33) v(trim34) v(trim35) v(trim36) v(trim37) v(trim38) v(trim39) v(trim40) v(trim41) v(trim42) v(trim43) v(trim44) v(trim45) v(trim46) v(trim47) v(trim48) v(trim49) v(trim50) v(trim51) v(trim52) v(trim53) v(trim54) v(trim55) v(trim56) v(trim57) v(trim58) v(trim59)
 if $&steptol > 1
   set xtrtol=$&steptol
 end
@@ -184,28 +189,52 @@ rusage all
 * power over the level conversions, every source apart
 let window_from = tlevels
 let window_to = tlevels + nlevels*tper
-let p_vdd = -supply_volts*i(vsupply)
+let p_sampler = -supply_volts*i(vsampler_supply)
+let p_bank = -supply_volts*i(vbank_supply)
+let p_chain = -supply_volts*i(vchain_supply)
+let p_string = -supply_volts*i(vstring_supply)
 let p_refp = -0.55*i(vrefp_source)
 let p_refn = -0.05*i(vrefn_source)
 let p_cm = -0.30*i(vcm_source)
 let p_cmt = -0.35*i(vcmt_source)
-meas tran power_vdd_w avg p_vdd from=$&window_from to=$&window_to
+meas tran power_sampler_w avg p_sampler from=$&window_from to=$&window_to
+meas tran power_bank_w avg p_bank from=$&window_from to=$&window_to
+meas tran power_chain_w avg p_chain from=$&window_from to=$&window_to
+meas tran power_string_w avg p_string from=$&window_from to=$&window_to
 meas tran power_refp_w avg p_refp from=$&window_from to=$&window_to
 meas tran power_refn_w avg p_refn from=$&window_from to=$&window_to
 meas tran power_cm_w avg p_cm from=$&window_from to=$&window_to
 meas tran power_cmt_w avg p_cmt from=$&window_from to=$&window_to
+let power_vdd_w = power_sampler_w + power_bank_w + power_chain_w + power_string_w
 let power = (power_vdd_w + power_refp_w + power_refn_w + power_cm_w + power_cmt_w)*1e3
 echo "power_mw = $&power"
+
+* power by block, with the references and common modes together
+let block_power = power_sampler_w*1e3
+echo "power_sampler_mw = $&block_power"
+let block_power = power_bank_w*1e3
+echo "power_bank_mw = $&block_power"
+let block_power = power_chain_w*1e3
+echo "power_chain_mw = $&block_power"
+let block_power = power_string_w*1e3
+echo "power_string_mw = $&block_power"
+let block_power = (power_refp_w + power_refn_w + power_cm_w + power_cmt_w)*1e3
+echo "power_references_mw = $&block_power"
+let string_share = 100*power_string_w*1e3/power
+echo "string_share_pct = $&string_share"
 
 * power-down current over its last 100 ns, once the gated rail has collapsed
 let pd_from = trelease - 100n
 let pd_to = trelease
-meas tran pd_vdd_a avg i(vsupply) from=$&pd_from to=$&pd_to
+meas tran pd_sampler_a avg i(vsampler_supply) from=$&pd_from to=$&pd_to
+meas tran pd_bank_a avg i(vbank_supply) from=$&pd_from to=$&pd_to
+meas tran pd_chain_a avg i(vchain_supply) from=$&pd_from to=$&pd_to
+meas tran pd_string_a avg i(vstring_supply) from=$&pd_from to=$&pd_to
 meas tran pd_refp_a avg i(vrefp_source) from=$&pd_from to=$&pd_to
 meas tran pd_refn_a avg i(vrefn_source) from=$&pd_from to=$&pd_to
 meas tran pd_cm_a avg i(vcm_source) from=$&pd_from to=$&pd_to
 meas tran pd_cmt_a avg i(vcmt_source) from=$&pd_from to=$&pd_to
-let pd_vdd_ua = abs(pd_vdd_a)*1e6
+let pd_vdd_ua = abs(pd_sampler_a + pd_bank_a + pd_chain_a + pd_string_a)*1e6
 let pd_refp_ua = abs(pd_refp_a)*1e6
 let pd_refn_ua = abs(pd_refn_a)*1e6
 let pd_cm_ua = abs(pd_cm_a)*1e6
@@ -217,6 +246,27 @@ echo "pd_vrefn_ua = $&pd_refn_ua"
 echo "pd_vcm_ua = $&pd_cm_ua"
 echo "pd_vcmt_ua = $&pd_cmt_ua"
 echo "pd_current_ua = $&pd_current"
+let block_current = abs(pd_sampler_a)*1e6
+echo "pd_sampler_ua = $&block_current"
+let block_current = abs(pd_bank_a)*1e6
+echo "pd_bank_ua = $&block_current"
+let block_current = abs(pd_chain_a)*1e6
+echo "pd_chain_ua = $&block_current"
+let block_current = abs(pd_string_a)*1e6
+echo "pd_string_ua = $&block_current"
+
+* charge drawn from vrefp in the 3 ns after the power-down release
+let release_to = trelease + 3n
+meas tran release_vrefp_c integ i(vrefp_source) from=$&trelease to=$&release_to
+let release_charge = -release_vrefp_c*1e12
+echo "release_vrefp_pc = $&release_charge"
+
+* trim pins after calibration, for the coarse and fine codes
+echo "pin level" > convert_trim.txt
+foreach pin 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59
+  meas tran trim_level find v(trim$pin) at=$&tlevels
+  echo "$pin $&trim_level" >> convert_trim.txt
+end
 
 * waveforms for convert_post.py
 let busy = v(busy_a)

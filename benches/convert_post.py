@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+import trim_codes
 from waves import BenchError, edges, level_at, read_waves
 
 LSB_V = 1.0 / 64
@@ -73,8 +74,10 @@ def figures(waves, vdd):
     return {
         "records": records,
         "levels": levels,
+        "after": after,
         "code_error_lsb": max(code_error(record) for record in levels),
         "first_valid_ns": first_valid_ns(after, levels[-1]["code"], release),
+        "first_code_error_lsb": code_error(after[0]),
         "wake_conversions": len(after),
     }
 
@@ -99,13 +102,17 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
         found = figures(read_waves(os.path.join(folder, "convert_waves.txt"), COLUMNS), vdd)
+        codes = trim_codes.decode(trim_codes.read_levels(os.path.join(folder, "convert_trim.txt")), vdd)
     except BenchError as error:
         print(f"convert_post: {error}", file=sys.stderr)
         return 1
+    print("\n".join(trim_codes.lines(codes)))
     for record in found["levels"]:
         print(f"level vin {record['vin']:+.4f} V  code {record['code']:2d}  ideal {ideal_code(record['vin']):2d}")
+    print("codes after release " + " ".join(str(record["code"]) for record in found["after"]))
     print(f"code_error_lsb = {found['code_error_lsb']}")
     print(f"first_valid_ns = {found['first_valid_ns']:.2f}")
+    print(f"first_code_error_lsb = {found['first_code_error_lsb']}")
     return 0
 
 

@@ -24,9 +24,13 @@
 .csparam steptol={steptol}
 .csparam klu={klu}
 * supplies, references and common modes through 50 ohm
-* The supply net is not called vdd, because ngspice substitutes .param vdd into a node name
-* past the 100th node of a subcircuit call, which the bank's supply is.
-vsupply supply 0 {vdd}
+* one supply a block, each at vdd
+* No supply net is called vdd, because ngspice substitutes .param vdd into a node name past
+* the 100th node of a subcircuit call, which the bank's supply is.
+vsampler_supply sampler_supply 0 {vdd}
+vbank_supply bank_supply 0 {vdd}
+vchain_supply chain_supply 0 {vdd}
+vstring_supply string_supply 0 {vdd}
 vdigital vdig 0 {vdd}
 vrefp_source refp_s 0 0.55
 vrefn_source refn_s 0 0.05
@@ -101,7 +105,7 @@ vcalibrate calb 0 {vdd}
 * the converter
 xdut vinp vinn vrefp vrefn vcm vcmt clk pd cal
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31 trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39 trim40 trim41 trim42 trim43 trim44 trim45 trim46 trim47 trim48 trim49 trim50 trim51 trim52 trim53 trim54 trim55 trim56 trim57 trim58 trim59
-+ d5 d4 d3 d2 d1 d0 done supply 0 adc_core
++ d5 d4 d3 d2 d1 d0 done sampler_supply bank_supply chain_supply string_supply 0 adc_core
 
 * outputs load 2.3 fF each, the input capacitance of a kit inv_1 (its Liberty at tt)
 cload5 d5 0 2.3f

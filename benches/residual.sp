@@ -5,6 +5,7 @@
 .param ncycles=65
 .param tstop={ncycles*tper+2n}
 .csparam tstop={tstop}
+.csparam tcodes={tstop-tper}
 
 * The supply net is not called vdd, because ngspice substitutes .param vdd into a node name
 * past the 100th node of a subcircuit call, which the bank's supply is.
@@ -35,16 +36,103 @@ abridge_trim [tq59 tq58 tq57 tq56 tq55 tq54 tq53 tq52 tq51 tq50 tq49 tq48 tq47 t
 
 * conversion common mode
 * In a conversion comparator k decides after the kicks of the k-1 before it on the floating top
-* plates. These rises over comparator 1's common mode come from the delay bench (trim code zero,
-* plates at vcmt) on the extracted bank at tt and 27 C, ss_cold and -40 C and ff_hot and 125 C,
-* and on the schematic at ff, 1.62 V and 125 C for the crossed corners.
-* The corner is told apart by temperature and supply, and the rise is applied while phase 4
-* searches (ph2 high).
-.param rise2_cold=0.07m rise2_room=0.60m rise2_hot={vdd < 1.8 ? -0.57m : 0.78m}
-.param rise3_cold=0.26m rise3_room=1.25m rise3_hot={vdd < 1.8 ? -1.19m : 1.66m}
-.param rise4_cold=0.45m rise4_room=1.85m rise4_hot={vdd < 1.8 ? -1.80m : 2.44m}
-.param rise5_cold=0.65m rise5_room=2.51m rise5_hot={vdd < 1.8 ? -2.41m : 3.21m}
-.param rise6_cold=0.73m rise6_room=3.09m rise6_hot={vdd < 1.8 ? -3.03m : 3.95m}
+* plates. In the first cycle, which the sequencer holds, the six slices sit on a pair of floating
+* plates at +-4 mV around vcmt and fire in conversion order, as in the delay bench, and each
+* slice's top-plate common mode is held at its fire. Phase 4 (ph2 high) then searches each slice
+* at its own rise over comparator 1's common mode.
+.param vhalf=0.004 cplate=350f
+.csparam half_level={vdd/2}
+.model window_switch sw(vt=0.5 vh=0 ron=1 roff=1e10)
+.model input_switch sw(vt=0.5 vh=0 ron=50 roff=1e10)
+.model hold_switch sw(vt=0 vh=0 ron=100 roff=1e10)
+
+* measuring window, 2 ns to 26.5 ns
+* The common modes are tracked only until 25 ns, before the clock rises at 26 ns and the fires
+* fall, which would close the hold switches again.
+vwindow window 0 pwl(0 0 2n 0 2.1n 1 26.5n 1 26.6n 0)
+vwindow_off window_off 0 pwl(0 1 2n 1 2.1n 0 26.5n 0 26.6n 1)
+vtracking tracking 0 pwl(0 0 2n 0 2.1n 1 25n 1 25.1n 0)
+
+* plates set through NMOS switches until 1 ns before the convert phase, as in the delay bench
+* Each comparator's kick moves the plates toward a level of their own, so the rises depend on
+* where the plates start, and the switches' release sets that start as the delay bench sets it.
+vsetp setp_s 0 {0.35+vhalf}
+vsetn setn_s 0 {0.35-vhalf}
+rsetp setp_s setp 50
+rsetn setn_s setn 50
+vplate_set plate_set_src 0 pwl(0 {vdd} 6.1n {vdd} 6.2n 0)
+xplate_set plate_set_src plate_set supply 0 edge_buffer
+xplate_setp plate_p plate_set setp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xplate_setn plate_n plate_set setn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cplatep plate_p 0 {cplate}
+cplaten plate_n 0 {cplate}
+
+* conversion order, with the delay bench's logic and edge buffers: fire1 0.5 ns after the
+* convert phase starts, each later fire 0.4 ns after the ready before it. The plates' common mode
+* swings by several mV within each decision, so the value held at a fire depends on the fire's
+* edge, and the edges are kept as the delay bench makes them.
+.subckt edge_buffer a y vdd vss
+xp1 b a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn1 b a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends
+.model to_order dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=100p t_fall=100p)
+.model fast_digital adc_bridge(in_low=0.7 in_high=0.9 rise_delay=1p fall_delay=1p)
+.model window_and d_and(rise_delay=1p fall_delay=1p)
+.model delay_park d_buffer(rise_delay=0.5n fall_delay=50p)
+.model delay_settle d_and(rise_delay=0.4n fall_delay=50p)
+abridge_window [fire window rdy1 rdy2 rdy3 rdy4 rdy5] [fireq windowq readyq1 readyq2 readyq3 readyq4 readyq5] fast_digital
+awindow [fireq windowq] convq window_and
+aorder1 convq order1 delay_park
+aorder2 [convq readyq1] order2 delay_settle
+aorder3 [convq readyq2] order3 delay_settle
+aorder4 [convq readyq3] order4 delay_settle
+aorder5 [convq readyq4] order5 delay_settle
+aorder6 [convq readyq5] order6 delay_settle
+abridge_order [order1 order2 order3 order4 order5 order6] [order_raw1 order_raw2 order_raw3 order_raw4 order_raw5 order_raw6] to_order
+xorder1 order_raw1 ordered1 supply 0 edge_buffer
+xorder2 order_raw2 ordered2 supply 0 edge_buffer
+xorder3 order_raw3 ordered3 supply 0 edge_buffer
+xorder4 order_raw4 ordered4 supply 0 edge_buffer
+xorder5 order_raw5 ordered5 supply 0 edge_buffer
+xorder6 order_raw6 ordered6 supply 0 edge_buffer
+
+* each slice fires from the shared fire outside the window and in order inside it
+sfire1 fire fire1 window_off 0 window_switch
+sfire2 fire fire2 window_off 0 window_switch
+sfire3 fire fire3 window_off 0 window_switch
+sfire4 fire fire4 window_off 0 window_switch
+sfire5 fire fire5 window_off 0 window_switch
+sfire6 fire fire6 window_off 0 window_switch
+sorder1 ordered1 fire1 window 0 window_switch
+sorder2 ordered2 fire2 window 0 window_switch
+sorder3 ordered3 fire3 window 0 window_switch
+sorder4 ordered4 fire4 window 0 window_switch
+sorder5 ordered5 fire5 window 0 window_switch
+sorder6 ordered6 fire6 window 0 window_switch
+
+* plate common mode, tracked in the window until each slice fires and held from then on
+vhalf_level half 0 {vdd/2}
+bplate_cm plate_cm 0 v=(v(plate_p)+v(plate_n))/2
+strack1 plate_cm track1 tracking 0 window_switch
+strack2 plate_cm track2 tracking 0 window_switch
+strack3 plate_cm track3 tracking 0 window_switch
+strack4 plate_cm track4 tracking 0 window_switch
+strack5 plate_cm track5 tracking 0 window_switch
+strack6 plate_cm track6 tracking 0 window_switch
+shold1 track1 held1 half ordered1 hold_switch
+shold2 track2 held2 half ordered2 hold_switch
+shold3 track3 held3 half ordered3 hold_switch
+shold4 track4 held4 half ordered4 hold_switch
+shold5 track5 held5 half ordered5 hold_switch
+shold6 track6 held6 half ordered6 hold_switch
+cheld1 held1 0 100f
+cheld2 held2 0 100f
+cheld3 held3 0 100f
+cheld4 held4 0 100f
+cheld5 held5 0 100f
+cheld6 held6 0 100f
 
 * slice inputs from the search codes, 0.05 mV a step, through 50 ohm
 bcode1 vin1 0 v=0.05m*(1*v(ca1_0) + 2*v(ca1_1) + 4*v(ca1_2) + 8*v(ca1_3) + 16*v(ca1_4) + 32*v(ca1_5) + 64*v(ca1_6) + 128*v(ca1_7) + 256*v(ca1_8) + 512*v(ca1_9) + 1024*v(ca1_10) - 2048*v(ca1_11))
@@ -55,28 +143,42 @@ bcode5 vin5 0 v=0.05m*(1*v(ca5_0) + 2*v(ca5_1) + 4*v(ca5_2) + 8*v(ca5_3) + 16*v(
 bcode6 vin6 0 v=0.05m*(1*v(ca6_0) + 2*v(ca6_1) + 4*v(ca6_2) + 8*v(ca6_3) + 16*v(ca6_4) + 32*v(ca6_5) + 64*v(ca6_6) + 128*v(ca6_7) + 256*v(ca6_8) + 512*v(ca6_9) + 1024*v(ca6_10) - 2048*v(ca6_11))
 binp1 inp1_s 0 v=0.35+0.5*v(vin1)
 binn1 inn1_s 0 v=0.35-0.5*v(vin1)
-rinp1 inp1_s inp1 50
-rinn1 inn1_s inn1 50
-binp2 inp2_s 0 v=0.35+v(ph2)*(temper < 0 ? rise2_cold : (temper < 100 ? rise2_room : rise2_hot))+0.5*v(vin2)
-binn2 inn2_s 0 v=0.35+v(ph2)*(temper < 0 ? rise2_cold : (temper < 100 ? rise2_room : rise2_hot))-0.5*v(vin2)
-rinp2 inp2_s inp2 50
-rinn2 inn2_s inn2 50
-binp3 inp3_s 0 v=0.35+v(ph2)*(temper < 0 ? rise3_cold : (temper < 100 ? rise3_room : rise3_hot))+0.5*v(vin3)
-binn3 inn3_s 0 v=0.35+v(ph2)*(temper < 0 ? rise3_cold : (temper < 100 ? rise3_room : rise3_hot))-0.5*v(vin3)
-rinp3 inp3_s inp3 50
-rinn3 inn3_s inn3 50
-binp4 inp4_s 0 v=0.35+v(ph2)*(temper < 0 ? rise4_cold : (temper < 100 ? rise4_room : rise4_hot))+0.5*v(vin4)
-binn4 inn4_s 0 v=0.35+v(ph2)*(temper < 0 ? rise4_cold : (temper < 100 ? rise4_room : rise4_hot))-0.5*v(vin4)
-rinp4 inp4_s inp4 50
-rinn4 inn4_s inn4 50
-binp5 inp5_s 0 v=0.35+v(ph2)*(temper < 0 ? rise5_cold : (temper < 100 ? rise5_room : rise5_hot))+0.5*v(vin5)
-binn5 inn5_s 0 v=0.35+v(ph2)*(temper < 0 ? rise5_cold : (temper < 100 ? rise5_room : rise5_hot))-0.5*v(vin5)
-rinp5 inp5_s inp5 50
-rinn5 inn5_s inn5 50
-binp6 inp6_s 0 v=0.35+v(ph2)*(temper < 0 ? rise6_cold : (temper < 100 ? rise6_room : rise6_hot))+0.5*v(vin6)
-binn6 inn6_s 0 v=0.35+v(ph2)*(temper < 0 ? rise6_cold : (temper < 100 ? rise6_room : rise6_hot))-0.5*v(vin6)
-rinp6 inp6_s inp6 50
-rinn6 inn6_s inn6 50
+binp2 inp2_s 0 v=0.35+v(ph2)*(v(held2)-v(held1))+0.5*v(vin2)
+binn2 inn2_s 0 v=0.35+v(ph2)*(v(held2)-v(held1))-0.5*v(vin2)
+binp3 inp3_s 0 v=0.35+v(ph2)*(v(held3)-v(held1))+0.5*v(vin3)
+binn3 inn3_s 0 v=0.35+v(ph2)*(v(held3)-v(held1))-0.5*v(vin3)
+binp4 inp4_s 0 v=0.35+v(ph2)*(v(held4)-v(held1))+0.5*v(vin4)
+binn4 inn4_s 0 v=0.35+v(ph2)*(v(held4)-v(held1))-0.5*v(vin4)
+binp5 inp5_s 0 v=0.35+v(ph2)*(v(held5)-v(held1))+0.5*v(vin5)
+binn5 inn5_s 0 v=0.35+v(ph2)*(v(held5)-v(held1))-0.5*v(vin5)
+binp6 inp6_s 0 v=0.35+v(ph2)*(v(held6)-v(held1))+0.5*v(vin6)
+binn6 inn6_s 0 v=0.35+v(ph2)*(v(held6)-v(held1))-0.5*v(vin6)
+
+* slices on their sources through 50 ohm outside the window and on the plates inside it
+ssourcep1 inp1_s inp1 window_off 0 input_switch
+ssourcen1 inn1_s inn1 window_off 0 input_switch
+splatep1 plate_p inp1 window 0 window_switch
+splaten1 plate_n inn1 window 0 window_switch
+ssourcep2 inp2_s inp2 window_off 0 input_switch
+ssourcen2 inn2_s inn2 window_off 0 input_switch
+splatep2 plate_p inp2 window 0 window_switch
+splaten2 plate_n inn2 window 0 window_switch
+ssourcep3 inp3_s inp3 window_off 0 input_switch
+ssourcen3 inn3_s inn3 window_off 0 input_switch
+splatep3 plate_p inp3 window 0 window_switch
+splaten3 plate_n inn3 window 0 window_switch
+ssourcep4 inp4_s inp4 window_off 0 input_switch
+ssourcen4 inn4_s inn4 window_off 0 input_switch
+splatep4 plate_p inp4 window 0 window_switch
+splaten4 plate_n inn4 window 0 window_switch
+ssourcep5 inp5_s inp5 window_off 0 input_switch
+ssourcen5 inn5_s inn5 window_off 0 input_switch
+splatep5 plate_p inp5 window 0 window_switch
+splaten5 plate_n inn5 window 0 window_switch
+ssourcep6 inp6_s inp6 window_off 0 input_switch
+ssourcen6 inn6_s inn6 window_off 0 input_switch
+splatep6 plate_p inp6 window 0 window_switch
+splaten6 plate_n inn6 window 0 window_switch
 
 * bank and string, trim and pd through kit inverters
 xtrim0 trimb0 0 0 vdig vdig trim0 sky130_fd_sc_hd__inv_1
@@ -141,7 +243,7 @@ xtrim58 trimb58 0 0 vdig vdig trim58 sky130_fd_sc_hd__inv_1
 xtrim59 trimb59 0 0 vdig vdig trim59 sky130_fd_sc_hd__inv_1
 xpowerdown pdb 0 0 vdig vdig pd sky130_fd_sc_hd__inv_1
 xdut inp1 inn1 inp2 inn2 inp3 inn3 inp4 inn4 inp5 inn5 inp6 inn6
-+ fire fire fire fire fire fire pd
++ fire1 fire2 fire3 fire4 fire5 fire6 pd
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31 trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39 trim40 trim41 trim42 trim43 trim44 trim45 trim46 trim47 trim48 trim49 trim50 trim51 trim52 trim53 trim54 trim55 trim56 trim57 trim58 trim59
 + tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
 + outp1 outn1 rdy1 outp2 outn2 rdy2 outp3 outn3 rdy3 outp4 outn4 rdy4 outp5 outn5 rdy5 outp6 outn6 rdy6 supply 0 bank
@@ -167,7 +269,27 @@ xloadr6 rdy6 0 0 vdig vdig ncr6 sky130_fd_sc_hd__inv_1
 
 .control
 save v(ph5) v(ph4) v(ph3) v(ph2) v(ph1) v(ph0) v(clip) v(miss) v(clk) v(vin1) v(vin2) v(vin3) v(vin4) v(vin5) v(vin6)
++ v(ordered1) v(held1) v(ordered2) v(held2) v(ordered3) v(held3) v(ordered4) v(held4) v(ordered5) v(held5) v(ordered6) v(held6)
++ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19) v(trim20) v(trim21) v(trim22) v(trim23) v(trim24) v(trim25) v(trim26) v(trim27) v(trim28) v(trim29) v(trim30) v(trim31) v(trim32) v(trim33) v(trim34) v(trim35) v(trim36) v(trim37) v(trim38) v(trim39) v(trim40) v(trim41) v(trim42) v(trim43) v(trim44) v(trim45) v(trim46) v(trim47) v(trim48) v(trim49) v(trim50) v(trim51) v(trim52) v(trim53) v(trim54) v(trim55) v(trim56) v(trim57) v(trim58) v(trim59)
 tran 100p $&tstop
+
+* each slice's fire in the window and the common mode held at it
+echo "comparator fire held" > residual_cm.txt
+foreach k 1 2 3 4 5 6
+  meas tran fire_at$k when v(ordered$k)=$&half_level rise=1
+  meas tran held_at$k find v(held$k) at=30n
+  let fire_time = fire_at$k
+  let held_level = held_at$k
+  echo "$k $&fire_time $&held_level" >> residual_cm.txt
+end
+
+* trim pins after calibration, for the coarse and fine codes
+echo "pin level" > residual_trim.txt
+foreach pin 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59
+  meas tran trim_level find v(trim$pin) at=$&tcodes
+  echo "$pin $&trim_level" >> residual_trim.txt
+end
+
 linearize v(clk) v(ph5) v(ph4) v(ph3) v(ph2) v(ph1) v(ph0) v(clip) v(miss) v(vin1) v(vin2) v(vin3) v(vin4) v(vin5) v(vin6)
 set wr_singlescale
 set wr_vecnames

@@ -15,7 +15,10 @@
 
 
 * supplies, references and common modes through 50 ohm
-vsupply supply 0 {vdd}
+vsampler_supply sampler_supply 0 {vdd}
+vbank_supply bank_supply 0 {vdd}
+vchain_supply chain_supply 0 {vdd}
+vstring_supply string_supply 0 {vdd}
 vdigital vdig 0 {vdd}
 vrefp_source refp_s 0 0.55
 vrefn_source refn_s 0 0.05
@@ -76,7 +79,7 @@ xtrims6 trim50 trim51 trim52 trim53 trim54 trim55 trim56 trim57 trim58 trim59 vd
 * the converter
 xdut vinp vinn vrefp vrefn vcm vcmt clk pd cal
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31 trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39 trim40 trim41 trim42 trim43 trim44 trim45 trim46 trim47 trim48 trim49 trim50 trim51 trim52 trim53 trim54 trim55 trim56 trim57 trim58 trim59
-+ d5 d4 d3 d2 d1 d0 done supply 0 adc_core
++ d5 d4 d3 d2 d1 d0 done sampler_supply bank_supply chain_supply string_supply 0 adc_core
 
 * outputs load kit inverters
 xload5 d5 0 0 vdig vdig nc5 sky130_fd_sc_hd__inv_1
@@ -88,16 +91,19 @@ xload0 d0 0 0 vdig vdig nc0 sky130_fd_sc_hd__inv_1
 xloaddone done 0 0 vdig vdig ncdone sky130_fd_sc_hd__inv_1
 
 .control
-save i(vsupply) i(vrefp_source) i(vrefn_source) i(vcm_source) i(vcmt_source)
+save i(vsampler_supply) i(vbank_supply) i(vchain_supply) i(vstring_supply) i(vrefp_source) i(vrefn_source) i(vcm_source) i(vcmt_source)
 tran 1n $&tstop
 
 * current over the last 100 ns, every source apart
-meas tran pd_vdd_a avg i(vsupply) from=$&tsettle to=$&tstop
+meas tran pd_sampler_a avg i(vsampler_supply) from=$&tsettle to=$&tstop
+meas tran pd_bank_a avg i(vbank_supply) from=$&tsettle to=$&tstop
+meas tran pd_chain_a avg i(vchain_supply) from=$&tsettle to=$&tstop
+meas tran pd_string_a avg i(vstring_supply) from=$&tsettle to=$&tstop
 meas tran pd_refp_a avg i(vrefp_source) from=$&tsettle to=$&tstop
 meas tran pd_refn_a avg i(vrefn_source) from=$&tsettle to=$&tstop
 meas tran pd_cm_a avg i(vcm_source) from=$&tsettle to=$&tstop
 meas tran pd_cmt_a avg i(vcmt_source) from=$&tsettle to=$&tstop
-let pd_vdd_ua = abs(pd_vdd_a)*1e6
+let pd_vdd_ua = abs(pd_sampler_a + pd_bank_a + pd_chain_a + pd_string_a)*1e6
 let pd_refp_ua = abs(pd_refp_a)*1e6
 let pd_refn_ua = abs(pd_refn_a)*1e6
 let pd_cm_ua = abs(pd_cm_a)*1e6

@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import chain_post  # noqa: E402
 import residual_post  # noqa: E402
-from test_residual_post import PHASE, clock  # noqa: E402
+from test_residual_post import PHASE, clock, write  # noqa: E402
+from test_trim_codes import pins, write_table  # noqa: E402
 from waves import BenchError  # noqa: E402
 
 STEP = 0.5e-9
@@ -69,6 +70,25 @@ def test_unfinished_run_fails():
 
 
 def test_script_without_table_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "benches/chain_post.py")], env={"SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "offset_mv" not in result.stdout
+
+
+def test_script_prints_codes_and_offset(tmp_path):
+    write(sequence(AFTER), tmp_path / "chain_waves.txt")
+    write_table(pins([(3, -2), (0, 5), (0, 0), (0, 0), (0, 0), (-7, 1)]), tmp_path / "chain_trim.txt")
+    result = subprocess.run([sys.executable, str(ROOT / "benches/chain_post.py")], env={"SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "cal_codes comparator 1 coarse +3 fine -2" in result.stdout
+    assert "cal_codes comparator 6 coarse -7 fine +1" in result.stdout
+    assert "offset_mv = 2.600" in result.stdout
+
+
+def test_script_without_trim_table_fails(tmp_path):
+    write(sequence(AFTER), tmp_path / "chain_waves.txt")
     result = subprocess.run([sys.executable, str(ROOT / "benches/chain_post.py")], env={"SIGNOFF_DIR": str(tmp_path)},
                             capture_output=True, text=True)
     assert result.returncode != 0

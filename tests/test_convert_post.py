@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import convert_post  # noqa: E402
+from test_trim_codes import pins, write_table  # noqa: E402
 
 VDD = 1.8
 PERIOD = 25e-9
@@ -123,6 +124,17 @@ def test_code_must_equal_the_one_before_power_down(tmp_path):
     assert found["first_valid_ns"] == pytest.approx(expected * 1e9, abs=0.05)
 
 
+@pytest.mark.parametrize("first, error", [(34, 0), (35, 1), (33, 1), (36, 2)])
+def test_first_code_error_after_release(tmp_path, first, error):
+    found = figures(typical(wake=(first, 34, 34, 34, 34, 34)), tmp_path)
+    assert found["first_code_error_lsb"] == error
+
+
+def test_first_code_error_reads_the_first_conversion_alone(tmp_path):
+    found = figures(typical(wake=(34, 36, 34, 34, 34, 34)), tmp_path)
+    assert found["first_code_error_lsb"] == 0
+
+
 def test_no_valid_run_fails(tmp_path):
     with pytest.raises(convert_post.BenchError):
         figures(typical(wake=(34, 34, 34, 34, 34, 20)), tmp_path)
@@ -175,9 +187,21 @@ def test_script_exits_nonzero_without_waves(tmp_path):
 
 def test_script_prints_figures(tmp_path):
     typical().write(tmp_path / "convert_waves.txt")
+    write_table(pins([(0, 1), (-1, 0), (0, 0), (0, -2), (0, 0), (1, 0)]), tmp_path / "convert_trim.txt")
     result = subprocess.run([sys.executable, str(ROOT / "benches/convert_post.py")], cwd=tmp_path,
                             env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8", "PATH": "/usr/bin:/bin"},
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "code_error_lsb = 0" in result.stdout
     assert "first_valid_ns = " in result.stdout
+    assert "first_code_error_lsb = 0" in result.stdout
+    assert "cal_codes comparator 2 coarse -1 fine +0" in result.stdout
+
+
+def test_script_without_trim_table_fails(tmp_path):
+    typical().write(tmp_path / "convert_waves.txt")
+    result = subprocess.run([sys.executable, str(ROOT / "benches/convert_post.py")], cwd=tmp_path,
+                            env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8", "PATH": "/usr/bin:/bin"},
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "code_error_lsb" not in result.stdout

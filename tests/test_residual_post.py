@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import residual_post  # noqa: E402
+from test_trim_codes import pins, write_table  # noqa: E402
 from waves import BenchError, read_waves  # noqa: E402
 
 STEP = 0.5e-9
@@ -132,12 +133,24 @@ def test_garbled_table_fails(tmp_path):
 
 def test_script(tmp_path):
     write(sequence(BEFORE, AFTER), tmp_path / "residual_waves.txt")
+    write_table(pins([(-1, 3)] * 6), tmp_path / "residual_trim.txt")
+    write_common_modes(FIRES, HELD, tmp_path / "residual_cm.txt")
     result = subprocess.run([sys.executable, str(ROOT / "benches/residual_post.py")], env={"SIGNOFF_DIR": str(tmp_path)},
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "offset_mv = 1.200" in result.stdout
     assert "pretrim_mv = 31.500" in result.stdout
     assert "conversion_offset_mv = 2.350" in result.stdout
+    assert "cal_codes comparator 6 coarse -1 fine +3" in result.stdout
+    assert "conversion_rise6_mv = 3.100" in result.stdout
+
+
+def test_script_without_trim_table_fails(tmp_path):
+    write(sequence(BEFORE, AFTER), tmp_path / "residual_waves.txt")
+    result = subprocess.run([sys.executable, str(ROOT / "benches/residual_post.py")], env={"SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "offset_mv" not in result.stdout
 
 
 def test_script_without_table_fails(tmp_path):
@@ -145,3 +158,51 @@ def test_script_without_table_fails(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "offset_mv" not in result.stdout
+
+
+FIRES = [8.0e-9, 9.1e-9, 10.3e-9, 11.2e-9, 12.4e-9, 13.5e-9]
+HELD = [0.3512, 0.3518, 0.3525, 0.3530, 0.3537, 0.3543]
+
+
+def write_common_modes(fires, held, path):
+    path.write_text("comparator fire held\n" + "".join(f"{k} {fire:g} {level:g}\n" for k, (fire, level) in enumerate(zip(fires, held), 1)))
+    return path
+
+
+def test_rises_over_comparator_one(tmp_path):
+    rises = residual_post.conversion_rises(write_common_modes(FIRES, HELD, tmp_path / "cm.txt"))
+    assert rises == pytest.approx([0.0, 0.6, 1.3, 1.8, 2.5, 3.1], abs=1e-6)
+
+
+def test_falling_common_mode_gives_negative_rises(tmp_path):
+    rises = residual_post.conversion_rises(write_common_modes(FIRES, HELD[::-1], tmp_path / "cm.txt"))
+    assert rises[5] == pytest.approx(-3.1, abs=1e-6)
+
+
+def test_slice_fired_out_of_order_fails(tmp_path):
+    fires = list(FIRES)
+    fires[2], fires[3] = fires[3], fires[2]
+    with pytest.raises(BenchError):
+        residual_post.conversion_rises(write_common_modes(fires, HELD, tmp_path / "cm.txt"))
+
+
+def test_slice_fired_after_the_window_fails(tmp_path):
+    with pytest.raises(BenchError):
+        residual_post.conversion_rises(write_common_modes(FIRES[:5] + [27e-9], HELD, tmp_path / "cm.txt"))
+
+
+def test_missing_comparator_fails(tmp_path):
+    with pytest.raises(BenchError):
+        residual_post.conversion_rises(write_common_modes(FIRES[:5], HELD[:5], tmp_path / "cm.txt"))
+
+
+def test_garbled_common_modes_fail(tmp_path):
+    path = write_common_modes(FIRES, HELD, tmp_path / "cm.txt")
+    path.write_text(path.read_text().replace("0.3525", "0.35x5"))
+    with pytest.raises(BenchError):
+        residual_post.conversion_rises(path)
+
+
+def test_missing_common_modes_fail(tmp_path):
+    with pytest.raises(BenchError):
+        residual_post.conversion_rises(tmp_path / "absent.txt")

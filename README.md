@@ -54,8 +54,26 @@ next one is right, which sets the 49.93 ns there (review case L18, open). The tr
 fine steps that run backwards at tt and ff_hot and 18 at ss_cold, by at most 0.4 mV (review case
 L14, open).
 
-The convert bench has no mismatch, so it calibrates near code zero, and the standby bench holds the
-trim codes that the convert bench never reaches. The residual benches carry the mismatch samples.
+The convert bench has no mismatch. Its calibration leaves coarse 0 on every comparator, with fine
++10 at tt and fine +15, the end of the fine range, at ss_cold (`cal_codes` lines of `signoff sim
+signoff/caitrimsar.toml convert --at fclk=40e6` at each corner, commit 7193387), so the standby
+bench holds the trim codes that the convert bench never reaches. The residual benches carry the
+mismatch samples, and every bench that calibrates prints the coarse and fine code found for each
+comparator.
+
+Each block of the core has a supply of its own, and the convert bench prints the power of each over
+the 16 level conversions. The figures below come from the same convert runs of 7193387, whose totals
+of 0.537 mW and 0.403 mW are the ones in the table above. The string's power is static and makes
+up about a quarter of the total at both corners.
+
+| Block | Power at tt (mW) | Power at ss_cold (mW) |
+|---|---|---|
+| sampler (the DAC draws nothing from the supply) | 0.015 | 0.012 |
+| comparator bank | 0.256 | 0.191 |
+| ready chain | 0.138 | 0.105 |
+| trim string | 0.126 (23.5%) | 0.094 (23.3%) |
+| references and common modes | 0.001 | 0.001 |
+
 The sampler switch sweep at ss_cold (`make sampler-check`) gives a worst sampling time constant of
 0.52 ns against 0.89 ns (a seventh of the track time).
 
@@ -131,6 +149,7 @@ everything that failed is on the pending list.
 | `make layout` | draws the comparator slice and the bank in Magic, writes their GDS to `build/layout` and the bank's extraction for simulation to `build/pex` |
 | `make layout-plot` | redraws the bank plot in `doc/plots` from that GDS with KLayout |
 | `make crossed` | the benches at the crossed corners (`benches/crossed.toml`), outside CI |
+| `make mismatch` | the converter on two mismatch samples at each corner (`benches/mismatch.toml`), calibrated by cal_ctrl, with every code, done time and the ENOB printed, outside CI |
 | `.ci/run` | what CI runs: installs the packages, builds everything, `make check`, prints the CPU time of every simulation run and `signoff/pending` |
 
 Both `make sim` and `make check` print nothing while ngspice runs. `make sim` is one convert run, about 17 CPU minutes at tt (16.55 in the CI run of 7836ebc). A whole `.ci/run`, which is mostly `make check`, took 34.8 minutes on 8 cores in a clean clone of 2d4ade7, with 41 simulation runs adding up to 230.3 CPU minutes (CPU-time record).
@@ -142,7 +161,7 @@ Both `make sim` and `make check` print nothing while ngspice runs. `make sim` is
 | `xschem/` | leaf schematics: sampler, cdac, slice, bank, ready_chain, trim_string |
 | `spice/` | `adc_core`, the hand-written assembly of the leaf cells |
 | `layout/` | the Magic Tcl script that draws the comparator slice and the bank, the extraction script and its netlist writer, and the script for the plot |
-| `benches/` | ngspice decks (convert, standby, residual, chain_residual, delay, trim, well_step, levels, margin, sampler_ron), the scripts that turn their waveforms into figures, the crossed-corner configuration and the CPU-time logger |
+| `benches/` | ngspice decks (convert, standby, residual, chain_residual, delay, trim, well_step, levels, margin, transitions, mismatch, sampler_ron), the scripts that turn their waveforms into figures, the crossed-corner and mismatch configurations and the CPU-time logger |
 | `rtl/`, `tb/` | calibration logic, its d_cosim wrapper, its self-checking test and the bench sequencers |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, layout notes, crossed corners, failure notes, attempt records, CPU time, plots |

@@ -55,7 +55,8 @@ rcmt cmt_s vcmt 50
 .param tstep0={tlevels-tper+tedge+0.5*tper}
 .param amplitude={0.98*32*lsb}
 .param fsine={sine_cycles*fclk/nsine}
-.param tsine0={tsine+tedge+0.25*tper}
+.include $ROOT/benches/clock.inc
+.param tsine0={tsine+tedge+duty*tper}
 vlevels levels 0 pwl(0 0 {tstep0} 0
 + {tstep0+0*tper+0.2n} {v0} {tstep0+1*tper} {v0}
 + {tstep0+1*tper+0.2n} {v1} {tstep0+2*tper} {v1}
@@ -81,19 +82,18 @@ vlevels levels 0 pwl(0 0 {tstep0} 0
 + {tstep0+21*tper+0.2n} {v21} {tstep0+22*tper} {v21}
 + {tstep0+22*tper+0.2n} 0)
 * The sine starts as the last level ends, after that level's sample.
-vsine sine 0 sin(0 {amplitude} {fsine} {tsine0-0.75*tper})
+vsine sine 0 sin(0 {amplitude} {fsine} {tsine0-(1-duty)*tper})
 bin vin 0 v=v(levels)+v(sine)
 binp inp_s 0 v=0.30+0.5*v(vin)
 binn inn_s 0 v=0.30-0.5*v(vin)
 rinp inp_s vinp 50
 rinn inn_s vinn 50
 
-* clock, 25% high, through a kit inverter. The bench starts in track, with the clock high from
+* clock through a kit inverter, from the include above. The bench starts in track, with the clock high from
 * t = 0, so that the top-plate switches hold both plates at vcmt for the operating point; with the
 * plates floating, only gmin sets them, and the operating point failed at tt (failure note
 * "Convert bench at tt: no operating point and a run past 93 CPU minutes"). The first falling
-* edge is at tedge + tper/4, as before.
-vclock clkb 0 pulse(0 {vdd} {tedge+0.25*tper} 100p 100p {0.75*tper-100p} {tper})
+* edge is at tedge + duty*tper.
 xclock clkb 0 0 vdig vdig clk sky130_fd_sc_hd__inv_2
 
 * awake throughout

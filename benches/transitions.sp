@@ -128,12 +128,12 @@ binn inn_s 0 v=0.30-0.5*v(vin)
 rinp inp_s vinp 50
 rinn inn_s vinn 50
 
-* clock, 25% high, through a kit inverter. The bench starts in track, with the clock high from
+* clock through a kit inverter. The bench starts in track, with the clock high from
 * t = 0, so that the top-plate switches hold both plates at vcmt for the operating point; with the
 * plates floating, only gmin sets them, and the operating point failed at tt (failure note
 * "Convert bench at tt: no operating point and a run past 93 CPU minutes"). The first falling
-* edge is at tedge + tper/4, as before.
-vclock clkb 0 pulse(0 {vdd} {tedge+0.25*tper} 100p 100p {0.75*tper-100p} {tper})
+* edge is at tedge + duty*tper.
+.include $ROOT/benches/clock.inc
 xclock clkb 0 0 vdig vdig clk sky130_fd_sc_hd__inv_2
 
 * awake, with the trim codes from static sources

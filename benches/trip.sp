@@ -44,8 +44,8 @@ binn inn_s 0 v=0.30-0.5*v(vin)
 rinp inp_s vinp 50
 rinn inn_s vinn 50
 
-* clock, 25% high, through a kit inverter, starting in track as in the convert bench
-vclock clkb 0 pulse(0 {vdd} {tedge+0.25*tper} 100p 100p {0.75*tper-100p} {tper})
+* clock through a kit inverter, starting in track as in the convert bench
+.include $ROOT/benches/clock.inc
 xclock clkb 0 0 vdig vdig clk sky130_fd_sc_hd__inv_2
 
 * the transition to search: code 31 to 32 (comparator 1) or 32 to 33 (comparator 6)

@@ -14,6 +14,7 @@
 .param tstop={(ncal+nlevels+nsine+1)*tper+tedge+2n}
 .param lsb={1/64}
 .csparam tlevels={tlevels}
+.csparam tstop={tstop}
 
 * solver and time-step control
 * ngspice lowers trtol to 1 for the whole circuit because of the d_cosim and bridge

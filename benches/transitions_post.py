@@ -95,11 +95,14 @@ def figures(waves, vdd):
         record["level"] = level
         record["ideal"] = ideal_code(record["vin"])
         record["error"] = abs(record["code"] - record["ideal"])
+    # The conversion-time row is judged on the quarter-LSB levels; nearer ones may be forced.
+    quarter = [record for record in records if abs(abs(record["level"] - round(record["level"])) - 0.25) < 1e-9]
     return {
         "group": group,
         "records": records,
         "error_lsb": max(record["error"] for record in records),
-        "slowest_done_pct": max(record["done_pct"] for record in records),
+        "slowest_done_pct": max(record["done_pct"] for record in quarter),
+        "slowest_done_all_pct": max(record["done_pct"] for record in records),
         "unfinished": sum(not record["finished"] for record in records),
     }
 
@@ -129,6 +132,7 @@ def main():
     print(f"unfinished_conversions = {found['unfinished']}")
     print(f"error_lsb = {found['error_lsb']}")
     print(f"slowest_done_pct = {found['slowest_done_pct']:.1f}")
+    print(f"slowest_done_all_pct = {found['slowest_done_all_pct']:.1f}")
     return 0
 
 

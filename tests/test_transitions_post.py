@@ -87,10 +87,17 @@ def test_worst_error_in_either_order(tmp_path, worst_first):
 
 @pytest.mark.parametrize("slow_first", [True, False])
 def test_slowest_done_in_either_order(tmp_path, slow_first):
-    done_after = {3 if slow_first else 25: 15e-9, 25 if slow_first else 3: 10e-9}
+    done_after = {4 if slow_first else 27: 15e-9, 27 if slow_first else 4: 10e-9}
     found = figures(transitions_bench(done_after=done_after), tmp_path)
     assert found["slowest_done_pct"] == pytest.approx(80.0, abs=0.1)
     assert found["unfinished"] == 0
+
+
+def test_only_quarter_levels_set_the_slowest_done(tmp_path):
+    # levels 0 and 3 lie 0.03 and 0.1 LSB from comparator 1's transition
+    found = figures(transitions_bench(done_after={0: 16e-9, 3: 15e-9, 26: 12e-9}), tmp_path)
+    assert found["slowest_done_pct"] == pytest.approx(100 * 12e-9 / PHASE, abs=0.1)
+    assert found["slowest_done_all_pct"] == pytest.approx(100 * 16e-9 / PHASE, abs=0.1)
 
 
 def test_done_after_the_clock_rose_counts_over_100(tmp_path):
@@ -101,10 +108,10 @@ def test_done_after_the_clock_rose_counts_over_100(tmp_path):
 
 
 def test_never_done_counts_as_the_whole_period(tmp_path):
-    found = figures(transitions_bench(never_done=(7,)), tmp_path)
+    found = figures(transitions_bench(never_done=(17,)), tmp_path)
     assert found["slowest_done_pct"] == pytest.approx(100 * PERIOD / PHASE, abs=0.1)
     assert found["unfinished"] == 1
-    assert "no done" in transitions_post.describe(found["records"][7])
+    assert "no done" in transitions_post.describe(found["records"][17])
 
 
 def test_levels_out_of_order_fail(tmp_path):

@@ -301,6 +301,9 @@ gate("chain_set_nand", "nand", [("a", "0.84", "0.15"), ("b", "0.84", "0.15"), ("
      [("a", "1.26", "0.15"), ("b", "1.26", "0.15"), ("c", "1.26", "0.15"), ("d", "1.26", "0.15")],
      notes=["nand4, d is the other half's set gate, so the two halves arbitrate;",
             "stacked nmos widened to keep the set as fast as the nand3 it replaced"])
+inverter("chain_deadline_inv", "0.42", "0.42", ln="4",
+         notes=["starved: the 4 um nfet and the capacitor on y set the deadline of a decision,",
+                "the short pfet recharges y in the tracking phase"])
 gate("chain_latch_nand", "nand", [("a", "1.68", "0.15"), ("b", "0.84", "0.15")], [("a", "0.64", "0.15"), ("b", "0.64", "0.15")],
      notes=["set pmos widened for the latch fanout"])
 gate("chain_drive_nand", "nand", [("a", "0.84", "0.15"), ("b", "0.84", "0.15"), ("c", "0.84", "0.15")],
@@ -379,6 +382,52 @@ park_gate("chain_park_gate_wide", True, ["always on, drives the park switches of
 park_gate("chain_park_gate", False, ["always on, drives the park switches of weights 4, 2 and 1"])
 
 
+def set_late_gate():
+    """sbp = NOT(cv and sbn and (rdy and outp, or late)): the p set gate with the forced decision."""
+    cell = Cell("chain_set_late", ["a", "b", "c", "d", "e"], ["y"], ["vddg", "vdd", "vss"])
+
+    def draw():
+        sheet = Sheet(cell.name)
+        notes = ["p set gate with the forced decision: y = NOT(c and d and (a and b, or e)),",
+                 "a rdy, b outp, c cv, d the other half's set gate, e late",
+                 "stacked nmos of the decision path 1.26 um as in the nand4, so a normal set is as fast;",
+                 "e's nmos 0.84 um, since its stack is three high and a forced set is not timed to the",
+                 "gate delay; e's pfet 1.68 um, in series with a or b, so that pair pulls up as one 0.84 um pfet"]
+        for index, note in enumerate(notes):
+            sheet.text(note, 0, -170 + 20 * index, 0.18)
+        devices = [
+            ("p", "Mp_c", 0, 0, "y", "c", "vddg", "0.84"),
+            ("p", "Mp_d", 160, 0, "y", "d", "vddg", "0.84"),
+            ("p", "Mp_e", 320, 0, "up", "e", "vddg", "1.68"),
+            ("p", "Mp_a", 320, 100, "y", "a", "up", "0.84"),
+            ("p", "Mp_b", 480, 100, "y", "b", "up", "0.84"),
+            ("n", "Mn_a", 0, 250, "y", "a", "down_a", "1.26"),
+            ("n", "Mn_b", 0, 350, "down_a", "b", "down_e", "1.26"),
+            ("n", "Mn_e", 160, 350, "y", "e", "down_e", "0.84"),
+            ("n", "Mn_c", 0, 450, "down_e", "c", "down_c", "1.26"),
+            ("n", "Mn_d", 0, 550, "down_c", "d", "vss", "1.26"),
+        ]
+        labelled = set()
+        for kind, name, x, y, drain, gate_net, source, width in devices:
+            body = "vdd" if kind == "p" else "vss"
+            sheet.mos(kind, name, x, y, drain, gate_net, source, body, width, "0.15")
+            top, bottom = (source, drain) if kind == "p" else (drain, source)
+            sheet.wire([(x + 20, y - 30), (x + 20, y - 50)], top)
+            sheet.wire([(x + 20, y + 30), (x + 20, y + 50)], bottom)
+            for point, net in (((x + 20, y - 50), top), ((x + 20, y + 50), bottom), ((x - 20, y), gate_net)):
+                if point not in labelled:
+                    labelled.add(point)
+                    sheet.label(point[0], point[1], net)
+        return sheet
+
+    cell.draw = draw
+    GATES[cell.name] = cell
+    return cell
+
+
+set_late_gate()
+
+
 # one bit
 # Inputs enter from the left, each stage feeds the next to its right, and the controls that every
 # bit shares (conv, clear, cal, pd) come in by label.
@@ -390,9 +439,13 @@ def draw_latch(cell):
     for half, sign, y0 in (("p", 1, -200), ("n", -1, 200)):
         out = "out" + half
         other = "sbn" if half == "p" else "sbp"
-        set_pins = sheet.instance(GATES["chain_set_nand"], "xset" + half, 0, y0,
-                                  {"a": "rdy", "b": out, "c": "cv", "d": other, "y": "sb" + half, "vddg": "vddg",
-                                   "vdd": "vdd", "vss": "vss"}, wired=("y", "b", "d"))
+        nets = {"a": "rdy", "b": out, "c": "cv", "d": other, "y": "sb" + half, "vddg": "vddg", "vdd": "vdd",
+                "vss": "vss"}
+        if half == "p":
+            set_pins = sheet.instance(GATES["chain_set_late"], "xsetp", 0, y0, dict(nets, e="late"),
+                                      wired=("y", "b", "d"))
+        else:
+            set_pins = sheet.instance(GATES["chain_set_nand"], "xsetn", 0, y0, nets, wired=("y", "b", "d"))
         latch_pins = sheet.instance(GATES["chain_latch_nand"], "xq" + half, 300, y0,
                                     {"a": "sb" + half, "b": "q%sb" % half, "y": "q" + half, "vddg": "vddg", "vdd": "vdd",
                                      "vss": "vss"}, wired=("a", "b", "y"))
@@ -419,15 +472,33 @@ def draw_latch(cell):
     # near their metastable level sets one half, never both.
     sheet.wire([set_gates["p"]["y"], (70, 0), (-120, 0), (-120, set_gates["n"]["d"][1]), set_gates["n"]["d"]], "sbp")
     sheet.wire([set_gates["n"]["y"], (70, 40), (-150, 40), (-150, set_gates["p"]["d"][1]), set_gates["p"]["d"]], "sbn")
+
+    # forced decision
+    # A comparator still undecided a deadline after its fire sets the p half, unless the n half has
+    # set by then, so that a slow decision costs at most 1 LSB and leaves the later bits their time.
+    sheet.text("late rises a deadline after this bit's fire, never in calibration", -600, -760, 0.18)
+    deadline = sheet.instance(GATES["chain_deadline_inv"], "xdeadline", -400, -650,
+                              dict(a="start", y="dlb", vddg="vddg", vdd="vdd", vss="vss"), wired=("a", "y"))
+    late = sheet.instance(GATES["chain_nor2"], "xlate", -100, -650,
+                          dict(a="dlb", b="cal", y="late", vddg="vddg", vdd="vdd", vss="vss"), wired=("a",))
+    sheet.wire([(-600, deadline["a"][1]), deadline["a"]], "start")
+    sheet.port("in", -600, deadline["a"][1], "start")
+    sheet.wire([deadline["y"], (-250, deadline["y"][1]), (-250, late["a"][1]), late["a"]], "dlb")
+    sheet.text("deadline capacitor, nmos W = L = 1.5 um, about 20 fF", -300, -470, 0.18)
+    sheet.mos("n", "Mdeadline", -230, -560, "vss", "dlb", "vss", "vss", "1.5", "1.5")
+    sheet.wire([(-250, deadline["y"][1]), (-250, -560)], "dlb")
+    sheet.wire([(-250, -560), (-290, -560)], "dlb")
+    sheet.label(-290, -560, "dlb")
+    sheet.wire([(-210, -590), (-210, -530)], "vss")
     return sheet
 
 
-LATCH = Cell("chain_latch", ["rdy", "outp", "outn", "cv", "clrb"], ["qp", "qn", "qpb", "qnb"], ["vddg", "vdd", "vss"],
+LATCH = Cell("chain_latch", ["rdy", "outp", "outn", "cv", "clrb", "start", "cal"], ["qp", "qn", "qpb", "qnb"], ["vddg", "vdd", "vss"],
              label="bit latch", width=120)
 LATCH.draw = lambda: draw_latch(LATCH)
 GATES["chain_latch"] = LATCH
 
-BIT = Cell("ready_bit", ["rdy", "outp", "outn", "cv", "cvs", "drive", "clrb", "calb", "hold", "gp", "gn"],
+BIT = Cell("ready_bit", ["rdy", "outp", "outn", "cv", "cvs", "drive", "clrb", "calb", "hold", "gp", "gn", "start", "cal"],
            ["qp", "qn", "qpb", "decb", "dec", "xp", "xn", "fire"], ["vddg", "vdd", "vss"], label="ready bit", width=140)
 
 
@@ -442,8 +513,8 @@ def draw_bit(cell):
         sheet.text(note, -600, -640 + 20 * index, 0.18)
     power = {"vddg": "vddg", "vdd": "vdd", "vss": "vss"}
     latch = sheet.instance(LATCH, "xlatch", 0, 0,
-                           dict(rdy="rdy", outp="outp", outn="outn", cv="cv", clrb="clrb", qp="qp", qn="qn",
-                                qpb="qpb", qnb="qnb", **power), wired=("outp", "outn", "qp", "qn", "qpb"))
+                           dict(rdy="rdy", outp="outp", outn="outn", cv="cv", clrb="clrb", start="start", cal="cal",
+                                qp="qp", qn="qn", qpb="qpb", qnb="qnb", **power), wired=("outp", "outn", "qp", "qn", "qpb"))
     for net in ("outp", "outn"):
         sheet.wire([(-300, latch[net][1]), latch[net]], net)
         sheet.port("in", -300, latch[net][1], net)
@@ -656,7 +727,7 @@ def draw_chain():
                        dict(rdy="rdy%d" % k, outp="outp%d" % k, outn="outn%d" % k, cv="cv", cvs="cvs", drive="drive", clrb="clrb",
                             calb="calb", hold="hold", gp="gp%d" % k, gn="gn%d" % k, qp="qp%d" % k, qn="qn%d" % k,
                             qpb="qpb%d" % k, decb="decb%d" % k, dec="dec%d" % k, xp="xp%d" % k, xn="xn%d" % k,
-                            fire="fire%d" % (k + 1), **gated))
+                            fire="fire%d" % (k + 1), start="fire%d" % k, cal="cal", **gated))
         sheet.instance(GATES["chain_switch%d" % weight], "xswitch%d" % k, 900, y,
                        dict(xp="xp%d" % k, xn="xn%d" % k, qp="qp%d" % k, qn="qn%d" % k, hold="hold", pdb="pdb",
                             calb="calb", cvb="cvb", cvs="cvs", gp="gp%d" % k, gn="gn%d" % k, bp="bp%d" % weight,
@@ -664,7 +735,8 @@ def draw_chain():
     y = 1000 + 700 * 5
     sheet.text("bit 6, decides the LSB and moves no plate", 0, y - 250, 0.3)
     sheet.instance(LATCH, "xlatch6", 200, y, dict(rdy="rdy6", outp="outp6", outn="outn6", cv="cv", clrb="clrb",
-                                                  qp="qp6", qn="qn6", qpb="qpb6", qnb="qnb6", **gated))
+                                                  start="fire6", cal="cal", qp="qp6", qn="qn6", qpb="qpb6",
+                                                  qnb="qnb6", **gated))
     sheet.instance(GATES["chain_decision_nor"], "xdecision6", 600, y, dict(a="qp6", b="qn6", y="decb6", **gated))
 
     # code and done

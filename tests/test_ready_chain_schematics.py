@@ -37,3 +37,23 @@ def test_crossing_wires_pass():
     sheet.wire([(0, 0), (100, 0)], "a")
     sheet.wire([(50, -40), (50, 40)], "b")
     sheet.check()
+
+
+
+def test_each_deadline_starts_from_its_own_comparator_fire(monkeypatch):
+    generator = load_generator()
+    placed = {}
+    original = generator.Sheet.instance
+
+    def record(sheet, cell, name, x, y, connections, wired=()):
+        placed[name] = connections
+        return original(sheet, cell, name, x, y, connections, wired)
+
+    monkeypatch.setattr(generator.Sheet, "instance", record)
+    generator.draw_chain()
+    for k in range(1, 6):
+        assert placed["xbit%d" % k]["start"] == "fire%d" % k
+        assert placed["xbit%d" % k]["fire"] == "fire%d" % (k + 1)
+        assert placed["xbit%d" % k]["cal"] == "cal"
+    assert placed["xlatch6"]["start"] == "fire6"
+    assert placed["xlatch6"]["cal"] == "cal"

@@ -185,7 +185,8 @@ The deadline has to clear the slowest decision at a quarter LSB. The bank's dela
 extraction with ±1.95 mV on its plates (3.9 mV differential, a quarter LSB with no loss to the top
 plates' parasitics), gives these times from fire to ready over every comparator, both signs and trim
 codes zero and coarse ±15 (``signoff sim signoff/bank.toml delay --corner C --at vhalf=0.00195``,
-commit c1adb2c).
+commit c1adb2c). The bench runs each corner at −40 C and 125 C, and the slowest decision was at trim zero
+in every run.
 
 .. list-table::
    :header-rows: 1
@@ -200,16 +201,16 @@ commit c1adb2c).
      - 2.16
      - 2.56
      - 0.40
-   * - tt
+   * - tt, −40 C and 125 C
      - ``/work/runs/chain_delay_q_tt``
-     - TT_Q
-     - 1.98
-     - TT_M
-   * - ff_hot
+     - 1.22 and 1.00
+     - 1.98 (27 C)
+     - 0.76 or more
+   * - ff_hot, 125 C
      - ``/work/runs/chain_delay_q_ff_hot``
-     - FF_Q
+     - 0.67
      - 1.91
-     - FF_M
+     - 1.24
 
 In the converter at ss_cold, levels 0.25 LSB above a transition of comparators 1 to 3 took 2.15 to
 2.25 ns from fire to ready, and none was forced. The transitions bench converts on a nominal bank at
@@ -315,3 +316,6 @@ two commits in a scratch folder, and compared by netgen, which flattens the new 
 
 netgen reported "Cell pin lists are equivalent." and "Final result: Circuits match uniquely.", with no
 property errors (W, L and nf of every device, and the order of every series stack, are the same).
+The circuit has changed since. The exclusive halves and the release hold brought the chain to 657
+devices, and the forced decision adds nine to each of the six latches (the deadline inverter, its
+capacitor, the late NOR and two more devices in the p set gate), for 711.

@@ -302,8 +302,9 @@ gate("chain_set_nand", "nand", [("a", "0.84", "0.15"), ("b", "0.84", "0.15"), ("
      notes=["nand4, d is the other half's set gate, so the two halves arbitrate;",
             "stacked nmos widened to keep the set as fast as the nand3 it replaced"])
 inverter("chain_deadline_inv", "0.42", "0.42", ln="4",
-         notes=["starved: the 4 um nfet and the capacitor on y set the deadline of a decision,",
-                "the short pfet recharges y in the tracking phase"])
+         notes=["starved: the 4 um nfet and the capacitor on y set the deadline of a decision, 2.56 ns",
+                "from fire at ss_cold, 1.98 at tt and 1.91 at ff_hot, 0.4 ns over the slowest quarter-LSB",
+                "decision at ss_cold; the short pfet recharges y in the tracking phase"])
 gate("chain_latch_nand", "nand", [("a", "1.68", "0.15"), ("b", "0.84", "0.15")], [("a", "0.64", "0.15"), ("b", "0.64", "0.15")],
      notes=["set pmos widened for the latch fanout"])
 gate("chain_drive_nand", "nand", [("a", "0.84", "0.15"), ("b", "0.84", "0.15"), ("c", "0.84", "0.15")],
@@ -476,7 +477,7 @@ def draw_latch(cell):
     # forced decision
     # A comparator still undecided a deadline after its fire sets the p half, unless the n half has
     # set by then, so that a slow decision costs at most 1 LSB and leaves the later bits their time.
-    sheet.text("late rises a deadline after this bit's fire, never in calibration", -600, -760, 0.18)
+    sheet.text("late rises a deadline after this bit's fire, never in calibration; the NOR is the plain nor2", -600, -760, 0.18)
     deadline = sheet.instance(GATES["chain_deadline_inv"], "xdeadline", -400, -650,
                               dict(a="start", y="dlb", vddg="vddg", vdd="vdd", vss="vss"), wired=("a", "y"))
     late = sheet.instance(GATES["chain_nor2"], "xlate", -100, -650,
@@ -508,7 +509,8 @@ def draw_bit(cell):
              "set gates block each other, so only one half can set. While drive is high (cvs and not cal)",
              "the set half, with the other clear, pulls its switch driver xp or xn, and the switch cell",
              "raises gp or gn. Once either switch gate is up, onb falls, t rises and the next comparator",
-             "fires. In calibration (calb low) t stays high, so cvs fires every comparator at once."]
+             "fires. In calibration (calb low) t stays high, so cvs fires every comparator at once.",
+             "start, this bit's own comparator fire, sets the p half a deadline later if neither half has set."]
     for index, note in enumerate(notes):
         sheet.text(note, -600, -640 + 20 * index, 0.18)
     power = {"vddg": "vddg", "vdd": "vdd", "vss": "vss"}

@@ -232,7 +232,9 @@ ready to done, and conv to fire1 1.33 ns. The slowest conversions end 19.07 ns a
 Conversions with no slow bit end at 18.34 to 18.42 ns (32.25, 8.25 and 48.25 LSB), and the settling
 conversion at the centre of code 31, whose bits 2 to 6 all decide 1, at 19.06 ns. The forced decision bounds the slow bit, but the normal bits
 at ss_cold are too slow for the 85% budget (failure note "Conversions at ss_cold still end after 85%
-of the phase").
+of the phase"). We kept the deadline where the margin over the quarter-LSB decision is 0.4
+ns at ss_cold. A shorter one would save at most that on a conversion with a forced bit, which would
+still end after 85% of the phase, and would start to force normal decisions.
 
 If the clock rises before every bit has decided, d of the first undecided bit reads 1 and every later
 one reads 0 (w k = NAND(decb k, dec k−1), v k = NAND(qpb k, w k)), so an unfinished conversion is off

@@ -108,7 +108,9 @@ near their metastable level (about 1.15 V at ff_hot), so each set gate takes the
 fourth input and the pair forms a cross-coupled latch that sets one half only. A reference is also
 driven only when its own half is set and the other is clear, so a bit that still ends with both halves
 set drives neither switch and fires nothing (failure note "Both halves of a bit set by a slow
-decision").
+decision"). The set gates are blocked only by each other, not by the latched half, so a comparator that
+raises both outputs and then lets the first one fall can still set the second half after the first
+(failure note "Code 27 at comparator 1's trip point at tt"); that is not fixed yet.
 
 In calibration cal is high and calb low. drive stays low, so xp and xn stay high and the plates stay
 parked, and t stays high, so yf follows cvs alone and every comparator fires together and decides on its
@@ -266,6 +268,16 @@ with the 15% duty clock unless stated, one ngspice thread a run.
    * - trip, ss_cold, comparator 1, calibrated
      - ``/work/runs/chain_trip_ss_c1``
      - error_lsb 1, unfinished 0, trip bracketed between −2.9300 and −2.9225 mV
+   * - trip, ss_cold, comparator 6, calibrated
+     - ``/work/runs/chain_trip_ss_c6``
+     - error_lsb 1, unfinished 0, trip bracketed between 16.8450 and 16.8525 mV
+   * - trip, tt, comparator 1, calibrated
+     - ``/work/runs/chain_trip_tt_c1``
+     - error_lsb 5, unfinished 0: 1.2800 mV, within 7.5 uV of the trip point, read 27 (failure
+       note "Code 27 at comparator 1's trip point at tt")
+   * - trip, tt, comparator 6, calibrated
+     - ``/work/runs/chain_trip_tt_c6``
+     - error_lsb 1, unfinished 0, trip bracketed between 20.9175 and 20.9250 mV
    * - transitions, ss_cold, comparators 1 to 3
      - ``/work/runs/chain_trans_ss_g1``
      - error_lsb 1, unfinished 0, slowest_done_pct 89.5

@@ -297,10 +297,12 @@ gate("chain_park_nand", "nand", [("a", "0.84", "0.2"), ("b", "0.84", "0.2"), ("c
      notes=["always on, parks the dummy plates"])
 
 # bit logic
-gate("chain_set_nand", "nand", [("a", "0.84", "0.15"), ("b", "0.84", "0.15"), ("c", "0.84", "0.15"), ("d", "0.84", "0.15")],
-     [("a", "1.26", "0.15"), ("b", "1.26", "0.15"), ("c", "1.26", "0.15"), ("d", "1.26", "0.15")],
-     notes=["nand4, d is the other half's set gate, so the two halves arbitrate;",
-            "stacked nmos widened to keep the set as fast as the nand3 it replaced"])
+gate("chain_set_nand", "nand", [("a", "0.84", "0.15"), ("b", "0.84", "0.15"), ("c", "0.84", "0.15"), ("d", "0.84", "0.15"),
+                               ("e", "0.84", "0.15")],
+     [("a", "1.26", "0.15"), ("b", "1.26", "0.15"), ("c", "1.26", "0.15"), ("d", "1.26", "0.15"), ("e", "1.26", "0.15")],
+     notes=["nand5, d is the other half's set gate, so the two halves arbitrate, and e the other half's",
+            "latch, so a half can not set once the other has latched;",
+            "stacked nmos widened to keep the set close to the nand3 it replaced"])
 inverter("chain_deadline_inv", "0.42", "0.42", ln="4",
          notes=["starved: the 4 um nfet and the capacitor on y set the deadline of a decision, 2.56 ns",
                 "from fire at ss_cold, 1.98 at tt and 1.91 at ff_hot, 0.4 ns over the slowest quarter-LSB",
@@ -384,13 +386,13 @@ park_gate("chain_park_gate", False, ["always on, drives the park switches of wei
 
 
 def set_late_gate():
-    """sbp = NOT(cv and sbn and (rdy and outp, or late)): the p set gate with the forced decision."""
-    cell = Cell("chain_set_late", ["a", "b", "c", "d", "e"], ["y"], ["vddg", "vdd", "vss"])
+    """sbp = NOT(cv and sbn and qnb and (rdy and outp, or late)): the p set gate with the forced decision."""
+    cell = Cell("chain_set_late", ["a", "b", "c", "d", "e", "f"], ["y"], ["vddg", "vdd", "vss"])
 
     def draw():
         sheet = Sheet(cell.name)
-        notes = ["p set gate with the forced decision: y = NOT(c and d and (a and b, or e)),",
-                 "a rdy, b outp, c cv, d the other half's set gate, e late",
+        notes = ["p set gate with the forced decision: y = NOT(c and d and f and (a and b, or e)),",
+                 "a rdy, b outp, c cv, d the other half's set gate, e late, f the other half's latch (qnb)",
                  "stacked nmos of the decision path 1.26 um as in the nand4, so a normal set is as fast;",
                  "e's nmos 0.84 um, since its stack is three high and a forced set is not timed to the",
                  "gate delay; e's pfet 1.68 um, in series with a or b, so that pair pulls up as one 0.84 um pfet"]
@@ -406,7 +408,9 @@ def set_late_gate():
             ("n", "Mn_b", 0, 350, "down_a", "b", "down_e", "1.26"),
             ("n", "Mn_e", 160, 350, "y", "e", "down_e", "0.84"),
             ("n", "Mn_c", 0, 450, "down_e", "c", "down_c", "1.26"),
-            ("n", "Mn_d", 0, 550, "down_c", "d", "vss", "1.26"),
+            ("n", "Mn_d", 0, 550, "down_c", "d", "down_d", "1.26"),
+            ("n", "Mn_f", 0, 650, "down_d", "f", "vss", "1.26"),
+            ("p", "Mp_f", 640, 0, "y", "f", "vddg", "0.84"),
         ]
         labelled = set()
         for kind, name, x, y, drain, gate_net, source, width in devices:
@@ -443,10 +447,11 @@ def draw_latch(cell):
         nets = {"a": "rdy", "b": out, "c": "cv", "d": other, "y": "sb" + half, "vddg": "vddg", "vdd": "vdd",
                 "vss": "vss"}
         if half == "p":
-            set_pins = sheet.instance(GATES["chain_set_late"], "xsetp", 0, y0, dict(nets, e="late"),
+            set_pins = sheet.instance(GATES["chain_set_late"], "xsetp", 0, y0, dict(nets, e="late", f="qnb"),
                                       wired=("y", "b", "d"))
         else:
-            set_pins = sheet.instance(GATES["chain_set_nand"], "xsetn", 0, y0, nets, wired=("y", "b", "d"))
+            set_pins = sheet.instance(GATES["chain_set_nand"], "xsetn", 0, y0, dict(nets, e="qpb"),
+                                      wired=("y", "b", "d"))
         latch_pins = sheet.instance(GATES["chain_latch_nand"], "xq" + half, 300, y0,
                                     {"a": "sb" + half, "b": "q%sb" % half, "y": "q" + half, "vddg": "vddg", "vdd": "vdd",
                                      "vss": "vss"}, wired=("a", "b", "y"))
@@ -470,7 +475,9 @@ def draw_latch(cell):
         set_gates[half] = set_pins
 
     # Each set gate is blocked by the other, so a decision that leaves both comparator outputs
-    # near their metastable level sets one half, never both.
+    # near their metastable level sets one half, never both. Each is also blocked by the other
+    # half's latch, because a comparator that raised both outputs can set one half, then drop that
+    # output and release the other set gate while rdy is still high.
     sheet.wire([set_gates["p"]["y"], (70, 0), (-120, 0), (-120, set_gates["n"]["d"][1]), set_gates["n"]["d"]], "sbp")
     sheet.wire([set_gates["n"]["y"], (70, 40), (-150, 40), (-150, set_gates["p"]["d"][1]), set_gates["p"]["d"]], "sbn")
 

@@ -104,7 +104,7 @@ proc half {side flip} {
         [top pfet 4 0.15 stack$side gain$other vdd $flip] \
         [top pfet 4 0.15 out$side out$other stack$side $flip] [top_tap vdd]
     lappend lower [bottom_tap vdd] [spacer 0.8] [bottom_tap vss] \
-        [bottom nfet 5 0.15 $gain first$side vss $flip] [bottom_tap vss] \
+        [bottom nfet_lvt 5 0.15 $gain first$side vss $flip] [bottom_tap vss] \
         [bottom nfet 0.42 0.15 out$side gain$other vss $flip] \
         [bottom nfet 0.42 0.15 out$side out$other vss $flip] [bottom_tap vss]
     if {$side eq "n"} {
@@ -129,13 +129,13 @@ set islands [list [top pfet $kick_w $input_l fireb inp fireb 0 main] \
     [top pfet $input_w $input_l firstp inp tail 1 A] \
     [top pfet $input_w $input_l wellp wellp wellp 1 A] [top_tap wellp A] [spacer 1.6] \
     [top pfet $kick_w $input_l fireb inn fireb 1 main] [top pfet $kick_w $input_l fireb inn fireb 1 main]]
-set under [list [bottom nfet 0.84 0.15 fireb fire vss] [bottom nfet 0.42 0.15 rdyb outp vss] \
+set under [list [bottom nfet 2.52 0.15 fireb fire vss] [bottom nfet 0.84 0.15 rdyb outp vss] \
     [bottom nfet 0.42 0.15 firstp fireb vss] [bottom_tap vss] [spacer 0.8] [bottom_tap vdd] \
-    [bottom pfet 1.68 0.15 fireb fire vdd] [bottom pfet 0.84 0.15 stackr outp vdd] \
+    [bottom pfet 1.68 0.15 fireb fire vdd] [bottom pfet 1.68 0.15 stackr outp vdd] \
     [bottom pfet $tail_half_w $standby_l tail fireb vdd 0] [bottom pfet $tail_half_w $standby_l tail fireb vdd 1] \
-    [bottom pfet 0.84 0.15 rdyb outn stackr 1] [bottom pfet 1.68 $standby_l rdy rdyb vdd 1] \
+    [bottom pfet 1.68 0.15 rdyb outn stackr 1] [bottom pfet 3.36 $standby_l rdy rdyb vdd 1] \
     [bottom_tap vdd] [spacer 0.8] [bottom_tap vss] [bottom nfet 0.42 0.15 firstn fireb vss 1] \
-    [bottom nfet 0.42 0.15 rdyb outn vss 1] [bottom nfet 0.84 0.15 rdy rdyb vss 1]]
+    [bottom nfet 0.84 0.15 rdyb outn vss 1] [bottom nfet 0.84 0.15 rdy rdyb vss 1]]
 segment center $islands $under
 
 half n 1
@@ -147,7 +147,8 @@ proc device_cell {type w l {fingers 1}} {
     load scratch
     set before [cellname list children scratch]
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 scratch_device w $w l $l nf $fingers \
+    set generator [expr {$type eq "nfet_lvt" ? "nfet_01v8_lvt" : "${type}_01v8"}]
+    magic::gencell sky130::sky130_fd_pr__$generator scratch_device w $w l $l nf $fingers \
         guard 0 topc 0 botc 0 full_metal 1 viasrc 0 viadrn 0 viagate 0
     foreach cell [cellname list children scratch] {
         if {[lsearch $before $cell] < 0} { set ::device_cells($key) $cell }
@@ -314,7 +315,7 @@ proc slot_x {kind drain gate} {
 }
 set connector_x [dict create tail $axis]
 foreach side {p n} other {n p} inward {1 -1} {
-    dict set connector_x gain$side [expr {[slot_x nfet gain$side first$side] + $inward * 0.55}]
+    dict set connector_x gain$side [expr {[slot_x nfet_lvt gain$side first$side] + $inward * 0.55}]
     dict set connector_x out$side [expr {[slot_x pfet out$side out$other] + $inward * 0.67}]
     dict set connector_x first$side [expr {$axis - $inward * 9.5}]
 }
@@ -624,7 +625,7 @@ proc port_place {net} {
 # device cells first, since each generator call works in a scratch cell
 foreach slot $items {
     lassign $slot row kind w l d g s flip well fingers
-    if {$kind in {pfet nfet}} { device_cell $kind $w $l $fingers }
+    if {$kind in {pfet nfet nfet_lvt}} { device_cell $kind $w $l $fingers }
 }
 load scratch
 set before [cellname list children scratch]

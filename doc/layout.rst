@@ -277,3 +277,45 @@ first and 2.19 ns for the sixth, whose input pair met the plates 47 mV higher. T
 load on fireb costs the first comparator about 0.16 ns, and the later ones gain more than that
 back. At code zero the sixth fires at 17.1 ns and is ready at 19.1 ns. No trim state at any corner
 reads a wrong decision.
+
+Faster comparator step
+~~~~~~~~~~~~~~~~~~~~~~
+
+A comparator with a small residue at ss_cold holds up every later bit, so the steps that such a
+decision waits on longest were made faster, device by device, with the input pair, tail and latch
+unchanged (so the pair's input-referred mismatch is as before):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Before
+     - Now
+     - What it speeds up
+   * - fire inverter nfet
+     - 0.84 um
+     - 2.52 um
+     - fireb falling, which opens the tail
+   * - ready NOR nfets
+     - 0.42 um
+     - 0.84 um
+     - rdyb falling once a latch output rises
+   * - ready NOR pfets
+     - 0.84 um
+     - 1.68 um
+     - rdyb recovering in the reset against the wider pull-downs
+   * - ready driver pfet
+     - 1.68 um
+     - 3.36 um
+     - rdy rising
+   * - gain nfets
+     - standard Vt
+     - low Vt, 5 um as before
+     - the gain stage conducting earlier on the rising first-stage output
+
+Each device keeps its slot in the slice, which stays 187.2 um by 52.8 um. The delay bench on the
+new extraction at ss_cold (``signoff sim signoff/caitrimsar.toml delay --corner ss_cold``, commit
+3788e1a, worst of trim code zero and coarse +15 and -15, no wrong decision) reads 1.64 ns at -40 C
+and 1.16 ns at 125 C, against 2.01 ns and 1.51 ns in the table above. The other corners come from
+CI. The same changes were first made on a drawing with a redesigned fine trim, where they brought
+the slowest decision at ss_cold and -40 C from 2.06 ns to 1.70 ns.

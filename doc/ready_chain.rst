@@ -148,7 +148,8 @@ the same nine devices as in the other bits.
 The deadline was measured on the chain's netlist alone at each corner, with every comparator held
 undecided (rdy, outp and outn low), the plates loaded with 2 pF down to 0.125 pF by weight and each
 fire with 10 fF, one conversion after a power-down release, so that every bit is forced in turn. The
-deck is kept in the run folder ``/work/runs/chain_deadline`` (netlist of commit c1adb2c).
+deck is the deadline bench (``signoff sim signoff/caitrimsar.toml deadline --corner C``), which has
+no row.
 
 .. list-table::
    :header-rows: 1
@@ -179,8 +180,7 @@ deck is kept in the run folder ``/work/runs/chain_deadline`` (netlist of commit 
      - 0.61
 
 In the converter the comparators load each fire a little more, and the transitions bench at ss_cold
-with every fire, ready and late saved (a copy of the run ``/work/runs/chain_trans_ss_g1`` with more
-nodes saved, ``/work/runs/chain_trans_ss_g1_nodes``) puts late 2.58 to 2.62 ns after fire1 and 2.69 to
+with every fire, ready and late saved (a scratch copy of the transitions run at ss_cold, group 1, with more nodes saved) puts late 2.58 to 2.62 ns after fire1 and 2.69 to
 2.75 ns after the fires of bits 2 to 6.
 
 The deadline has to clear the slowest decision at a quarter LSB. The bank's delay bench, run on the
@@ -199,17 +199,17 @@ in every run.
      - Deadline in the chain deck (ns)
      - Margin (ns)
    * - ss_cold, −40 C
-     - ``/work/runs/chain_delay_q_ss``
+     - ``delay --corner ss_cold --at vhalf=0.00195``
      - 2.16
      - 2.56
      - 0.40
    * - tt, −40 C and 125 C
-     - ``/work/runs/chain_delay_q_tt``
+     - ``delay --corner tt --at vhalf=0.00195``
      - 1.22 and 1.00
      - 1.98 (27 C)
      - 0.76 or more
    * - ff_hot, 125 C
-     - ``/work/runs/chain_delay_q_ff_hot``
+     - ``delay --corner ff_hot --at vhalf=0.00195``
      - 0.67
      - 1.91
      - 1.24
@@ -262,33 +262,33 @@ with the 15% duty clock unless stated, one ngspice thread a run.
      - Run
      - Figures
    * - convert, tt, 40 and 60 MS/s
-     - ``/work/runs/chain_convert_tt``
+     - ``convert --corner tt``
      - code_error_lsb 0 at both rates, first_code_error_lsb 0, first_valid_ns 26.07 (40 MS/s) and
        20.63 (60 MS/s), power 0.564 mW at 40 MS/s (chain 0.183 mW) and 0.790 mW at 60 MS/s
    * - trip, ss_cold, comparator 1, calibrated
-     - ``/work/runs/chain_trip_ss_c1``
+     - ``trip --corner ss_cold --at fclk=40e6 --at comparator=1``
      - error_lsb 1, unfinished 0, trip bracketed between −2.9300 and −2.9225 mV
    * - trip, ss_cold, comparator 6, calibrated
-     - ``/work/runs/chain_trip_ss_c6``
+     - ``trip --corner ss_cold --at fclk=40e6 --at comparator=6``
      - error_lsb 1, unfinished 0, trip bracketed between 16.8450 and 16.8525 mV
    * - trip, tt, comparator 1, calibrated
-     - ``/work/runs/chain_trip_tt_c1``
+     - ``trip --corner tt --at fclk=40e6 --at comparator=1``
      - error_lsb 5, unfinished 0: 1.2800 mV, within 7.5 uV of the trip point, read 27 (failure
        note "Code 27 at comparator 1's trip point at tt")
    * - trip, tt, comparator 6, calibrated
-     - ``/work/runs/chain_trip_tt_c6``
+     - ``trip --corner tt --at fclk=40e6 --at comparator=6``
      - error_lsb 1, unfinished 0, trip bracketed between 20.9175 and 20.9250 mV
    * - transitions, ss_cold, comparators 1 to 3
-     - ``/work/runs/chain_trans_ss_g1``
+     - ``transitions --corner ss_cold --at fclk=40e6 --at group=1``
      - error_lsb 1, unfinished 0, slowest_done_pct 89.5
    * - transitions, ss_cold, comparators 4 to 6
-     - ``/work/runs/chain_trans_ss_g2``
+     - ``transitions --corner ss_cold --at fclk=40e6 --at group=2``
      - error_lsb 1, unfinished 0, slowest_done_pct 88.4
    * - transitions, ff_hot, comparators 1 to 3
-     - ``/work/runs/chain_trans_ff_g1``
+     - ``transitions --corner ff_hot --at fclk=40e6 --at group=1``
      - error_lsb 1, unfinished 0, slowest_done_pct 36.8
    * - transitions, ff_hot, comparators 4 to 6
-     - ``/work/runs/chain_trans_ff_g2``
+     - ``transitions --corner ff_hot --at fclk=40e6 --at group=2``
      - error_lsb 1, unfinished 0, slowest_done_pct 37.0
 
 At ss_cold every code is within 1 LSB and every conversion finishes, but done comes later than 85%

@@ -13,19 +13,19 @@ of the 21.25 ns conversion phase in most of its conversions.
      - error_lsb
      - unfinished
      - slowest_done_pct
-   * - ``/work/runs/chain_trans_ss_g1``
+   * - ``transitions --corner ss_cold --at fclk=40e6 --at group=1``
      - comparators 1 to 3
      - 1
      - 0
      - 89.5
-   * - ``/work/runs/chain_trans_ss_g2``
+   * - ``transitions --corner ss_cold --at fclk=40e6 --at group=2``
      - comparators 4 to 6
      - 1
      - 0
      - 88.4
 
 Cause: the time of the conversions that decide normally. A copy of the first run with every fire,
-ready and late saved (``/work/runs/chain_trans_ss_g1_nodes``) shows that conversions with no slow bit
+ready and late saved (a scratch copy of the run with those nodes saved) shows that conversions with no slow bit
 (32.25, 8.25 and 48.25 LSB) end 18.34 to 18.42 ns after the clock falls, and the settling conversion
 at the centre of code 31, where bits 2 to 6 all decide 1 and none is slow, at 19.06 ns. A normal bit
 takes 1.5 to 2.0 ns from fire to ready and 0.73 to 0.87 ns from ready to the next fire, and conv to

@@ -3,9 +3,15 @@
 * 100 MHz decisions, comparators fire while clk is low; the fine searches need no 40 MHz pacing
 * because a shunt switches at once, and every coarse change gets its own settling cycles. A slow
 * decision gets a second cycle (decision window below).
+* The bench runs in two parts, each within 20 CPU minutes. Part 1 searches every fine code of
+* every slice at coarse 0, and the full trim both ways. Part 2 searches every coarse code at
+* fine 0 and every fine code at coarse 0 once over the bank, each slice taking a block of five
+* neighbouring codes, then releases pd at the largest coarse code (trim_post.py forms the
+* combined map from part 2).
+.param part=1
 .param tper=10n
-* The sequence takes about 216 cycles, and each extended decision adds one.
-.param ncycles=270
+* Part 1 takes 310 cycles and part 2 179 before the release, and each extended decision adds one.
+.param ncycles={part == 2 ? 240 : 345}
 .param tstop={ncycles*tper+2n}
 .csparam tstop={tstop}
 
@@ -45,10 +51,11 @@ abridge_hold [holdq] [holdb] to_inverter
 * sequencer in d_cosim
 .model cosim_seq d_cosim simulation="$ROOT/build/cosim/trim_seq.so"
 .model to_digital adc_bridge(in_low=0.7 in_high=0.9 rise_delay=10p fall_delay=10p)
+vpart partsel 0 {part == 2 ? vdd : 0}
 .model to_level dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise=50p t_fall=50p)
 .model to_inverter dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2} input_load=1e-15 t_rise=100p t_fall=100p)
-abridge_in [sample outp1 outp2 outp3 outp4 outp5 outp6] [clkq decq1 decq2 decq3 decq4 decq5 decq6] to_digital
-asequencer [clkq rdyh1 rdyh2 rdyh3 rdyh4 rdyh5 rdyh6 decq1 decq2 decq3 decq4 decq5 decq6]
+abridge_in [partsel sample outp1 outp2 outp3 outp4 outp5 outp6] [partq clkq decq1 decq2 decq3 decq4 decq5 decq6] to_digital
+asequencer [partq clkq rdyh1 rdyh2 rdyh3 rdyh4 rdyh5 rdyh6 decq1 decq2 decq3 decq4 decq5 decq6]
 + [phase5 phase4 phase3 phase2 phase1 phase0 pdq calq failq missq clipq extendq c1_11 c1_10 c1_9 c1_8 c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 c2_11 c2_10 c2_9 c2_8 c2_7 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 c3_11 c3_10 c3_9 c3_8 c3_7 c3_6 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0 c4_11 c4_10 c4_9 c4_8 c4_7 c4_6 c4_5 c4_4 c4_3 c4_2 c4_1 c4_0 c5_11 c5_10 c5_9 c5_8 c5_7 c5_6 c5_5 c5_4 c5_3 c5_2 c5_1 c5_0 c6_11 c6_10 c6_9 c6_8 c6_7 c6_6 c6_5 c6_4 c6_3 c6_2 c6_1 c6_0 tq59 tq58 tq57 tq56 tq55 tq54 tq53 tq52 tq51 tq50 tq49 tq48 tq47 tq46 tq45 tq44 tq43 tq42 tq41 tq40 tq39 tq38 tq37 tq36 tq35 tq34 tq33 tq32 tq31 tq30 tq29 tq28 tq27 tq26 tq25 tq24 tq23 tq22 tq21 tq20 tq19 tq18 tq17 tq16 tq15 tq14 tq13 tq12 tq11 tq10 tq9 tq8 tq7 tq6 tq5 tq4 tq3 tq2 tq1 tq0] cosim_seq
 abridge_status [phase5 phase4 phase3 phase2 phase1 phase0 clipq missq] [ph5 ph4 ph3 ph2 ph1 ph0 clip miss] to_level
 abridge_codes [c1_11 c1_10 c1_9 c1_8 c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 c2_11 c2_10 c2_9 c2_8 c2_7 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 c3_11 c3_10 c3_9 c3_8 c3_7 c3_6 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0 c4_11 c4_10 c4_9 c4_8 c4_7 c4_6 c4_5 c4_4 c4_3 c4_2 c4_1 c4_0 c5_11 c5_10 c5_9 c5_8 c5_7 c5_6 c5_5 c5_4 c5_3 c5_2 c5_1 c5_0 c6_11 c6_10 c6_9 c6_8 c6_7 c6_6 c6_5 c6_4 c6_3 c6_2 c6_1 c6_0]

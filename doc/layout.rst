@@ -3,7 +3,8 @@ Comparator bank layout
 
 The bank is six copies of the comparator slice stacked on top of each other. Both are drawn by one
 Magic Tcl script (``layout/bank.tcl``), which places the kit's own device generators
-(``sky130_fd_pr__pfet_01v8``, ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__cap_mim_m3_1``) and
+(``sky130_fd_pr__pfet_01v8``, ``sky130_fd_pr__nfet_01v8``, ``sky130_fd_pr__nfet_01v8_lvt`` and
+``sky130_fd_pr__cap_mim_m3_1``) and
 paints all wiring itself. ``make layout`` writes ``build/layout/slice.gds`` and
 ``build/layout/bank.gds``, and with them the bank's own extraction for simulation,
 ``build/pex/bank.spice`` (see "Extraction for simulation" below). ``signoff/bank.toml`` checks both
@@ -24,7 +25,7 @@ track in each channel, joined by one metal3 connector across the band. The gate 
 contacted beside its source, through a short poly bar on the channel side, so that the gate stub
 runs parallel to the source and drain stubs.
 
-From left to right the slice (187.2 um by 52.8 um) holds:
+From left to right the slice (240.5 um by 55.2 um) holds:
 
 .. list-table::
    :header-rows: 1
@@ -37,11 +38,12 @@ From left to right the slice (187.2 um by 52.8 um) holds:
        under the two well capacitors
      -
    * - trim decode
-     - the pfets of the ten trim-decode inverters and the pd inverter
+     - the pfets of the six trim-decode inverters and the pd inverter, then those of the fine
+       decode (a NAND2 and an inverter for each weight and side)
      - their nfets
    * - p half
-     - the four magnitude switches of the fine trim, the gain-stage reset, the latch pfets
-     - the four sign legs in a vdd well of their own, the gain nfet (under the small pfets, clear of
+     - the gain-stage reset, the latch pfets
+     - the eight fine shunts of gainp, the gain nfet (under the reset pfet and the taps, clear of
        the latch pfets' well), the latch nfets
    * - input pair
      - the fingers A B B A with a dummy at each end, in three n-well islands, and outside them the
@@ -71,7 +73,7 @@ drive them hard:
      - Tracks from the band out
    * - above the band
      - vdd, tail (and fireb beyond its ends), fire, first-stage outputs, latch outputs, gain-stage outputs, inputs, then the
-       latch stacks and the fine-trim nodes
+       latch stacks and the trim and fine-decode nets
    * - below the band
      - vss, tail, rdyb, first-stage outputs, fireb, one empty track, latch outputs, gain-stage
        outputs, fire
@@ -98,13 +100,13 @@ the same wiring of fireb (0.73 fF of coupling each in slice 1). The schematic wr
 as one device with m = 2, which LVS and the bank's extraction for simulation merge the two fingers
 into.
 
-Everything that belongs to one side of the comparator (gain stage, latch and fine-trim legs) is the
+Everything that belongs to one side of the comparator (gain stage, latch and fine shunts) is the
 mirror image of its partner about the axis. The wiring keeps that symmetry, since a few percent
 more load on one gain node or first-stage output, or a clock wire beside only one of them, is worth
 millivolts at the input (failure note "Wrong decisions on the first extracted bank"):
 
-- A pair whose two nets stay on their own sides (latch stacks, fine-trim nodes, and the first-stage
-  outputs below the band) shares one track.
+- A pair whose two nets stay on their own sides (latch stacks and the first-stage outputs below the
+  band) shares one track.
 - A pair whose nets overlap (first-stage outputs and the inputs above the band, latch and
   gain-stage outputs below it) gets two tracks, and the two nets swap tracks at the axis.
   One jumps over in metal3 and the other jogs in metal2. Each net then lies beside the same
@@ -126,14 +128,49 @@ millivolts at the input (failure note "Wrong decisions on the first extracted ba
   the latch outputs beside their latch pfets. The script places them from those devices, so they
   follow when a section of the slice moves.
 
-The fine-trim legs stay multiplied devices in the schematic (m = 1, 2, 4 and 8). Each is drawn as
-one device with that many fingers on shared diffusion. Magic extracts every finger as a device of
-its own, LVS merges them back, and so does the bank's extraction for simulation. The source and drain of the magnitude switches are swapped in
-the drawing so that the gain-stage output takes the inner contacts (four of the nine on the
-eight-finger switch), and the sign legs give their inner contacts to the fine-trim node in the
-same way. For fingers at L = 0.15 um the generator puts a gate contact on alternate ends of the
-fingers. We join the fingers with our own poly bar on the channel side, as on every other device,
-and leave the generator's contacts in place.
+Fine trim
+---------
+
+The fine trim is a set of MOS capacitors on the gain-stage outputs. Each shunt is a low-Vt nfet
+(W 0.42 um, L 0.15 um a finger) whose gate is the gain node and whose source and drain both take
+one decoded level. A low level inverts its channel and puts its gate capacitance on the gain node, a
+high level leaves it off. Each weight w (1, 2, 4 and 8 fingers) has four shunts, a keep shunt and an
+add shunt on each gain node:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shunt
+     - Level on source and drain
+     - On when
+   * - keep, gainp
+     - moven (fine bit and sign 0)
+     - the weight does not move to gainn
+   * - add, gainp
+     - movepb (NAND of fine bit and sign 1)
+     - the weight moves to gainp
+   * - keep, gainn
+     - movep
+     - the weight does not move to gainp
+   * - add, gainn
+     - movenb
+     - the weight moves to gainn
+
+At magnitude 0 both keep shunts are on, so each gain node carries w fingers. A set magnitude bit
+moves the weight: with sign 1 (negative codes) gainp carries 2w and gainn none, which lowers the
+trip point, and with sign 0 the other way round. The two nodes always hold 2w fingers between them,
+so the common-mode load does not change with the code, and the differential step comes from the
+channels alone, since the wiring of each gain node is the same whatever the code. The fine decode
+(one NAND2 and one inverter for each weight and side, every pfet at L = 0.2 um) sits beside the
+trim-decode inverters, and its levels are static between code changes.
+
+The shunts of one gain node stand below the band in their half, keep and add side by side from
+weight 8 inward, and the n half mirrors the p half, keep shunt against keep shunt. Each shunt is
+one device with w fingers on shared diffusion, and the schematic writes it with m = w. Magic
+extracts every finger as a device of its own, LVS merges them back, and so does the bank's
+extraction for simulation. For fingers at L = 0.15 um the generator puts a gate contact on
+alternate ends of the fingers. We join the fingers with our own poly bar on the channel side, as on
+every other device, and leave the generator's contacts in place.
 
 Wells, taps and capacitors
 --------------------------
@@ -192,8 +229,9 @@ capacitance (it holds all of it). It is built in three steps:
   terminals are one net, are left out, as LVS leaves them out. A net left without a schematic name
   stops the build.
 
-The result has the schematic's 636 devices (106 a slice) against the 930 of Magic's own
-extraction, and the same 5,225 wiring capacitors (6,441 fF). On the drawing before the kick
+The result has the schematic's 876 devices (146 a slice) against the 1,170 of Magic's own
+extraction, and all of its wiring capacitance (6,459 capacitors, 7,684 fF). The figures below come
+from an earlier drawing, which had 636 devices and 5,225 capacitors (6,441 fF). On the drawing before the kick
 cancellers (624 devices, 6,345 fF of wiring), one delay run at ss_cold and -40 C,
 three at a time on the shared machine, took these CPU times (``signoff sim CONFIG delay --corner
 ss_cold --at temp=-40``, user and system time of the whole command):
@@ -234,7 +272,7 @@ In slice 1 the dynamic nets carry this much wiring (``build/pex/bank.spice``):
    * - firstp, firstn
      - 8.72 fF, 8.48 fF
    * - gainp, gainn
-     - 28.7 fF, 28.6 fF
+     - 36.8 fF, 36.5 fF
    * - stackp, stackn
      - 4.5 fF each
    * - outp, outn
@@ -270,6 +308,11 @@ corner:
      - 0.72 ns
      - 0.67 ns
      - 2.5 ns
+
+The table comes from the drawing before the balanced fine shunts. With them, each gain node
+carries 8 fF more wiring and 15 fingers of shunt, and the slowest decision at ss_cold and -40 C
+reads 2.06 ns (``signoff sim signoff/bank.toml delay --corner ss_cold --at temp=-40``). The other
+corners have not been rerun on this drawing.
 
 With the kick cancellers the six comparators take the same time (2.00 ns to 2.01 ns in the first
 conversion at ss_cold, -40 C and code zero), where the drawing before them read 1.85 ns for the

@@ -20,7 +20,10 @@ set standby_l 0.2
 set tail_half_w 2
 set select_w 6
 set tie_w 0.42
-set leg_w 0.42
+set fine_w_p 0.42
+set fine_w_n 0.42
+set shunt_w 0.42
+set shunt_l 0.15
 set input_w 2
 set input_l 0.3
 set kick_w 2
@@ -73,38 +76,50 @@ segment left $tree {}
 # trim decode and pd inverters
 set decode_top [list [top_tap vdd]]
 set decode_bottom [list [bottom_tap vss]]
-foreach in {trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 pd} {
+foreach in {trim0 trim1 trim2 trim3 trim4 trim9 pd} {
     lappend decode_top [top pfet $decode_w_p $standby_l ${in}b $in vdd]
     lappend decode_bottom [bottom nfet $decode_w_n $decode_l ${in}b $in vss]
-    if {$in in {trim4 trim9}} {
+    if {$in in {trim4 pd}} {
         lappend decode_top [top_tap vdd]
         lappend decode_bottom [bottom_tap vss]
     }
 }
-lappend decode_top [top_tap vdd]
-lappend decode_bottom [bottom_tap vss]
+
+# fine decode: for each weight a NAND2 and an inverter a side, giving the levels that move the
+# weight to gainp (movep) or to gainn (moven)
+foreach weight {1 2 4 8} bit {5 6 7 8} {
+    foreach side {p n} sign {trim9 trim9b} {
+        set level move$side$weight
+        set inverse move${side}b$weight
+        lappend decode_top [top pfet $fine_w_p $standby_l $inverse trim$bit vdd] \
+            [top pfet $fine_w_p $standby_l $inverse $sign vdd] \
+            [top pfet $fine_w_p $standby_l $level $inverse vdd]
+        lappend decode_bottom [bottom nfet $fine_w_n $decode_l $inverse trim$bit series$side$weight] \
+            [bottom nfet $fine_w_n $decode_l series$side$weight $sign vss] \
+            [bottom nfet $fine_w_n $decode_l $level $inverse vss]
+    }
+    lappend decode_top [top_tap vdd]
+    lappend decode_bottom [bottom_tap vss]
+}
 segment left $decode_top $decode_bottom
 
-# comparator half: the magnitude switches and the latch pfets on top, the sign legs in a well
-# of their own below them, then the gain nfet and the latch nfets; the 5 um gain nfet stands
-# under the small pfets, clear of the latch pfets' well. Each leg weight is one multi-finger
-# device, drawn with source and drain swapped so that the gain and fine nodes take the inner
-# contacts.
+# comparator half: the reset and latch pfets on top; below, the fine shunts, the gain nfet and
+# the latch nfets. The 5 um gain nfet stands under the small reset pfet and the taps, clear of
+# the latch pfets' well. Each shunt is one multi-finger nfet whose gate is the gain node and
+# whose source and drain both take the decoded level. The keep shunt (on at code 0) of one side
+# mirrors the keep shunt of the other, and likewise the add shunts.
 proc half {side flip} {
     set gain gain$side
     set other [expr {$side eq "p" ? "n" : "p"}]
-    set sign [expr {$side eq "p" ? "trim9b" : "trim9"}]
-    set upper [list [top_tap vdd]]
-    set lower [list [bottom_tap vdd]]
-    foreach weight {8 4 2 1} bit {8 7 6 5} {
-        lappend upper [top pfet $::leg_w 0.15 $gain trim${bit}b fine$side$weight $flip main $weight]
-        lappend lower [bottom pfet $::leg_w 0.15 fine$side$weight $sign unit$side$weight $flip main $weight]
-    }
-    lappend upper [top_tap vdd] [top pfet 0.84 0.15 $gain fire vdd $flip] \
+    set upper [list [top_tap vdd] [top pfet 0.84 0.15 $gain fire vdd $flip] \
         [top pfet 4 0.15 stack$side gain$other vdd $flip] \
-        [top pfet 4 0.15 out$side out$other stack$side $flip] [top_tap vdd]
-    lappend lower [bottom_tap vdd] [spacer 0.8] [bottom_tap vss] \
-        [bottom nfet 5 0.15 $gain first$side vss $flip] [bottom_tap vss] \
+        [top pfet 4 0.15 out$side out$other stack$side $flip] [top_tap vdd]]
+    set lower [list [bottom_tap vss]]
+    foreach weight {8 4 2 1} {
+        lappend lower [bottom nfet_lvt $::shunt_w $::shunt_l move$other$weight $gain move$other$weight $flip main $weight] \
+            [bottom nfet_lvt $::shunt_w $::shunt_l move${side}b$weight $gain move${side}b$weight $flip main $weight]
+    }
+    lappend lower [bottom_tap vss] [bottom nfet 5 0.15 $gain first$side vss $flip] [bottom_tap vss] \
         [bottom nfet 0.42 0.15 out$side gain$other vss $flip] \
         [bottom nfet 0.42 0.15 out$side out$other vss $flip] [bottom_tap vss]
     if {$side eq "n"} {
@@ -147,7 +162,8 @@ proc device_cell {type w l {fingers 1}} {
     load scratch
     set before [cellname list children scratch]
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 scratch_device w $w l $l nf $fingers \
+    set generator [expr {$type eq "nfet_lvt" ? "nfet_01v8_lvt" : "${type}_01v8"}]
+    magic::gencell sky130::sky130_fd_pr__$generator scratch_device w $w l $l nf $fingers \
         guard 0 topc 0 botc 0 full_metal 1 viasrc 0 viadrn 0 viagate 0
     foreach cell [cellname list children scratch] {
         if {[lsearch $before $cell] < 0} { set ::device_cells($key) $cell }
@@ -503,9 +519,7 @@ proc plan {channel supply order side_pairs} {
 # Above the band fireb only reaches the kick cancellers, outside the tail's span, so its two
 # short pieces share the tail's track.
 assign u fireb 1
-plan u vdd {tail fire {firstp firstn} {outp outn} {gainp gainn} {inp inn}} \
-    {{stackp stackn} {finep8 finen8} {finep4 finen4} {finep2 finen2} {finep1 finen1}
-     {unitp8 unitn8} {unitp4 unitn4} {unitp2 unitn2}}
+plan u vdd {tail fire {firstp firstn} {outp outn} {gainp gainn} {inp inn}} {{stackp stackn}}
 plan d vss {tail rdyb {firstp firstn} fireb - {outp outn} {gainp gainn} fire} {}
 
 # heights
@@ -624,7 +638,7 @@ proc port_place {net} {
 # device cells first, since each generator call works in a scratch cell
 foreach slot $items {
     lassign $slot row kind w l d g s flip well fingers
-    if {$kind in {pfet nfet}} { device_cell $kind $w $l $fingers }
+    if {$kind in {pfet nfet nfet_lvt}} { device_cell $kind $w $l $fingers }
 }
 load scratch
 set before [cellname list children scratch]

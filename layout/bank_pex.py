@@ -3,7 +3,7 @@ import collections
 import re
 import sys
 
-MOS_MODELS = ("sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8")
+MOS_MODELS = ("sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt")
 GEOMETRY = ("ad", "as", "pd", "ps")
 
 

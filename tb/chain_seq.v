@@ -38,6 +38,7 @@ module chain_seq (
       .WINDOW_BITS(9)
   ) sequencer (
       .clk(inputs[12]),
+      .part(1'b0),
       .rdy(inputs[11:6]),
       .dec(inputs[5:0]),
       .code(code),

@@ -36,6 +36,7 @@ module residual_seq (
       .WINDOW_BITS(9)
   ) sequencer (
       .clk(inputs[12]),
+      .part(1'b0),
       .rdy(inputs[11:6]),
       .dec(inputs[5:0]),
       .code(code),

@@ -12,12 +12,15 @@ module search_seq #(
     parameter bit THROUGH_CHAIN = 1'b0,
     parameter int SETTLE_CYCLES = 3,
     parameter int WINDOW_BITS = 10,
+    parameter int CHAIN_BITS = 8,
+    parameter int STEP_BITS = 7,
     parameter int LEAD_CYCLES = 2,
     parameter int PD_CYCLES = 12,
     parameter logic [3:0] CAL_SETTLE_CYCLES = 4'd3,
     parameter logic [2:0] CAL_MAJORITY = 3'd1
 ) (
     input  logic             clk,
+    input  logic             part,
     input  logic [5:0]       rdy,
     input  logic [5:0]       dec,
     output logic [5:0][11:0] code,
@@ -53,25 +56,25 @@ module search_seq #(
     logic signed [4:0] fine;
     logic              wide;
     logic              windowed;
+    logic              chained;
+    logic              narrow;
     logic              keep_centre;
+    logic [1:0]        spread;
+    logic [2:0]        round;
   } segment_t;
 
-  // The fine steps 0 to 1, 1 to 2, 3 to 4 and 7 to 8 of either sign bound a binary array's steps.
+  localparam logic [1:0] SAME = 2'd0;
+  localparam logic [1:0] COARSE_BLOCKS = 2'd1;
+  localparam logic [1:0] FINE_BLOCKS = 2'd2;
+
+  // Fine code of a chained search: -15 to -1, then 1 to 15
   function automatic logic signed [4:0] fine_code(input logic [5:0] index);
-    case (index)
-      6'd4: fine_code = -5'sd8;
-      6'd5: fine_code = -5'sd7;
-      6'd6: fine_code = -5'sd4;
-      6'd7: fine_code = -5'sd3;
-      6'd8: fine_code = -5'sd2;
-      6'd9: fine_code = -5'sd1;
-      6'd10: fine_code = 5'sd1;
-      6'd11: fine_code = 5'sd2;
-      6'd12: fine_code = 5'sd3;
-      6'd13: fine_code = 5'sd4;
-      6'd14: fine_code = 5'sd7;
-      default: fine_code = 5'sd8;
-    endcase
+    fine_code = (index < 6'd15) ? 5'(signed'({1'b0, index}) - 6'sd15) : 5'(signed'({1'b0, index}) - 6'sd14);
+  endfunction
+
+  // Block codes: slice k takes the codes 5k to 5k+4 of the list -15 .. -1, 1 .. 15, one a round
+  function automatic logic signed [4:0] block_code(input int k, input logic [2:0] round);
+    block_code = fine_code(6'(5 * k) + 6'(round));
   endfunction
 
   // Segment table
@@ -109,25 +112,44 @@ module search_seq #(
     end else if (index == 6'd1) begin
       segment.kind = SEARCH;
       segment.keep_centre = 1'b1;
-    end else if (index == 6'd2 || index == 6'd3) begin
-      // The trip point at full trim lies beyond 51 mV, so these two search 12 bits.
+    end else if (!part) begin
+      // Part 1: full trim both ways, then every fine code at coarse 0, each searched in a window
+      // around the code before it, two steps wide where the sign changes and one elsewhere
+      if (index == 6'd2 || index == 6'd3) begin
+        // The trip point at full trim lies beyond 51 mV, so these two search 12 bits.
+        segment.kind = SEARCH;
+        segment.wide = 1'b1;
+        segment.settle = SETTLE;
+        segment.coarse = (index == 6'd2) ? 5'sd15 : -5'sd15;
+        segment.fine = segment.coarse;
+      end else if (index <= 6'd33) begin
+        segment.kind = SEARCH;
+        segment.fine = fine_code(index - 6'd4);
+        if (index == 6'd4) begin
+          segment.settle = SETTLE;
+          segment.wide = 1'b1;
+        end else begin
+          segment.chained = 1'b1;
+          segment.narrow = (index != 6'd19);
+        end
+      end else begin
+        segment.endless = 1'b1;
+      end
+    end else if (index <= 6'd11) begin
+      // Part 2: the coarse codes at fine 0 and the fine codes at coarse 0, in five rounds, each
+      // slice taking a block of five neighbouring codes
       segment.kind = SEARCH;
-      segment.wide = 1'b1;
-      segment.settle = SETTLE;
-      segment.coarse = (index == 6'd2) ? 5'sd15 : -5'sd15;
-      segment.fine = segment.coarse;
-    end else if (index <= 6'd15) begin
-      // Fine codes at the binary carries, at coarse 0, in a window around the result at (0, 0)
-      segment.kind = SEARCH;
-      segment.settle = (index == 6'd4) ? SETTLE : 8'd0;
-      segment.fine = fine_code(index);
-      segment.windowed = 1'b1;
+      segment.spread = (index <= 6'd6) ? COARSE_BLOCKS : FINE_BLOCKS;
+      segment.round = 3'((index <= 6'd6) ? index - 6'd2 : index - 6'd7);
+      segment.settle = (index <= 6'd7) ? SETTLE : 8'd0;
+      if (segment.round == 3'd0) segment.wide = 1'b1;
+      else segment.chained = 1'b1;
     end else begin
       // Well settling from a pd release at the largest coarse code
       segment.coarse = 5'sd15;
-      if (index == 6'd16) begin
+      if (index == 6'd12) begin
         segment.length = SETTLE;
-      end else if (index == 6'd17) begin
+      end else if (index == 6'd13) begin
         segment.kind = POWER_DOWN;
         segment.length = 8'(PD_CYCLES);
       end else begin
@@ -178,9 +200,10 @@ module search_seq #(
   assign extend = (now.kind == SEARCH) && (stage == DECIDING) && (misses != 2'd3);
 
   // Input codes
-  function automatic logic [3:0] width(input logic wide, input logic windowed);
-    if (wide) width = 4'(RANGE_BITS);
-    else if (windowed) width = 4'(WINDOW_BITS);
+  function automatic logic [3:0] width(input segment_t step);
+    if (step.wide) width = 4'(RANGE_BITS);
+    else if (step.chained) width = step.narrow ? 4'(STEP_BITS) : 4'(CHAIN_BITS);
+    else if (step.windowed) width = 4'(WINDOW_BITS);
     else width = 4'(FULL_BITS);
   endfunction
 
@@ -188,7 +211,7 @@ module search_seq #(
   logic [12:0] half_span;
   logic [11:0] trial_bit;
 
-  assign search_bits = width(now.wide, now.windowed);
+  assign search_bits = width(now);
   assign half_span = 13'd1 << (search_bits - 4'd1);
   assign trial_bit = 12'd1 << bit_index;
 
@@ -196,22 +219,32 @@ module search_seq #(
     logic signed [13:0] value;
 
     assign value = $signed({2'b00, trial[k]}) - $signed({1'b0, half_span})
-                   + (now.windowed ? $signed({{2{centre[k][11]}}, centre[k]}) : 14'sd0);
+                   + ((now.windowed || now.chained) ? $signed({{2{centre[k][11]}}, centre[k]}) : 14'sd0);
     assign code[k] = (now.kind != SEARCH) ? 12'd0
                    : (value > 14'sd2047) ? 12'h7ff
                    : (value < -14'sd2048) ? 12'h800
                    : value[11:0];
   end
 
-  // Trim codes, the same for every slice in the trim bench
+  // Trim codes, the same for every slice in the trim bench but for the block rounds
   function automatic logic [4:0] sign_magnitude(input logic signed [4:0] value);
     sign_magnitude = value[4] ? {1'b1, 4'(-value)} : {1'b0, value[3:0]};
   endfunction
 
   logic [59:0] calibrated;
+  logic [59:0] stepped;
   logic        cal_busy;
 
-  assign trim = RESIDUAL ? calibrated : {6{sign_magnitude(now.fine), sign_magnitude(now.coarse)}};
+  for (genvar k = 0; k < 6; k++) begin : codes
+    logic signed [4:0] coarse;
+    logic signed [4:0] fine;
+
+    assign coarse = (now.spread == COARSE_BLOCKS) ? block_code(k, now.round) : now.coarse;
+    assign fine = (now.spread == FINE_BLOCKS) ? block_code(k, now.round) : now.fine;
+    assign stepped[10*k+:10] = {sign_magnitude(fine), sign_magnitude(coarse)};
+  end
+
+  assign trim = RESIDUAL ? calibrated : stepped;
 
   // Calibration by the design's own logic
   if (RESIDUAL) begin : calibration
@@ -247,7 +280,7 @@ module search_seq #(
   task automatic enter_next;
     logic [3:0] bits;
 
-    bits = width(upcoming.wide, upcoming.windowed);
+    bits = width(upcoming);
     phase_count <= phase_count + 6'd1;
     count <= 8'd0;
     misses <= 2'd0;
@@ -295,7 +328,7 @@ module search_seq #(
             if (trial[k] == 12'd0 || {1'b0, trial[k]} == {half_span[11:0], 1'b0} - 13'd1 ||
                 code[k] == 12'h7ff || code[k] == 12'h800)
               clipped <= 1'b1;
-            if (now.keep_centre) centre[k] <= code[k];
+            if (now.keep_centre || upcoming.chained) centre[k] <= code[k];
           end
           enter_next();
         end

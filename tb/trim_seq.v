@@ -1,10 +1,11 @@
 // Trim bench helper for ngspice d_cosim through Verilator
 //
 // The d_cosim instance lists every bit from the most significant down:
-//   [clk rdy5 ... rdy0 dec5 ... dec0]
+//   [part clk rdy5 ... rdy0 dec5 ... dec0]
 //   [phase5 ... phase0 pd cal fail miss clip extend
 //    code1_11 ... code1_0 code2_11 ... code2_0 ... code6_11 ... code6_0
 //    trim59 ... trim0]
+// part low runs the fine codes of every slice, part high the code blocks and the pd release.
 // rdy5, dec5 and code1 belong to comparator 1. Each code is a 12-bit two's complement
 // count of 0.05 mV steps. Vectors stay within 32 bits because the shim reads wider ones
 // wrongly, and the narrow status vector comes first because Verilator orders ports by
@@ -13,7 +14,7 @@
 `timescale 1ns / 1ps
 
 module trim_seq (
-    input  wire [12:0] inputs,
+    input  wire [13:0] inputs,
     output wire [11:0] status,
     output wire [23:0] code_12,
     output wire [23:0] code_34,
@@ -38,6 +39,7 @@ module trim_seq (
       .SETTLE_CYCLES(8)
   ) sequencer (
       .clk(inputs[12]),
+      .part(inputs[13]),
       .rdy(inputs[11:6]),
       .dec(inputs[5:0]),
       .code(code),

@@ -22,7 +22,7 @@ set select_w 6
 set tie_w 0.42
 set fine_w_p 0.42
 set fine_w_n 0.42
-set shunt_w 0.42
+set shunt_w 0.84
 set shunt_l 0.15
 set input_w 2
 set input_l 0.3
@@ -119,7 +119,7 @@ proc half {side flip} {
         lappend lower [bottom nfet_lvt $::shunt_w $::shunt_l move$other$weight $gain move$other$weight $flip main $weight] \
             [bottom nfet_lvt $::shunt_w $::shunt_l move${side}b$weight $gain move${side}b$weight $flip main $weight]
     }
-    lappend lower [bottom_tap vss] [bottom nfet 5 0.15 $gain first$side vss $flip] [bottom_tap vss] \
+    lappend lower [bottom_tap vss] [bottom nfet_lvt 5 0.15 $gain first$side vss $flip] [bottom_tap vss] \
         [bottom nfet 0.42 0.15 out$side gain$other vss $flip] \
         [bottom nfet 0.42 0.15 out$side out$other vss $flip] [bottom_tap vss]
     if {$side eq "n"} {
@@ -144,13 +144,13 @@ set islands [list [top pfet $kick_w $input_l fireb inp fireb 0 main] \
     [top pfet $input_w $input_l firstp inp tail 1 A] \
     [top pfet $input_w $input_l wellp wellp wellp 1 A] [top_tap wellp A] [spacer 1.6] \
     [top pfet $kick_w $input_l fireb inn fireb 1 main] [top pfet $kick_w $input_l fireb inn fireb 1 main]]
-set under [list [bottom nfet 0.84 0.15 fireb fire vss] [bottom nfet 0.42 0.15 rdyb outp vss] \
+set under [list [bottom nfet 2.52 0.15 fireb fire vss] [bottom nfet 0.84 0.15 rdyb outp vss] \
     [bottom nfet 0.42 0.15 firstp fireb vss] [bottom_tap vss] [spacer 0.8] [bottom_tap vdd] \
-    [bottom pfet 1.68 0.15 fireb fire vdd] [bottom pfet 0.84 0.15 stackr outp vdd] \
+    [bottom pfet 1.68 0.15 fireb fire vdd] [bottom pfet 1.68 0.15 stackr outp vdd] \
     [bottom pfet $tail_half_w $standby_l tail fireb vdd 0] [bottom pfet $tail_half_w $standby_l tail fireb vdd 1] \
-    [bottom pfet 0.84 0.15 rdyb outn stackr 1] [bottom pfet 1.68 $standby_l rdy rdyb vdd 1] \
+    [bottom pfet 1.68 0.15 rdyb outn stackr 1] [bottom pfet 3.36 $standby_l rdy rdyb vdd 1] \
     [bottom_tap vdd] [spacer 0.8] [bottom_tap vss] [bottom nfet 0.42 0.15 firstn fireb vss 1] \
-    [bottom nfet 0.42 0.15 rdyb outn vss 1] [bottom nfet 0.84 0.15 rdy rdyb vss 1]]
+    [bottom nfet 0.84 0.15 rdyb outn vss 1] [bottom nfet 0.84 0.15 rdy rdyb vss 1]]
 segment center $islands $under
 
 half n 1
@@ -330,7 +330,7 @@ proc slot_x {kind drain gate} {
 }
 set connector_x [dict create tail $axis]
 foreach side {p n} other {n p} inward {1 -1} {
-    dict set connector_x gain$side [expr {[slot_x nfet gain$side first$side] + $inward * 0.55}]
+    dict set connector_x gain$side [expr {[slot_x nfet_lvt gain$side first$side] + $inward * 0.55}]
     dict set connector_x out$side [expr {[slot_x pfet out$side out$other] + $inward * 0.67}]
     dict set connector_x first$side [expr {$axis - $inward * 9.5}]
 }

@@ -85,18 +85,21 @@ foreach in {trim0 trim1 trim2 trim3 trim4 trim9 pd} {
     }
 }
 
-# fine decode: for each weight a NAND2 and an inverter a side, giving the levels that move the
-# weight to gainp (movep) or to gainn (moven)
+# fine decode: for each weight a NAND2 and two inverters a side, giving the levels that move the
+# weight to gainp (movep) or to gainn (moven) and their buffered inverses (drive). The pull-down
+# of every level that holds shunts has as many fingers as the shunts it holds.
 foreach weight {1 2 4 8} bit {5 6 7 8} {
     foreach side {p n} sign {trim9 trim9b} {
         set level move$side$weight
         set inverse move${side}b$weight
         lappend decode_top [top pfet $fine_w_p $standby_l $inverse trim$bit vdd] \
             [top pfet $fine_w_p $standby_l $inverse $sign vdd] \
-            [top pfet $fine_w_p $standby_l $level $inverse vdd]
+            [top pfet $fine_w_p $standby_l $level $inverse vdd] \
+            [top pfet $fine_w_p $standby_l drive$side$weight $level vdd]
         lappend decode_bottom [bottom nfet $fine_w_n $decode_l $inverse trim$bit series$side$weight] \
             [bottom nfet $fine_w_n $decode_l series$side$weight $sign vss] \
-            [bottom nfet $fine_w_n $decode_l $level $inverse vss]
+            [bottom nfet $::shunt_w $decode_l $level $inverse vss 0 main $weight] \
+            [bottom nfet $::shunt_w $decode_l drive$side$weight $level vss 0 main $weight]
     }
     lappend decode_top [top_tap vdd]
     lappend decode_bottom [bottom_tap vss]
@@ -117,7 +120,7 @@ proc half {side flip} {
     set lower [list [bottom_tap vss]]
     foreach weight {8 4 2 1} {
         lappend lower [bottom nfet_lvt $::shunt_w $::shunt_l move$other$weight $gain move$other$weight $flip main $weight] \
-            [bottom nfet_lvt $::shunt_w $::shunt_l move${side}b$weight $gain move${side}b$weight $flip main $weight]
+            [bottom nfet_lvt $::shunt_w $::shunt_l drive$side$weight $gain drive$side$weight $flip main $weight]
     }
     lappend lower [bottom_tap vss] [bottom nfet_lvt 5 0.15 $gain first$side vss $flip] [bottom_tap vss] \
         [bottom nfet 0.42 0.15 out$side gain$other vss $flip] \

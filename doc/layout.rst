@@ -25,7 +25,7 @@ track in each channel, joined by one metal3 connector across the band. The gate 
 contacted beside its source, through a short poly bar on the channel side, so that the gate stub
 runs parallel to the source and drain stubs.
 
-From left to right the slice (240.5 um by 55.2 um) holds:
+From left to right the slice (272.7 um by 55.2 um) holds:
 
 .. list-table::
    :header-rows: 1
@@ -39,12 +39,13 @@ From left to right the slice (240.5 um by 55.2 um) holds:
      -
    * - trim decode
      - the pfets of the six trim-decode inverters and the pd inverter, then those of the fine
-       decode (a NAND2 and an inverter for each weight and side)
-     - their nfets
+       decode (a NAND2 and two inverters for each weight and side)
+     - their nfets, the pull-downs of the level inverters with one 0.84 um finger for each shunt
+       finger that their level holds
    * - p half
      - the gain-stage reset, the latch pfets
-     - the eight fine shunts of gainp, the gain nfet (under the reset pfet and the taps, clear of
-       the latch pfets' well), the latch nfets
+     - the eight fine shunts of gainp, the low-Vt gain nfet (under the reset pfet and the taps,
+       clear of the latch pfets' well), the latch nfets
    * - input pair
      - the fingers A B B A with a dummy at each end, in three n-well islands, and outside them the
        two kick cancellers of each input, in the vdd wells of the halves
@@ -132,7 +133,7 @@ Fine trim
 ---------
 
 The fine trim is a set of MOS capacitors on the gain-stage outputs. Each shunt is a low-Vt nfet
-(W 0.42 um, L 0.15 um a finger) whose gate is the gain node and whose source and drain both take
+(W 0.84 um, L 0.15 um a finger) whose gate is the gain node and whose source and drain both take
 one decoded level. A low level inverts its channel and puts its gate capacitance on the gain node, a
 high level leaves it off. Each weight w (1, 2, 4 and 8 fingers) has four shunts, a keep shunt and an
 add shunt on each gain node:
@@ -147,13 +148,13 @@ add shunt on each gain node:
      - moven (fine bit and sign 0)
      - the weight does not move to gainn
    * - add, gainp
-     - movepb (NAND of fine bit and sign 1)
+     - drivep (fine bit and sign 1, inverted twice)
      - the weight moves to gainp
    * - keep, gainn
      - movep
      - the weight does not move to gainp
    * - add, gainn
-     - movenb
+     - driven
      - the weight moves to gainn
 
 At magnitude 0 both keep shunts are on, so each gain node carries w fingers. A set magnitude bit
@@ -161,8 +162,18 @@ moves the weight: with sign 1 (negative codes) gainp carries 2w and gainn none, 
 trip point, and with sign 0 the other way round. The two nodes always hold 2w fingers between them,
 so the common-mode load does not change with the code, and the differential step comes from the
 channels alone, since the wiring of each gain node is the same whatever the code. The fine decode
-(one NAND2 and one inverter for each weight and side, every pfet at L = 0.2 um) sits beside the
+(one NAND2 and two inverters for each weight and side, every pfet at L = 0.2 um) sits beside the
 trim-decode inverters, and its levels are static between code changes.
+
+A level is static only if its driver holds it while the gain node falls. The inverted channel of
+an on shunt empties into its level as the gain node drops, and a weak pull-down lets the level
+follow, which takes part of the weight away. The loss grows with the number of fingers on one
+driver, so with one minimum pull-down for every level the weights 4 and 8 lost about an eighth and
+a quarter of their share (failure note "Fine trim weights lost to weak level drivers"). Every level
+that holds shunts on is therefore the output of an inverter whose pull-down has one 0.84 um finger
+for each shunt finger, and the add shunts take a second inverter after movep or moven rather than
+the NAND2's series pull-down. The levels carry 23 fF to 52 fF of wiring in slice 1, which holds
+them further.
 
 The shunts of one gain node stand below the band in their half, keep and add side by side from
 weight 8 inward, and the n half mirrors the p half, keep shunt against keep shunt. Each shunt is
@@ -229,8 +240,8 @@ capacitance (it holds all of it). It is built in three steps:
   terminals are one net, are left out, as LVS leaves them out. A net left without a schematic name
   stops the build.
 
-The result has the schematic's 876 devices (146 a slice) against the 1,170 of Magic's own
-extraction, and all of its wiring capacitance (6,459 capacitors, 7,684 fF). The figures below come
+The result has the schematic's 972 devices (162 a slice), and all of the wiring capacitance of
+Magic's own extraction (7,243 capacitors, 8,758 fF). The figures below come
 from an earlier drawing, which had 636 devices and 5,225 capacitors (6,441 fF). On the drawing before the kick
 cancellers (624 devices, 6,345 fF of wiring), one delay run at ss_cold and -40 C,
 three at a time on the shared machine, took these CPU times (``signoff sim CONFIG delay --corner
@@ -272,15 +283,15 @@ In slice 1 the dynamic nets carry this much wiring (``build/pex/bank.spice``):
    * - firstp, firstn
      - 8.72 fF, 8.48 fF
    * - gainp, gainn
-     - 36.8 fF, 36.5 fF
+     - 37.2 fF, 36.9 fF
    * - stackp, stackn
      - 4.5 fF each
    * - outp, outn
      - 17.5 fF, 17.4 fF (4.1 fF of it between the two)
    * - fire, fireb
-     - 15.7 fF, 15.8 fF
+     - 15.7 fF, 16.3 fF
    * - rdyb, rdy
-     - 6.3 fF, 5.1 fF
+     - 6.8 fF, 5.4 fF
    * - inp, inn
      - 7.7 fF, 7.3 fF (0.73 fF of each to fireb)
 
@@ -311,8 +322,63 @@ corner:
 
 The table comes from the drawing before the balanced fine shunts. With them, each gain node
 carries 8 fF more wiring and 15 fingers of shunt, and the slowest decision at ss_cold and -40 C
-reads 2.06 ns (``signoff sim signoff/bank.toml delay --corner ss_cold --at temp=-40``). The other
-corners have not been rerun on this drawing.
+read 2.06 ns. The step that a slow decision waits on longest was then made faster, device by
+device, under the islands and in the halves:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Before
+     - Now
+     - What it speeds up
+   * - fire inverter nfet
+     - 0.84 um
+     - 2.52 um
+     - fireb falling, which opens the tail
+   * - ready NOR nfets
+     - 0.42 um
+     - 0.84 um
+     - rdyb falling once a latch output rises
+   * - ready NOR pfets
+     - 0.84 um
+     - 1.68 um
+     - rdyb recovering in the reset against the wider pull-downs
+   * - ready driver pfet
+     - 1.68 um
+     - 3.36 um
+     - rdy rising
+   * - gain nfets
+     - standard Vt
+     - low Vt, 5 um as before
+     - the gain stage conducting earlier on the rising first-stage output
+
+The input pair, tail and latch are unchanged, so the input-referred mismatch of the pair is as
+before. The delay bench on the extraction at ss_cold (``signoff sim signoff/bank.toml delay
+--corner ss_cold --at temp=T``, worst of trim code zero and coarse +15 and -15, no wrong decision
+in any run) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Drawing
+     - -40 C
+     - 125 C
+   * - 24c63b8
+     - balanced shunts of 0.42 um, devices as before
+     - 2.058 ns
+     - 1.540 ns
+   * - 619309b
+     - faster devices, shunts of 0.84 um
+     - 1.705 ns
+     - 1.204 ns
+   * - f2e0b4b
+     - and the level drivers of the fine trim
+     - 1.701 ns
+     - 1.208 ns
+
+The other corners have not been rerun on this drawing.
 
 With the kick cancellers the six comparators take the same time (2.00 ns to 2.01 ns in the first
 conversion at ss_cold, -40 C and code zero), where the drawing before them read 1.85 ns for the

@@ -14,6 +14,7 @@ module search_seq #(
     parameter int WINDOW_BITS = 10,
     parameter int CHAIN_BITS = 8,
     parameter int STEP_BITS = 7,
+    parameter int CHAIN_LEAD = 24,
     parameter int LEAD_CYCLES = 2,
     parameter int PD_CYCLES = 12,
     parameter logic [3:0] CAL_SETTLE_CYCLES = 4'd3,
@@ -200,6 +201,10 @@ module search_seq #(
   assign extend = (now.kind == SEARCH) && (stage == DECIDING) && (misses != 2'd3);
 
   // Input codes
+  // A chained search is centred CHAIN_LEAD steps (1.2 mV) above the trip point found before it,
+  // the way that the codes of a chain move it. Centred on the old trip point itself, its first
+  // decision fell where the comparator had just decided many times, and one wrong decision there
+  // held the whole search at the old trip point.
   function automatic logic [3:0] width(input segment_t step);
     if (step.wide) width = 4'(RANGE_BITS);
     else if (step.chained) width = step.narrow ? 4'(STEP_BITS) : 4'(CHAIN_BITS);
@@ -219,7 +224,8 @@ module search_seq #(
     logic signed [13:0] value;
 
     assign value = $signed({2'b00, trial[k]}) - $signed({1'b0, half_span})
-                   + ((now.windowed || now.chained) ? $signed({{2{centre[k][11]}}, centre[k]}) : 14'sd0);
+                   + ((now.windowed || now.chained) ? $signed({{2{centre[k][11]}}, centre[k]}) : 14'sd0)
+                   + (now.chained ? 14'(CHAIN_LEAD) : 14'sd0);
     assign code[k] = (now.kind != SEARCH) ? 12'd0
                    : (value > 14'sd2047) ? 12'h7ff
                    : (value < -14'sd2048) ? 12'h800

@@ -10,8 +10,8 @@
 * combined map from part 2).
 .param part=1
 .param tper=10n
-* Part 1 takes 310 cycles and part 2 179 before the release, and each extended decision adds one.
-.param ncycles={part == 2 ? 240 : 345}
+* Part 1 takes 368 cycles and part 2 187 before the release, and each extended decision adds one.
+.param ncycles={part == 2 ? 250 : 405}
 .param tstop={ncycles*tper+2n}
 .csparam tstop={tstop}
 

@@ -15,6 +15,7 @@ module search_seq #(
     parameter int CHAIN_BITS = 8,
     parameter int STEP_BITS = 7,
     parameter int CHAIN_LEAD = 24,
+    parameter int CHAIN_SETTLE_CYCLES = 2,
     parameter int LEAD_CYCLES = 2,
     parameter int PD_CYCLES = 12,
     parameter logic [3:0] CAL_SETTLE_CYCLES = 4'd3,
@@ -47,6 +48,7 @@ module search_seq #(
   localparam int FULL_BITS = 11;
   localparam int RANGE_BITS = 12;
   localparam logic [7:0] SETTLE = 8'(SETTLE_CYCLES);
+  localparam logic [7:0] CHAIN_SETTLE = 8'(CHAIN_SETTLE_CYCLES);
 
   typedef struct packed {
     logic [1:0]        kind;
@@ -130,6 +132,7 @@ module search_seq #(
           segment.settle = SETTLE;
           segment.wide = 1'b1;
         end else begin
+          segment.settle = CHAIN_SETTLE;
           segment.chained = 1'b1;
           segment.narrow = (index != 6'd19);
         end
@@ -142,7 +145,7 @@ module search_seq #(
       segment.kind = SEARCH;
       segment.spread = (index <= 6'd6) ? COARSE_BLOCKS : FINE_BLOCKS;
       segment.round = 3'((index <= 6'd6) ? index - 6'd2 : index - 6'd7);
-      segment.settle = (index <= 6'd7) ? SETTLE : 8'd0;
+      segment.settle = (index <= 6'd7) ? SETTLE : CHAIN_SETTLE;
       if (segment.round == 3'd0) segment.wide = 1'b1;
       else segment.chained = 1'b1;
     end else begin
@@ -202,9 +205,10 @@ module search_seq #(
 
   // Input codes
   // A chained search is centred CHAIN_LEAD steps (1.2 mV) above the trip point found before it,
-  // the way that the codes of a chain move it. Centred on the old trip point itself, its first
-  // decision fell where the comparator had just decided many times, and one wrong decision there
-  // held the whole search at the old trip point.
+  // the way that the codes of a chain move it, and starts after CHAIN_SETTLE_CYCLES cycles of
+  // firing at its centre. A fine-code change kicks the untrimmed well through the coupling of the
+  // decode levels, and a first decision taken on the old trip point in that cycle fell the wrong
+  // way and held the whole search there.
   function automatic logic [3:0] width(input segment_t step);
     if (step.wide) width = 4'(RANGE_BITS);
     else if (step.chained) width = step.narrow ? 4'(STEP_BITS) : 4'(CHAIN_BITS);

@@ -28,13 +28,14 @@ start (the first code of every block) lie on a straight line.
 Fix
 ---
 
-A chained search now starts 1.2 mV above the trip point found before it, the way that the codes
-of a chain move it (commit 21b034b). A first decision that a kick turns the wrong way then still
-leaves the new trip point inside the search as long as the step is under 1.2 mV, which holds at
-ss_cold and tt. The ff_hot step of about 2.3 mV a code on the extraction is larger, so there the
-bench still depends on the first decision. Two settling cycles before each chained search, in
-which the comparators fire at the search's centre while the well recovers, would remove that
-dependence at the cost of about 60 cycles in part 1; that change has not been run yet. In the
-drawing, the well nets want tracks away from the fine-trim levels, or a shield between them,
-because calibration changes fine codes too and would meet the same kick in its first decision
-after a change.
+Each chained search now starts after two cycles in which the comparators fire at its centre while
+the well recovers, and its centre lies 1.2 mV above the trip point found before, the way that the
+codes of a chain move it, so that its first decision no longer falls on the old trip point
+(``tb/search_seq.sv``, commits 21b034b and d6395f2). Part 1 grows from 310 to 368 cycles and
+part 2 from 179 to 187 before the pd release.
+
+The kick itself is left in the drawing. Calibration meets it too, because cal_ctrl gives settling
+cycles to every new coarse code but decides on each new fine code at once, and the residual bench
+has not yet been run on this drawing. The well nets want tracks away from the fine-trim levels, or
+a shield between them, so that no decision after a fine-code change depends on how far the well
+has come back.

@@ -22,8 +22,8 @@ A chained search makes its first decision at the trip point found before, in the
 code changes. Through the body of the input pair the kick moved the trip point by more than the
 fine step, the first decision fell the wrong way, and a successive-approximation search cannot come
 back over its first decision. Searches after a kick of one sign stood still, those after the other
-sign went on. The bank's fine trim itself was not at fault: the searches that followed a settled
-start (the first code of every block) lie on a straight line.
+sign went on. The searches that followed a settled start (the first code of every block) lie on a
+straight line.
 
 Fix
 ---
@@ -39,3 +39,7 @@ cycles to every new coarse code but decides on each new fine code at once, and t
 has not yet been run on this drawing. The well nets want tracks away from the fine-trim levels, or
 a shield between them, so that no decision after a fine-code change depends on how far the well
 has come back.
+
+With both changes, part 1 at ss_cold (commit d6395f2) reads the same trip points on all six slices
+and repeats no code, but weight 1 there moves the trip point against its sign (attempt record "Fine
+trim range and monotonicity, attempt 2"), which is a fault of the trim, not of the bench.

@@ -175,6 +175,11 @@ for each shunt finger, and the add shunts take a second inverter after movep or 
 the NAND2's series pull-down. The levels carry 23 fF to 52 fF of wiring in slice 1, which holds
 them further.
 
+The level tracks run beside the well nets, and in slice 1 welln couples 7.4 fF to driven1 and
+6.1 fF to drivep1, so a fine-code change kicks the well that the coarse code leaves at vdd (failure
+note "Fine codes that repeated the code before them"). The trim bench's figures on this drawing
+are in the attempt records "Fine trim range and monotonicity".
+
 The shunts of one gain node stand below the band in their half, keep and add side by side from
 weight 8 inward, and the n half mirrors the p half, keep shunt against keep shunt. Each shunt is
 one device with w fingers on shared diffusion, and the schematic writes it with m = w. Magic

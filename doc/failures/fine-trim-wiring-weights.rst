@@ -85,8 +85,9 @@ repeats that of the odd code searched just before it (for example +1 and +2 read
 0.85 mV at ff_hot, +7 and +8 read 6.90 mV and 6.85 mV), while the odd codes lie on a straight line
 of about 0.95 mV a code. The sequencer, run in Icarus with a model of the trip points, sets the
 expected trim code in every round, so the cause lies either in the Verilator build that the deck
-uses or in the circuit, for example a shunt that does not turn off when its level rises. Until it
-is found, the map gap above is not a measurement of the design. A slice on its schematic at ff_hot,
+uses or in the circuit, for example a shunt that does not turn off when its level rises. The cause
+was later found in the bench's chained search, whose first decision met a well kicked by the code
+change (failure note "Fine codes that repeated the code before them"). A slice on its schematic at ff_hot,
 with the code held from the start of the run and a fixed input step of 0.2 mV a cycle, trips at
 -2.3 mV with magnitude 1 and at -3.7 mV with magnitude 2 (sign 1), so the two weights differ when
 the code does not change during the run. That points to the code change in mid-run, or to the

@@ -50,5 +50,8 @@ against its sign. The cause is not found. Weight 1 has the longest level wiring 
 to 52 fF a level in slice 1) and the only single-finger drivers, and its levels couple 6.1 fF and
 7.4 fF to welln. On the schematic at ff_hot (attempt 1) weight 1 acts the right way.
 
-The parts at ff_hot and tt were running on d6395f2 when this record was written; they exceed the
-bench's 45-minute limit on the shared machine and may be stopped by it.
+Part 1 at ff_hot on d6395f2 was stopped by the bench's 45-minute limit after 45.1 CPU minutes,
+with no figure, and part 1 at tt was stopped by hand after 25 CPU minutes, because it could not
+finish within that limit. Part 1 has 368 cycles of the extracted bank, and at about 0.11 CPU
+minutes a cycle on the shared machine it needs a shorter sequence, or a faster run, before it can
+read ff_hot and tt within 45 minutes, let alone the 20 CPU minutes aimed for.

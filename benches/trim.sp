@@ -1,9 +1,10 @@
 * caitrimsar trim bench: trip points against trim codes, and well settling after a pd release
 
 * 100 MHz decisions, comparators fire while clk is low; the fine searches need no 40 MHz pacing
-* because a shunt switches at once, and every coarse change gets its own settling cycles. A slow
-* decision gets a second cycle (decision window below).
-* The bench runs in two parts, each within 20 CPU minutes. Part 1 searches every fine code of
+* because a shunt switches at once. Every coarse change gets its own settling cycles, and every
+* chained search two, while the well kicked by the code change recovers. A slow decision gets a
+* second cycle (decision window below).
+* The bench runs in two parts. Part 1 searches every fine code of
 * every slice at coarse 0, and the full trim both ways. Part 2 searches every coarse code at
 * fine 0 and every fine code at coarse 0 once over the bank, each slice taking a block of five
 * neighbouring codes, then releases pd at the largest coarse code (trim_post.py forms the

@@ -178,7 +178,10 @@ them further.
 The level tracks run beside the well nets, and in slice 1 welln couples 7.4 fF to driven1 and
 6.1 fF to drivep1, so a fine-code change kicks the well that the coarse code leaves at vdd (failure
 note "Fine codes that repeated the code before them"). The trim bench's figures on this drawing
-are in the attempt records "Fine trim range and monotonicity".
+are in the attempt records "Fine trim range and monotonicity". The standby bench at ff_hot on this drawing
+(commit f2e0b4b, ``signoff sim signoff/caitrimsar.toml standby --corner ff_hot --at pattern=P``)
+reads 4.31 uA with every trim bit set and 4.25 uA with alternating bits, against 4.15 uA and
+4.11 uA on the drawing of 0.42 um shunts and standard-Vt gain nfets.
 
 The shunts of one gain node stand below the band in their half, keep and add side by side from
 weight 8 inward, and the n half mirrors the p half, keep shunt against keep shunt. Each shunt is

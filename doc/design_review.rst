@@ -2,12 +2,13 @@ Design review
 =============
 
 The plan was reviewed twice before transistor work started, and the first circuit once after it
-converted at every corner on the schematic (cases L1 to L11), and again once the converter's rows
-simulated the drawn bank's extraction (cases L12 to L18). The first review worked concrete cases
+converted at every corner on the schematic (cases L1 to L11), again once the converter's rows
+simulated the drawn bank's extraction (cases L12 to L18), and once more on the drawn bank with runs
+of cases that the project did not run (cases M1 to M12). The first review worked concrete cases
 through the plan by hand (headroom, range, mode changes, budgets and CI time) and gave findings F1 to
 F12. A second reading of the plan and the specification gave cases R1 to R3. Every finding changed
-the design or its benches except L4, L14 and L18, which are open, and none eased a limit of the
-specification. The last column names the
+the design or its benches except L14 and M1 (the fine trim), which are open, and none eased a limit
+of the specification. The last column names the
 bench or test that shows the fix, with its figure from the schematic at the corner named unless it
 names the extracted bank, and says where that evidence is still to come.
 
@@ -42,7 +43,8 @@ names the extracted bank, and says where that evidence is still to come.
      - wake-up row passes while the circuit fails
      - A valid code starts an unbroken run equal to the code before power-down; the trim bench
        releases pd at the largest coarse code.
-     - convert bench first_valid_ns (26.8 ns at tt); trim bench well_settle_ns at coarse +15
+     - convert bench first_valid_ns (26.8 ns at tt); trim bench well_settle_ns at coarse +15, a
+       printed figure with no row; the row that checks well settling is well_settling (well_step)
    * - F4
      - pd or reset during calibration drove the kept codes to a rail.
      - breaks the function after such a sequence
@@ -78,7 +80,8 @@ names the extracted bank, and says where that evidence is still to come.
      - Binary current legs at minimum size run backwards on a third of the comparators.
      - fine step can fail under mismatch
      - Fine trim by switched capacitive shunts.
-     - trim bench fine_step_mv (2.4 mV at ff_hot, no step backwards); residual bench over four
+     - trim bench fine_step_mv (2.4 mV at ff_hot, no step backwards on the schematic, before the
+       extraction; the extracted bank has backward steps, L14 and M1); residual bench over four
        samples
    * - F10
      - The MIM unit is 9.24 fF (11.2 fF at high C), not 8 fF, so the sampling budget overran.
@@ -103,7 +106,8 @@ names the extracted bank, and says where that evidence is still to come.
      - costs up to 4 mV of residual offset
      - The string is sized for six wells on one tap, and the coarse settling cycles are repeated before
        the first fine decision.
-     - trim bench well_settle_ns with all six slices at coarse +15; cal_ctrl self-checking test
+     - row well_settling (well_step bench, six wells stepped to tap 12); trim bench well_settle_ns,
+       printed with no row; cal_ctrl self-checking test
    * - R2
      - Six near-zero decisions in one serial calibration cycle can overrun every repeat, and the plan
        did not say what follows the third repeat.
@@ -117,7 +121,7 @@ names the extracted bank, and says where that evidence is still to come.
      - wake-up row passes while a real wake-up fails
      - A pd-driven discharge device on the gated rail; pd current read over the last 100 ns of the
        interval; the trim bench releases pd at the largest coarse code.
-     - convert bench pd phase; trim bench well_settle_ns; row wakeup_trimmed, a wake-up with coarse
+     - convert bench pd phase; row well_settling; row wakeup_trimmed, a wake-up with coarse
        +15 and -15 forced on comparators 1 and 2 (see L6)
    * - L1
      - A whole CI run took 295 CPU minutes and 43 minutes on 8 cores, and a repeat with other
@@ -174,7 +178,8 @@ names the extracted bank, and says where that evidence is still to come.
    * - L6
      - The wake-up row never moved a trimmed well nor woke a collapsed chain with trims that matter.
      - wake-up row passes while a real wake-up fails
-     - The margin bench forces coarse +15 and -15 onto comparators 1 and 2, holds pd for four cycles
+     - The margin bench forces coarse +15 and -15 onto comparators 1 and 2 (their levels leave those
+       comparators more than 100 mV of residue, so the trims do not decide its codes; M4), holds pd for four cycles
        until the gated rail has collapsed (0.40 to 0.45 mV at release) and wakes the converter at
        the centre of code 58.
      - row wakeup_trimmed (``signoff sim signoff/caitrimsar.toml margin``): 27.08 ns at tt, 32.79 ns
@@ -235,8 +240,9 @@ names the extracted bank, and says where that evidence is still to come.
        of the conversion phase (3.2 to 3.4 ns a bit).
      - breaks dc_inputs and wakeup at ss_cold
      - The step from a comparator's ready to the next fire went from 1.27 to 1.42 ns down to 0.69 to
-       0.81 ns at ss_cold. The two settling inverters of each bit are gone, because the DAC was
-       within half an LSB at least 450 ps before each fire, and the fire, reference-gate, park and
+       0.81 ns at ss_cold. The two settling inverters of each bit are gone (the 450 ps of DAC
+       settling before each fire was measured on the chain before this change; the chain now fires
+       from the switch gates, M12), and the fire, reference-gate, park and
        done drivers are wider, with the clear delay at L = 0.2 um.
      - convert bench on the extracted bank (``signoff sim signoff/caitrimsar.toml convert --corner
        ss_cold --at fclk=40e6``): 0 LSB, done at most 18.42 ns after the clock's fall (0.37 ns to
@@ -288,3 +294,107 @@ names the extracted bank, and says where that evidence is still to come.
        at 24.89 ns.
      - open, convert bench at ff_hot (``signoff sim signoff/caitrimsar.toml convert --corner ff_hot
        --at fclk=40e6``; failure note "First code after power-down one high at ff_hot")
+   * - M1
+     - The fine trim hardly works. At coarse code zero the fine codes move the trip point over about
+       0.6 mV at ss_cold, 3.9 mV at tt and 9.9 mV at ff_hot, against a coarse step of about 3 mV. The
+       weights are set by wiring, and each magnitude switch loads both gain nodes whatever the sign,
+       so the common-mode load moves with the code (also L14).
+     - breaks the calibration's resolution at ss_cold
+     - Balanced low-Vt MOS-capacitor shunts with a keep and an add device a weight and side, level
+       drivers sized by weight, drawn mirrored (branch slice, kept on main's history; not in the
+       tree).
+     - open: on branch slice the map gap is met at every corner (0.70, 1.00 and 0.85 mV), but weight
+       1 acts backwards at ss_cold (66 backward steps of 180) and part 1 of the trim bench runs past
+       its limit at tt and ff_hot (attempt records "Fine trim range and monotonicity", attempts 1
+       and 2)
+   * - M2
+     - At power-down release gp, gn and fire are NOR(pd, x) with x from the gated rail, which is
+       still down, so every comparator fires and both reference switches of a bit close (2.4 mA
+       peak, 1.33 pC from vrefp at ff_hot). This is the likely cause of L18.
+     - breaks the first conversion after wake at ff_hot; disturbs shared references
+     - Every fire and switch driver is held off by hold = NAND(vddg, pdb), buffered on the always-on
+       rail, until the chain's rail is up (failure note "Switches and fires at power-down release").
+     - row first_code_after_release (convert.first_code_error_lsb at most 0) at every corner, and the
+       convert bench prints the vrefp charge in the 3 ns after release; convert at tt on c1adb2c:
+       first code right, first valid 26.07 ns
+   * - M3
+     - The two halves of a bit latch are not exclusive, so a residue that leaves both latch outputs
+       near their metastable level can set both and close both reference switches.
+     - a wrong code, up to half the range, near a transition
+     - NAND4 set gates that block each other, the reference drive only with exactly one half set,
+       and each set gate also blocked by the other half's latch, because a comparator can raise both
+       outputs and drop the first one after its half has latched (failure notes "Both halves of a
+       bit set by a slow decision" and "Code 27 at comparator 1's trip point at tt").
+     - trip bench (``signoff sim signoff/caitrimsar.toml trip --corner tt --at fclk=40e6 --at
+       comparator=1``, commit 4f318c4): within 1 LSB, trip bracketed to 7.5 uV, where c1adb2c read 5
+       LSB off; row trip_codes for comparators 1 and 6 at every corner
+   * - M4
+     - No bench converts on a calibrated bank with mismatch, and the convert bench never prints the
+       codes that calibration finds.
+     - the wake-up and code rows pass while a calibrated part is not tried
+     - Every calibration prints its codes (convert, trip, residual through the chain), and the make
+       target mismatch converts quarter-LSB levels and a near-Nyquist sine on two mismatch samples at
+       each corner after calibration by cal_ctrl.
+     - ``make mismatch``; its record is in doc/mismatch.rst once it has run on this circuit
+   * - M5
+     - done rises 0.33 ns before the capturing edge at ss_cold, and raw pd enters the commit of the
+       kept bits.
+     - breaks the logic flow's slack once its constraints are true
+     - Taken up with the logic's flow. The conversion phase is now 21.25 ns (15% duty), which moves
+       done away from the edge.
+     - open, with the logic's bench and flow
+   * - M6
+     - Power rose from 0.32 mW to 0.537 mW on the extracted bank, and one supply fed every block.
+     - the power goal and the datasheet
+     - A supply for each block in adc_core (sampler with the DAC, bank, chain, string), and the
+       convert bench prints each block's power.
+     - convert bench at tt on c1adb2c: 0.564 mW, of which the ready chain 0.183 mW; the README
+       table lists each block
+   * - M7
+     - Records claimed more than was run (L13's 450 ps of DAC settling, F9's "no step backwards",
+       well_settle_ns as a row, L6's "trims that matter", the README's calibration near code zero).
+     - misleads later reviews and the datasheet
+     - L13 no longer claims the 450 ps for the present chain, F9 names the schematic it was shown on,
+       F3, R1 and R3 name the well_settling row in place of the printed well_settle_ns, L6 says that
+       its trims do not decide the codes, and every calibration prints its codes.
+     - this table and the README
+   * - M8
+     - The ready chain was one flat 11,200-line schematic of labels.
+     - costs every later review and change
+     - One bit as a wired xschem leaf (ready_bit), placed five times with a sixth latch beside the
+       shared logic, generated by xschem/ready_chain.py; netgen matched it to the flat chain before
+       any change of circuit.
+     - doc/ready_chain.rst, section "Comparison with the flat chain"
+   * - M9
+     - CI took 1.3 times the recorded CPU time on another machine of the same kind.
+     - thins the margin to CI's stop
+     - The CPU-time record names the machine of each run and the spread.
+     - doc/cpu_time.rst; ci_time stays listed while the budget is missed
+   * - M10
+     - The residual bench's conversion common modes were constants copied from an old delay-bench
+       run.
+     - a row that can pass on stale stimulus
+     - The residual bench measures each comparator's conversion common mode in its own first cycle.
+       Its rises differ in sign from the delay bench's, and the trip points move by at most 0.05 mV
+       between the two (failure note "Conversion common mode of the residual bench against the delay
+       bench").
+     - residual bench, row residual_offset_conversion
+   * - M11
+     - At ss_cold a comparator with a small residue takes the time of every later one: codes up to 8
+       LSB off next to comparator 1's trip point, and conversions unfinished.
+     - gross codes near major transitions at ss_cold
+     - A 15% clock duty (21.25 ns of conversion phase, the sampling still over seven time constants),
+       a forced decision that sets the p half of a bit still undecided 2.6 ns (ss_cold) or 1.9 ns
+       (tt, ff_hot) after its fire, and a faster comparator step (layout notes, "Faster comparator
+       step").
+     - transitions bench at ss_cold (commit 3788e1a): codes within 1 LSB, slowest quarter-LSB
+       conversion at 80.4% and 78.2% of the phase; trip bench at ss_cold for comparators 1 and 6
+       within 1 LSB; rows transitions_done and trip_codes at every corner
+   * - M12
+     - At ff_hot a bit that decided 1 slowly did not move its DAC before the next comparator fired,
+       and levels just above transitions read up to 12 LSB high.
+     - gross codes for a share of all inputs at ff_hot
+     - The cause was both halves set (M3); the next fire comes from the switch gates of the bit, and
+       the halves are exclusive.
+     - transitions bench at ff_hot (commit c1adb2c): every level 0.03, 0.1 and 0.25 LSB either side
+       of every transition within 1 LSB; row transitions_codes at every corner

@@ -34,8 +34,10 @@ the slowest conversion of the bench (47.75 LSB, 19.07 ns) is one whose bit 2 dec
 deadline. No choice of deadline can bring these conversions under 18.06 ns, since the conversions
 without a slow bit are already over it.
 
-Fix, not done here: a shorter normal bit at ss_cold. The extracted comparator is about twice the
-schematic's delay there, and the chain adds 0.73 to 0.87 ns a bit from the comparator's ready to the
-next fire (eight gates) and 1.33 ns from conv to fire1. Either the comparator's decision at ss_cold
-or the chain's step has to come down by at least 1 ns over the conversion, and the deadline then follows
-the faster quarter-LSB decision.
+Fix: a shorter normal bit at ss_cold. The comparator's fire inverter, ready NOR, ready driver and
+gain nfets were made faster (commit 3788e1a, layout notes, section "Faster comparator step"), which
+brought the slowest decision of the delay bench at ss_cold and -40 C from 2.01 ns to 1.64 ns. The
+deadline was kept. The transitions bench at ss_cold then reads every code within 1 LSB, every
+conversion finished, and the slowest conversion of the quarter-LSB levels at 80.4% of the phase for
+comparators 1 to 3 and 78.2% for comparators 4 to 6 (``signoff sim signoff/caitrimsar.toml
+transitions --corner ss_cold --at fclk=40e6 --at group=1,2``, commit 3788e1a).

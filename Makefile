@@ -86,9 +86,12 @@ sampler-check: build/xschem/sampler.spice build/xschem/ready_chain.spice
 crossed: all
 	signoff run benches/crossed.toml
 
-# the whole converter on two mismatch samples at each corner, every code printed, outside CI
+# the whole converter on two mismatch samples at each corner, every code printed, outside CI;
+# the record in doc/ is written whatever the rows read
 mismatch: all
-	signoff sim benches/mismatch.toml mismatch --samples 2 -j 2 --out build/signoff/mismatch
+	status=0; signoff sim benches/mismatch.toml mismatch --samples 2 -j 2 --out build/signoff/mismatch || status=$$?; \
+	  $(PYTHON) benches/mismatch_record.py "$$(git rev-parse --short HEAD)" doc/mismatch.rst build/signoff/mismatch && \
+	  exit $$status
 
 # checks
 # Every configuration in signoff/ is run, and a failed one fails the check after the rest have run.

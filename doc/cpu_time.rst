@@ -11,8 +11,9 @@ Allowances
 
 The budget is 240 CPU minutes for the whole CI run, with the extracted bank and a model bench still
 to come, and 20 CPU minutes for the longest single run. The allowances below add up to that budget.
-The last column is the latest CI run (section below), and every bench over its allowance is listed
-as open.
+The last column is the CI run of 2d4ade7 (section "CI run of 2d4ade7"); the run after the repairs
+of the drawn bank is in the section "Latest CI run", and every bench over its allowance is listed as
+open.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +22,7 @@ as open.
      - Runs
      - Allowance a run
      - Allowance in all
-     - Latest CI run in all
+     - CI run of 2d4ade7, in all
    * - convert
      - 4
      - 20
@@ -80,6 +81,79 @@ as open.
 
 Latest CI run
 -------------
+
+The clean-clone ``.ci/run`` of commit ddd2973, with an empty HOME and ``../shared`` beside it, ended
+with exit 0: ``signoff/bank.toml`` SIGNOFF PASS and ``signoff/caitrimsar.toml`` SIGNOFF OPEN with
+only the rows of ``signoff/pending`` failing. It took 106 minutes of wall time, but it was not alone
+on the machine: for its first 80 minutes six runs of ``make mismatch`` shared the 8 cores with it,
+so 14 ngspice processes ran at once. Its 53 logged runs add up to 510.7 CPU minutes, and the longest
+took 20.94. The same benches took 1.5 to 1.8 times their CPU time of the run of 2d4ade7 where the
+circuit barely changed (residual 8.5 to 9.9 against 4.7 to 6.3, delay 2.3 to 3.3 against 1.6 to
+2.4), so a share of that growth is the loaded machine, and this run is not a measurement of the
+budget. No clean-clone run of 87fa795, the commit before the repairs, was made on this machine; the
+review of the drawn bank measured 45.5 minutes and 308 CPU minutes for it on another machine of the
+same kind.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes a run
+     - In all
+   * - convert
+     - tt at 40 MHz and 60 MHz, ss_cold, ff_hot
+     - 20.94, 18.72, 19.71, 19.67
+     - 79.0
+   * - residual
+     - 3 corners, 4 samples
+     - 8.51 to 9.86
+     - 110.2
+   * - chain_residual
+     - tt, 2 samples
+     - 18.83, 18.76
+     - 37.6
+   * - trim
+     - tt, ss_cold, ff_hot
+     - 18.88, 16.14, 19.63
+     - 54.6
+   * - margin
+     - tt, ss_cold, ff_hot
+     - 7.88, 7.65, 7.42
+     - 22.9
+   * - transitions (new)
+     - 3 corners, 2 groups
+     - 11.85 to 14.45
+     - 80.0
+   * - trip (new)
+     - 3 corners, comparators 1 and 6
+     - 14.52 to 15.24
+     - 89.3
+   * - delay, converter's configuration
+     - 3 corners, -40 C and 125 C
+     - 2.42 to 3.25
+     - 16.7
+   * - delay, bank's configuration
+     - 3 corners, -40 C and 125 C
+     - 2.31 to 2.99
+     - 15.7
+   * - well_step
+     - 3 corners
+     - 0.82 to 1.10
+     - 2.8
+   * - standby
+     - ff_hot, two trim patterns
+     - 0.93, 0.97
+     - 1.9
+
+The transitions and trip benches add 169 CPU minutes, which no allowance covers, so with them the
+budget of 240 CPU minutes is missed even on an unloaded machine (about 170 for the new benches on top
+of the 230 of the run of 2d4ade7, scaled down by the load). Their levels could join the runs that
+exist (the margin bench converts on the same circuit), which has not been tried. The row ci_time stays
+open.
+
+CI run of 2d4ade7
+-----------------
 
 The clean-clone ``.ci/run`` of commit 2d4ade7, with an empty HOME, ``../shared`` beside it and no
 other simulation on the machine, took 34.8 minutes of wall time and 233 CPU minutes of the shell

@@ -160,9 +160,9 @@ names the extracted bank, and says where that evidence is still to come.
      - Not done in the tree. A redrawing of the ready chain, one gate a line with 447 transistors
        instead of 639, kept the old chain's decisions, but the convert bench at tt stopped on a time
        step with it and iterated about five times as much a time point, so it was not taken (attempt
-       record "Convert bench CPU time, attempt 3"). The slice is still a grid of devices joined by
-       labels.
-     - open
+       record "Convert bench CPU time, attempt 3"). The ready chain is now drawn as one bit cell placed
+       six times (M8). The slice is still a grid of devices joined by labels.
+     - the ready chain by M8; the slice open
    * - L5
      - Residual offset was read only at the calibration common mode, while later comparators decide
        higher.
@@ -290,10 +290,10 @@ names the extracted bank, and says where that evidence is still to come.
      - At ff_hot with the new ready chain the first conversion after the power-down release reads
        code 35 for a level at the centre of code 34. The next one reads 34.
      - costs wake-up margin (first valid 49.93 ns against 26.84 ns with the old chain)
-     - Not looked into. The row wakeup is met (200 ns). The forced-code margin bench at ff_hot wakes
-       at 24.89 ns.
-     - open, convert bench at ff_hot (``signoff sim signoff/caitrimsar.toml convert --corner ff_hot
-       --at fclk=40e6``; failure note "First code after power-down one high at ff_hot")
+     - Every fire and switch driver held off until the gated rail is up (M2).
+     - closed by the fix of M2: convert bench at ff_hot in the CI run of ddd2973, first code after
+       release right, first valid 19.32 ns (failure note "First code after power-down one high at
+       ff_hot")
    * - M1
      - The fine trim hardly works. At coarse code zero the fine codes move the trip point over about
        0.6 mV at ss_cold, 3.9 mV at tt and 9.9 mV at ff_hot, against a coarse step of about 3 mV. The
@@ -314,9 +314,9 @@ names the extracted bank, and says where that evidence is still to come.
      - breaks the first conversion after wake at ff_hot; disturbs shared references
      - Every fire and switch driver is held off by hold = NAND(vddg, pdb), buffered on the always-on
        rail, until the chain's rail is up (failure note "Switches and fires at power-down release").
-     - row first_code_after_release (convert.first_code_error_lsb at most 0) at every corner, and the
-       convert bench prints the vrefp charge in the 3 ns after release; convert at tt on c1adb2c:
-       first code right, first valid 26.07 ns
+     - row first_code_after_release (convert.first_code_error_lsb at most 0), met at every corner in
+       the CI run of ddd2973, with first valid codes at 22.13, 31.64 and 19.32 ns (tt, ss_cold,
+       ff_hot); the vrefp charge in the 3 ns after release is under 1e-4 pC at every corner, against 1.33 pC
    * - M3
      - The two halves of a bit latch are not exclusive, so a residue that leaves both latch outputs
        near their metastable level can set both and close both reference switches.
@@ -327,7 +327,8 @@ names the extracted bank, and says where that evidence is still to come.
        bit set by a slow decision" and "Code 27 at comparator 1's trip point at tt").
      - trip bench (``signoff sim signoff/caitrimsar.toml trip --corner tt --at fclk=40e6 --at
        comparator=1``, commit 4f318c4): within 1 LSB, trip bracketed to 7.5 uV, where c1adb2c read 5
-       LSB off; row trip_codes for comparators 1 and 6 at every corner
+       LSB off; row trip_codes for comparators 1 and 6, met at every corner in the CI run of ddd2973
+       (at most 1 LSB, no conversion unfinished)
    * - M4
      - No bench converts on a calibrated bank with mismatch, and the convert bench never prints the
        codes that calibration finds.
@@ -335,7 +336,10 @@ names the extracted bank, and says where that evidence is still to come.
      - Every calibration prints its codes (convert, trip, residual through the chain), and the make
        target mismatch converts quarter-LSB levels and a near-Nyquist sine on two mismatch samples at
        each corner after calibration by cal_ctrl.
-     - ``make mismatch``; its record is in doc/mismatch.rst once it has run on this circuit
+     - ``make mismatch`` at commit ddd2973 (record "Conversions with mismatch", written by
+       benches/mismatch_record.py): every level and sine code within 1 LSB at every corner on both
+       samples, no conversion unfinished, slowest at 81.4% of the phase (ss_cold), ENOB 5.86 to 6.33
+       bits on transistors
    * - M5
      - done rises 0.33 ns before the capturing edge at ss_cold, and raw pd enters the commit of the
        kept bits.
@@ -387,14 +391,14 @@ names the extracted bank, and says where that evidence is still to come.
        a forced decision that sets the p half of a bit still undecided 2.6 ns (ss_cold) or 1.9 ns
        (tt, ff_hot) after its fire, and a faster comparator step (layout notes, "Faster comparator
        step").
-     - transitions bench at ss_cold (commit 3788e1a): codes within 1 LSB, slowest quarter-LSB
-       conversion at 80.4% and 78.2% of the phase; trip bench at ss_cold for comparators 1 and 6
-       within 1 LSB; rows transitions_done and trip_codes at every corner
+     - rows transitions_done and trip_codes in the CI run of ddd2973: slowest quarter-LSB conversion
+       at 45.6%, 80.4% and 32.5% of the phase (tt, ss_cold, ff_hot), every trip search within 1 LSB;
+       make mismatch at ddd2973, every code within 1 LSB on two samples at each corner
    * - M12
      - At ff_hot a bit that decided 1 slowly did not move its DAC before the next comparator fired,
        and levels just above transitions read up to 12 LSB high.
      - gross codes for a share of all inputs at ff_hot
      - The cause was both halves set (M3); the next fire comes from the switch gates of the bit, and
        the halves are exclusive.
-     - transitions bench at ff_hot (commit c1adb2c): every level 0.03, 0.1 and 0.25 LSB either side
-       of every transition within 1 LSB; row transitions_codes at every corner
+     - row transitions_codes in the CI run of ddd2973: every level 0.03, 0.1 and 0.25 LSB either
+       side of every transition within 1 LSB at every corner, where ff_hot read up to 16 LSB off

@@ -23,36 +23,51 @@ the macro wakes from power-down without recalibrating.
 The converter's rows are judged on the bank's own extraction (capacitance only), with the sampler,
 the DAC, the ready chain and the string on their xschem netlists (junction areas and estimated route
 loads between the blocks). Every figure in the table below comes from the clean-clone CI run of
-7836ebc (`signoff run signoff/caitrimsar.toml`, every row at its corners), on the extracted bank,
-except where a row names another run. The run of 2d4ade7, with the same circuits and benches, gave
-the same figures.
+ddd2973 (`signoff run signoff/caitrimsar.toml`, every row at its corners), on the extracted bank.
+Rows marked "own" are the project's own.
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | code error, 16 DC levels at 40 MS/s (convert) | at most 1 LSB | 0 | 0 | 0 |
 | code error at 60 MS/s, stretch (convert) | at most 1 LSB | 0 | | |
-| first valid code after pd release (convert) | at most 200 ns | 27.94 ns | 35.58 ns | 49.93 ns |
-| code error a quarter LSB from transitions of comparators 5 and 6, coarse +-15 forced on comparators 1 and 2 (margin) | 0 LSB | 0 | 0 | 0 |
-| first valid code after pd release with those codes, gated rail collapsed (margin) | at most 200 ns | 27.91 ns | 35.08 ns | 24.89 ns |
-| power-down current, near-zero trim codes (convert) | at most 10 uA at ff_hot | 0.64 uA | 0.53 uA | 4.24 uA |
-| power at 40 MS/s (convert) | at most 0.8 mW at tt | 0.537 mW | 0.403 mW | 0.762 mW |
-| power-down current, every trim bit set (standby) | at most 10 uA | | | 4.06 uA |
-| power-down current, alternating trim bits (standby) | at most 10 uA | | | 4.02 uA |
-| residual offset after trim, 4 samples (residual) | at most 3 mV | 0.55 mV | 1.9 mV | 2.1 mV |
-| residual offset at the conversion common mode, 4 samples (residual) | at most 3 mV | 0.55 mV | 1.9 mV | 2.2 mV |
-| largest offset before trim, 4 samples (residual) | reported | 12.5 mV | 12.1 mV | 19.15 mV |
-| residual offset through the ready chain, 2 samples (chain_residual) | at most 3 mV | 0.6 mV | | |
-| decision plus ready at 8 mV, worst of -40 C and 125 C and of trim code zero and coarse +-15 (delay) | at most 2.5 ns | 1.10 ns | 2.01 ns | 0.72 ns |
-| coarse plus fine reach (trim) | at least 40 mV | 45.6 mV | 42.65 mV | 51.4 mV |
-| largest fine step (trim) | under 3 mV | 1.2 mV | 0.6 mV | 2.5 mV |
-| source-to-well forward bias (trim) | at most 0.3 V | 0.215 V | 0.233 V | 0.217 V |
-| well time constants in three settling cycles, six wells on tap 12 (well_step) | at least 5 | 8.36 | 6.64 | 9.96 |
+| first valid code after pd release (convert) | at most 200 ns | 22.13 ns | 31.64 ns | 19.32 ns |
+| code error of the first conversion after pd release (convert), own | 0 LSB | 0 | 0 | 0 |
+| code error a quarter LSB from transitions of comparators 5 and 6, coarse +-15 forced on comparators 1 and 2 (margin), own | 0 LSB | 0 | 0 | 0 |
+| first valid code after pd release with those codes, gated rail collapsed (margin), own | at most 200 ns | 24.74 ns | 31.14 ns | 22.06 ns |
+| code error 0.03, 0.1 and 0.25 LSB either side of every transition, nominal bank at trim zero (transitions), own | at most 1 LSB | 1 | 1 | 1 |
+| slowest done of the quarter-LSB levels, in % of the conversion phase (transitions), own | at most 85% | 45.6% | 80.4% | 32.5% |
+| code error of a search to within 10 uV of the trimmed trip points of comparators 1 and 6 (trip), own | at most 1 LSB | 1 | 1 | 1 |
+| power-down current, near-zero trim codes (convert) | at most 10 uA at ff_hot | 0.65 uA | 0.55 uA | 4.36 uA |
+| power at 40 MS/s (convert) | at most 0.8 mW at tt | 0.579 mW | 0.447 mW | 0.860 mW |
+| power-down current, every trim bit set (standby), own | at most 10 uA | | | 4.15 uA |
+| power-down current, alternating trim bits (standby), own | at most 10 uA | | | 4.12 uA |
+| residual offset after trim, 4 samples (residual) | at most 3 mV | 0.85 mV | 2.15 mV | 1.25 mV |
+| residual offset at the conversion common mode, 4 samples (residual), own | at most 3 mV | 0.85 mV | 2.1 mV | 1.15 mV |
+| largest offset before trim, 4 samples (residual) | reported | 15.1 mV | 13.75 mV | 20.9 mV |
+| residual offset through the ready chain, 2 samples (chain_residual), own | at most 3 mV | 0.55 mV | | |
+| decision plus ready at 8 mV, worst of -40 C and 125 C and of trim code zero and coarse +-15 (delay) | at most 2.5 ns | 0.89 ns | 1.64 ns | 0.57 ns |
+| coarse plus fine reach (trim) | at least 40 mV | 46.0 mV | 42.5 mV | 51.65 mV |
+| largest fine step (trim) | under 3 mV | 1.65 mV | 0.50 mV | 2.95 mV |
+| source-to-well forward bias (trim) | at most 0.3 V | 0.211 V | 0.238 V | 0.222 V |
+| well time constants in three settling cycles, six wells on tap 12 (well_step), own | at least 5 | 8.36 | 6.63 | 9.96 |
 
-The stretch row of residual offset (1.5 mV) is missed at ss_cold (1.7 to 1.9 mV) and at ff_hot
-(2.1 mV on one sample). At ff_hot the first conversion after the release reads one code high and the
-next one is right, which sets the 49.93 ns there (review case L18, open). The trim bench prints 12
-fine steps that run backwards at tt and ff_hot and 18 at ss_cold, by at most 0.4 mV (review case
-L14, open).
+The largest fine step at ff_hot (2.95 mV) is close to its limit. It was 2.5 mV before the gain nfets
+became low-Vt for the faster comparator step, which raised the gain stage's share of the shunts'
+weight. The fine steps that run backwards, 12 at tt and ff_hot and 24 at ss_cold in the same trim
+runs, are review cases L14 and M1.
+
+The stretch row of residual offset (1.5 mV) is missed at ss_cold (2.15 mV). The fine trim still
+moves the trip point over only about 0.65 mV at ss_cold (fine codes -8 to +8 at coarse 0 in the same
+trim run), so calibration there rests on the coarse step, and some of its steps run backwards (review
+cases L14 and M1, open); a redesign with balanced shunts is on branch slice and not yet in the tree
+(`signoff/pending`, row fine_trim).
+
+The clock is high for 15% of the period, so the conversion phase is 21.25 ns at 40 MS/s and the
+sampling still settles over seven time constants at ss_cold. A comparator still undecided a deadline
+after its fire (2.6 ns at ss_cold, 1.9 ns at tt and ff_hot) has its bit set to 1 by the ready chain,
+so that a slow decision costs at most 1 LSB and the later bits keep their time (`doc/ready_chain.rst`).
+The two halves of each bit latch are exclusive, and every fire and reference switch is held off until
+the chain's gated rail is up after power-down.
 
 The convert bench has no mismatch. Its calibration leaves coarse 0 on every comparator, with fine
 +10 at tt and fine +15, the end of the fine range, at ss_cold (`cal_codes` lines of `signoff sim
@@ -62,20 +77,23 @@ mismatch samples, and every bench that calibrates prints the coarse and fine cod
 comparator.
 
 Each block of the core has a supply of its own, and the convert bench prints the power of each over
-the 16 level conversions. The figures below come from the same convert runs of 7193387, whose totals
-of 0.537 mW and 0.403 mW are the ones in the table above. The string's power is static and makes
-up about a quarter of the total at both corners.
+the 16 level conversions. The figures below come from the same convert runs of the CI run of ddd2973
+as the totals in the table above. The string's power is static and makes up about a fifth of the
+total. The ready chain's share grew with the forced decision and the exclusive set gates (0.138 mW at
+tt before them).
 
-| Block | Power at tt (mW) | Power at ss_cold (mW) |
-|---|---|---|
-| sampler (the DAC draws nothing from the supply) | 0.015 | 0.012 |
-| comparator bank | 0.256 | 0.191 |
-| ready chain | 0.138 | 0.105 |
-| trim string | 0.126 (23.5%) | 0.094 (23.3%) |
-| references and common modes | 0.001 | 0.001 |
+| Block | tt (mW) | ss_cold (mW) | ff_hot (mW) |
+|---|---|---|---|
+| sampler (the DAC draws nothing from the supply) | 0.015 | 0.012 | 0.020 |
+| comparator bank | 0.249 | 0.199 | 0.370 |
+| ready chain | 0.188 | 0.141 | 0.303 |
+| trim string | 0.126 (21.8%) | 0.094 (21.0%) | 0.166 (19.2%) |
+| references and common modes | 0.001 | 0.001 | 0.002 |
+| total | 0.579 | 0.447 | 0.860 |
 
 The sampler switch sweep at ss_cold (`make sampler-check`) gives a worst sampling time constant of
-0.52 ns against 0.89 ns (a seventh of the track time).
+0.52 ns, against 0.54 ns, a seventh of the 3.75 ns that the clock's 15% duty leaves for tracking at
+40 MS/s.
 
 ![Sampler switch on-resistance at ss_cold](doc/plots/sampler_ron.png)
 
@@ -149,7 +167,7 @@ everything that failed is on the pending list.
 | `make layout` | draws the comparator slice and the bank in Magic, writes their GDS to `build/layout` and the bank's extraction for simulation to `build/pex` |
 | `make layout-plot` | redraws the bank plot in `doc/plots` from that GDS with KLayout |
 | `make crossed` | the benches at the crossed corners (`benches/crossed.toml`), outside CI |
-| `make mismatch` | the converter on two mismatch samples at each corner (`benches/mismatch.toml`), calibrated by cal_ctrl, with every code, done time and the ENOB printed, outside CI |
+| `make mismatch` | the converter on two mismatch samples at each corner (`benches/mismatch.toml`), calibrated by cal_ctrl, with every code, done time and the ENOB written to `doc/mismatch.rst`, outside CI |
 | `.ci/run` | what CI runs: installs the packages, builds everything, `make check`, prints the CPU time of every simulation run and `signoff/pending` |
 
 Both `make sim` and `make check` print nothing while ngspice runs. `make sim` is one convert run, about 17 CPU minutes at tt (16.55 in the CI run of 7836ebc). A whole `.ci/run`, which is mostly `make check`, took 34.8 minutes on 8 cores in a clean clone of 2d4ade7, with 41 simulation runs adding up to 230.3 CPU minutes (CPU-time record).
@@ -158,10 +176,10 @@ Both `make sim` and `make check` print nothing while ngspice runs. `make sim` is
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics: sampler, cdac, slice, bank, ready_chain, trim_string |
+| `xschem/` | leaf schematics: sampler, cdac, slice, bank, trim_string, and the ready chain with its bit and gate cells, written by `xschem/ready_chain.py` |
 | `spice/` | `adc_core`, the hand-written assembly of the leaf cells |
 | `layout/` | the Magic Tcl script that draws the comparator slice and the bank, the extraction script and its netlist writer, and the script for the plot |
-| `benches/` | ngspice decks (convert, standby, residual, chain_residual, delay, trim, well_step, levels, margin, transitions, mismatch, sampler_ron), the scripts that turn their waveforms into figures, the crossed-corner and mismatch configurations and the CPU-time logger |
+| `benches/` | ngspice decks (convert, standby, residual, chain_residual, delay, trim, well_step, levels, margin, transitions, trip, deadline, mismatch, sampler_ron), the converter clock's include, the scripts that turn their waveforms into figures, the crossed-corner and mismatch configurations and the CPU-time logger |
 | `rtl/`, `tb/` | calibration logic, its d_cosim wrapper, its self-checking test and the bench sequencers |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, layout notes, crossed corners, failure notes, attempt records, CPU time, plots |

@@ -34,6 +34,10 @@ class Sheet:
     def text(self, words, x, y, size=0.2):
         self.lines.append("T {%s} %g %g 0 0 %g %g {}" % (words, x, y, size, size))
 
+    def notes(self, lines, x, y):
+        for index, line in enumerate(lines):
+            self.text(line, x, y + 20 * index, 0.18)
+
     def wire(self, points, net):
         for (x1, y1), (x2, y2) in zip(points, points[1:]):
             if (x1, y1) == (x2, y2):
@@ -180,8 +184,7 @@ class Cell:
 
 def draw_gate(cell, kind, pull_up, pull_down, rail, notes):
     sheet = Sheet(cell.name)
-    for index, note in enumerate(notes):
-        sheet.text(note, 0, -130 + 20 * index, 0.18)
+    sheet.notes(notes, 0, -130)
     output = cell.outputs[0]
     columns = max(len(pull_up), len(pull_down))
     step = 140
@@ -336,8 +339,7 @@ def park_gate(name, wide, notes):
 
     def draw():
         sheet = Sheet(name)
-        for index, note in enumerate(notes):
-            sheet.text(note, 0, -130 + 20 * index, 0.18)
+        sheet.notes(notes, 0, -130)
         sheet.mos("p", "Mp_pdb", 0, 0, "park", "pdb", "vdd", "vdd", "0.84", "0.2")
         sheet.mos("p", "Mp_calb", 140, 0, "park", "calb", "vdd", "vdd", "0.84", "0.2")
         sheet.mos("p", "Mp_cvb", 280, 0, "up", "cvb", "vdd", "vdd", wp_inner, "0.2")
@@ -393,11 +395,10 @@ def set_late_gate():
         sheet = Sheet(cell.name)
         notes = ["p set gate with the forced decision: y = NOT(c and d and f and (a and b, or e)),",
                  "a rdy, b outp, c cv, d the other half's set gate, e late, f the other half's latch (qnb)",
-                 "stacked nmos of the decision path 1.26 um as in the nand4, so a normal set is as fast;",
-                 "e's nmos 0.84 um, since its stack is three high and a forced set is not timed to the",
+                 "stacked nmos of the decision path 1.26 um as in the nand5, so a normal set is as fast;",
+                 "e's nmos 0.84 um, since a forced set is not timed to the",
                  "gate delay; e's pfet 1.68 um, in series with a or b, so that pair pulls up as one 0.84 um pfet"]
-        for index, note in enumerate(notes):
-            sheet.text(note, 0, -170 + 20 * index, 0.18)
+        sheet.notes(notes, 0, -170)
         devices = [
             ("p", "Mp_c", 0, 0, "y", "c", "vddg", "0.84"),
             ("p", "Mp_d", 160, 0, "y", "d", "vddg", "0.84"),
@@ -518,8 +519,7 @@ def draw_bit(cell):
              "raises gp or gn. Once either switch gate is up, onb falls, t rises and the next comparator",
              "fires. In calibration (calb low) t stays high, so cvs fires every comparator at once.",
              "start, this bit's own comparator fire, sets the p half a deadline later if neither half has set."]
-    for index, note in enumerate(notes):
-        sheet.text(note, -600, -640 + 20 * index, 0.18)
+    sheet.notes(notes, -600, -640)
     power = {"vddg": "vddg", "vdd": "vdd", "vss": "vss"}
     latch = sheet.instance(LATCH, "xlatch", 0, 0,
                            dict(rdy="rdy", outp="outp", outn="outn", cv="cv", clrb="clrb", start="start", cal="cal",
@@ -679,8 +679,7 @@ def draw_chain():
              "clear pulse, the first fire, the dummy park and the done tree. Every last stage that drives a",
              "switch or a fire is on the always-on rail, so power-down holds the switches open and the",
              "comparators idle while vddg is collapsed."]
-    for index, note in enumerate(notes):
-        sheet.text(note, 0, -120 + 20 * index, 0.18)
+    sheet.notes(notes, 0, -120)
     for index, net in enumerate(PORTS_IN):
         sheet.port("in", -1200, 30 * index, net)
     for index, net in enumerate(PORTS_OUT):

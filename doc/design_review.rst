@@ -402,3 +402,46 @@ names the extracted bank, and says where that evidence is still to come.
        the halves are exclusive.
      - row transitions_codes in the CI run of ddd2973: every level 0.03, 0.1 and 0.25 LSB either
        side of every transition within 1 LSB at every corner, where ff_hot read up to 16 LSB off
+
+What the new rows do not catch
+------------------------------
+
+Each row of the repairs was read against a circuit that is wrong and would still pass it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - A wrong circuit that still passes
+     - What covers it
+   * - transitions_codes
+     - A calibration that trims wrongly, since the bench converts a nominal bank at trim zero. Its
+       levels also sit at fixed distances from the ideal transitions, while the untrimmed trip
+       points lie a little below them, so the levels nearest a trip point are not always the
+       0.03 LSB ones.
+     - trip_codes searches the trimmed trip points after calibration; make mismatch calibrates
+       mismatch samples
+   * - transitions_done
+     - A deadline that never fires, because quarter-LSB levels decide before any deadline. The
+       bench prints slowest_done_all_pct over every level, which has no row.
+     - trip_codes at ss_cold, where an unforced comparator 1 read up to 8 LSB off (M11); the
+       deadline bench prints the deadline at each corner, with no row
+   * - first_code_after_release
+     - A release that still closes both reference switches for a moment but recovers before the
+       first sample, since only the code is judged.
+     - release_vrefp_pc, printed by the convert bench with no row (under 1e-4 pC at every corner
+       in the CI run of ddd2973)
+   * - trip_codes
+     - A trim that leaves a large residual offset, since the search finds whatever trip point the
+       comparator has.
+     - residual_offset and residual_offset_conversion
+
+A designer's reading of the deadline bench at ss_cold (commit 8d6c020, every comparator held
+undecided) found every node as intended. In power-down the gated rail is at 0 V and its nodes float
+between 0.38 V and 0.54 V (dlb, late, qn1), while hold at 1.62 V keeps fire1 and gp1 at 0 V and the
+plates parked at 0.30 V. After the release hold falls at about 7 ns, once the rail is at 1.6 V, and
+by then the latches are clear and late is back at 0 V (0.69 V at most on the way). fire1 rises 1.7 ns
+after conv, dlb falls from 1.55 V to 0.45 V in 2 ns, late rises, qp1 sets, gp1 rises and bp16 moves to
+vrefp (0.55 V), so a forced bit reads 1. With all six comparators undecided at once, a case no
+input can make, done comes 21.8 ns after conv, after the conversion phase, and the code then follows
+the undecided-bit rule.

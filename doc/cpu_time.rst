@@ -152,6 +152,38 @@ of the 230 of the run of 2d4ade7, scaled down by the load). Their levels could j
 exist (the margin bench converts on the same circuit), which has not been tried. The row ci_time stays
 open.
 
+CI run of 6338b48, unfinished
+-----------------------------
+
+A second clean-clone ``.ci/run``, of commit 6338b48 (the circuits and benches of ddd2973), with an
+empty HOME and ``../shared`` beside it, started at 19:23 with no other simulation on the machine. The
+bank's configuration ended SIGNOFF PASS. At 19:56 the four convert runs had finished, each with
+code error 0 and the first code after release right, and the residual runs had printed the same
+offsets as the run of ddd2973. The run had not ended when this record was written, so its CPU logger
+had not written its table, and the sum of its runs is not known. ngspice's own elapsed time of the
+convert runs, single-threaded on an otherwise idle machine and so close to their CPU time, was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Minutes
+   * - convert, tt, 40 MHz
+     - 20.7
+   * - convert, tt, 60 MHz
+     - 18.4
+   * - convert, ss_cold, 40 MHz
+     - 20.2
+   * - convert, ff_hot, 40 MHz
+     - 19.4
+
+So the convert runs did grow from 14.2 to 16.4 CPU minutes in the run of 2d4ade7, with the forced
+decision's devices and the wider set gates in the chain, and the one at tt is over the 20 CPU
+minutes that the plan allows the longest run. Against the plan's budget of 240 CPU minutes and 30
+minutes of wall time for the whole CI run, the run of ddd2973 came to 510.7 CPU minutes on a loaded
+machine, and the transitions and trip benches alone add 169; the budget is missed, and ci_time stays
+open.
+
 CI run of 2d4ade7
 -----------------
 

@@ -431,6 +431,10 @@ Each row of the repairs was read against a circuit that is wrong and would still
        first sample, since only the code is judged.
      - release_vrefp_pc, printed by the convert bench with no row (under 1e-4 pC at every corner
        in the CI run of ddd2973)
+   * - first_code_after_release
+     - A wrong first code after a release while clk is high (that conversion samples only from the
+       release on), since the bench releases pd only while clk is low.
+     - None in CI. The README says that conversion must be discarded.
    * - trip_codes
      - A trim that leaves a large residual offset, since the search finds whatever trip point the
        comparator has.

@@ -6,7 +6,8 @@ before it has decided, so the converter needs no fast internal clock. Comparator
 coarse-fine calibration: the coarse trim lowers the n-well of one input device along a resistor string,
 and the fine trim switches binary-weighted capacitive shunts onto a gain-stage output. Calibration
 logic finds all twelve codes with the input disconnected and keeps them in always-on registers, so
-the macro wakes from power-down without recalibrating.
+the macro wakes from power-down without recalibrating. The input is 1.0 V peak-to-peak differential,
+centred on vcm (0.30 V).
 
 ```
  vinp,vinn ─► sampler ─► bottom plates ◄── ready_chain ◄──── outp, outn, rdy (x6)
@@ -31,7 +32,7 @@ Rows marked "own" are the project's own.
 | code error, 16 DC levels at 40 MS/s (convert) | at most 1 LSB | 0 | 0 | 0 |
 | code error at 60 MS/s, stretch (convert) | at most 1 LSB | 0 | | |
 | first valid code after pd release (convert) | at most 200 ns | 22.13 ns | 31.64 ns | 19.32 ns |
-| code error of the first conversion after pd release (convert), own | 0 LSB | 0 | 0 | 0 |
+| code error of the first conversion after a pd release while clk is low (convert), own | 0 LSB | 0 | 0 | 0 |
 | code error a quarter LSB from transitions of comparators 5 and 6, coarse +-15 forced on comparators 1 and 2 (margin), own | 0 LSB | 0 | 0 | 0 |
 | first valid code after pd release with those codes, gated rail collapsed (margin), own | at most 200 ns | 24.74 ns | 31.14 ns | 22.06 ns |
 | code error 0.03, 0.1 and 0.25 LSB either side of every transition, nominal bank at trim zero (transitions), own | at most 1 LSB | 1 | 1 | 1 |
@@ -67,7 +68,10 @@ sampling still settles over seven time constants at ss_cold. A comparator still 
 after its fire (2.6 ns at ss_cold, 1.9 ns at tt and ff_hot) has its bit set to 1 by the ready chain,
 so that a slow decision costs at most 1 LSB and the later bits keep their time (`doc/ready_chain.rst`).
 The two halves of each bit latch are exclusive, and every fire and reference switch is held off until
-the chain's gated rail is up after power-down.
+the chain's gated rail is up after power-down. pd can fall at any time, but only a release while clk
+is low gives the first conversion a whole tracking phase. After a release while clk is high, that
+conversion samples for the rest of the phase only, and its code has been seen to be wrong with done
+high, so it must be discarded.
 
 The convert bench has no mismatch. Its calibration leaves coarse 0 on every comparator, with fine
 +10 at tt and fine +15, the end of the fine range, at ss_cold (`cal_codes` lines of `signoff sim
@@ -119,7 +123,8 @@ listed, with its reason, in `signoff/pending`, which CI prints at the end of eve
 
 ## Changes to the plan
 
-The plan's levels (vcm 0.30 V, vrefp 0.55 V, vrefn 0.05 V, vcmt 0.35 V, 25% clock duty) are kept.
+The plan's levels (vcm 0.30 V, vrefp 0.55 V, vrefn 0.05 V, vcmt 0.35 V) are kept, and the clock is
+high for 15% of the period instead of the plan's 25%.
 Three sizes moved after simulation. The trim string spans 11% of vdd, not 14%, because the input pair's
 common source rises about 55 mV above vdd when its tail switch opens, and 14% left the forward bias at
 0.308 V (failure note "Forward bias above 0.3 V from the tail kick"). The string is far below the plan's 162 kOhm

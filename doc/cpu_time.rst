@@ -82,6 +82,76 @@ open.
 Latest CI run
 -------------
 
+The clean-clone ``.ci/run`` of commit edca542 (the circuits and benches of ddd2973), with an empty
+HOME, ``../shared`` beside it and no other simulation on the machine, took 69.9 minutes of wall
+time on 8 cores and ended with exit 0: ``signoff/bank.toml`` SIGNOFF PASS and
+``signoff/caitrimsar.toml`` SIGNOFF OPEN with only the rows of ``signoff/pending`` failing. Its 53
+logged runs add up to 476.3 CPU minutes, and the longest, the trim bench at ff_hot, took 21.04. The
+runs of the planted faults are not logged, because the logger matches only the runs of the rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes a run
+     - In all
+   * - convert
+     - tt at 40 MHz and 60 MHz, ss_cold, ff_hot
+     - 19.62, 16.63, 19.41, 18.78
+     - 74.4
+   * - residual
+     - 3 corners, 4 samples
+     - 6.19 to 11.17
+     - 97.8
+   * - chain_residual
+     - tt, 2 samples
+     - 18.59, 17.20
+     - 35.8
+   * - trim
+     - tt, ss_cold, ff_hot
+     - 18.85, 16.68, 21.04
+     - 56.6
+   * - margin
+     - tt, ss_cold, ff_hot
+     - 8.71, 8.31, 8.10
+     - 25.1
+   * - transitions
+     - 3 corners, 2 groups
+     - 10.79 to 14.15
+     - 73.0
+   * - trip
+     - 3 corners, comparators 1 and 6
+     - 12.26 to 13.85
+     - 77.1
+   * - delay, converter's configuration
+     - 3 corners, -40 C and 125 C
+     - 2.93 to 3.46
+     - 18.7
+   * - delay, bank's configuration
+     - 3 corners, -40 C and 125 C
+     - 1.78 to 2.32
+     - 11.8
+   * - well_step
+     - 3 corners
+     - 0.98 to 1.25
+     - 3.5
+   * - standby
+     - ff_hot, two trim patterns
+     - 1.31, 1.14
+     - 2.5
+
+The plan's budget is 240 CPU minutes and 30 minutes of wall time on 8 cores for the whole CI run,
+with 30 of those CPU minutes kept for the model bench, and 20 CPU minutes for the longest run. This
+run took 476.3 CPU minutes without the model bench, about twice the budget, and 69.9 minutes of wall
+time, and its trim run at ff_hot is over the 20-minute limit. The transitions and trip benches alone
+took 150.1 CPU minutes. The loaded run of ddd2973 below took 510.7, only 7% more, so its growth over
+the 230.3 CPU minutes of the run of 2d4ade7 comes mostly from the circuit and the new benches, not
+from the load. The row ci_time stays open.
+
+CI run of ddd2973, on a loaded machine
+--------------------------------------
+
 The clean-clone ``.ci/run`` of commit ddd2973, with an empty HOME and ``../shared`` beside it, ended
 with exit 0: ``signoff/bank.toml`` SIGNOFF PASS and ``signoff/caitrimsar.toml`` SIGNOFF OPEN with
 only the rows of ``signoff/pending`` failing. It took 106 minutes of wall time, but it was not alone

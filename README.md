@@ -175,7 +175,7 @@ everything that failed is on the pending list.
 | `make mismatch` | the converter on two mismatch samples at each corner (`benches/mismatch.toml`), calibrated by cal_ctrl, with every code, done time and the ENOB written to `doc/mismatch.rst`, outside CI |
 | `.ci/run` | what CI runs: installs the packages, builds everything, `make check`, prints the CPU time of every simulation run and `signoff/pending` |
 
-Both `make sim` and `make check` print nothing while ngspice runs. `make sim` is one convert run, about 17 CPU minutes at tt (16.55 in the CI run of 7836ebc). A whole `.ci/run`, which is mostly `make check`, took 34.8 minutes on 8 cores in a clean clone of 2d4ade7, with 41 simulation runs adding up to 230.3 CPU minutes (CPU-time record).
+Both `make sim` and `make check` print nothing while ngspice runs. `make sim` is one convert run, about 20 CPU minutes at tt (19.62 in the CI run of edca542). A whole `.ci/run`, which is mostly `make check`, took 69.9 minutes on 8 cores in a clean clone of edca542, with 53 simulation runs adding up to 476.3 CPU minutes (CPU-time record).
 
 ## Layout of the repository
 
